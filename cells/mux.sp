@@ -1,0 +1,19 @@
+* mux: hv PMOS pass switches from the two integrators to the followers
+.include "level_shifter.sp"
+
+.subckt mux in_a_p in_a_n in_b_p in_b_n out_p out_n sel_a sel_b vdda vddd vss
+
+* gate drive, low while selected
+xlsa sel_a gate_a_off gate_a vdda vddd vss level_shifter
+xlsb sel_b gate_b_off gate_b vdda vddd vss level_shifter
+
+* pass switches; 1.10 to 1.60 V signal, so at least 1.1 V of gate drive
+xmap out_p gate_a in_a_p vdda sg13_hv_pmos w=4u l=0.45u ng=2   $ about 1 kohm, follower base settles in 4 ns
+xman out_n gate_a in_a_n vdda sg13_hv_pmos w=4u l=0.45u ng=2
+xmbp out_p gate_b in_b_p vdda sg13_hv_pmos w=4u l=0.45u ng=2
+xmbn out_n gate_b in_b_n vdda sg13_hv_pmos w=4u l=0.45u ng=2
+
+* estimated wire loads
+cwire_out_p out_p vss 15f   $ estimated wire load to the follower
+cwire_out_n out_n vss 15f   $ estimated wire load
+.ends mux
