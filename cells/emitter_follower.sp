@@ -7,18 +7,18 @@
 xmd ibias ibias vss vss sg13_hv_nmos w=2u l=1u ng=1
 
 * followers, collectors cascoded on vcas so V_CE stays near 1 V
-xqp col_p in_p emit_p vss npn13G2 Nx=2            $ two emitters keep V_BE near 0.85 V at 1.2 mA
+xqp col_p in_p emit_p vss npn13G2 Nx=2            $ two emitters put V_BE near 0.85 V at 0.6 mA
 xqn col_n in_n emit_n vss npn13G2 Nx=2
-xmcp vdda vcas col_p vss sg13_hv_nmos w=10u l=0.45u ng=4
-xmcn vdda vcas col_n vss sg13_hv_nmos w=10u l=0.45u ng=4
+xmcp vdda vcas col_p vss sg13_hv_nmos w=100u l=0.45u ng=10   $ wide, so the collector sits near 1.2 V despite the body effect
+xmcn vdda vcas col_n vss sg13_hv_nmos w=100u l=0.45u ng=10
 
 * collector bleed keeps each cascode conducting while its follower is cut off
 xmbp col_p ibias vss vss sg13_hv_nmos w=0.5u l=1u ng=1   $ about 12 uA
 xmbn col_n ibias vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
-* emitter sinks, 24 x the diode; saturated down to 0.2 V
-xmsp emit_p ibias vss vss sg13_hv_nmos w=48u l=1u ng=8
-xmsn emit_n ibias vss vss sg13_hv_nmos w=48u l=1u ng=8
+* emitter sinks, 12 x the diode; saturated down to 0.15 V
+xmsp emit_p ibias vss vss sg13_hv_nmos w=24u l=1u ng=4
+xmsn emit_n ibias vss vss sg13_hv_nmos w=24u l=1u ng=4
 
 * sampling switches, closed while smp is high
 xls smp gate_on gate_off vdda vddd vss level_shifter

@@ -8,10 +8,10 @@ xlsa sel_a gate_a_off gate_a vdda vddd vss level_shifter
 xlsb sel_b gate_b_off gate_b vdda vddd vss level_shifter
 
 * pass switches; 1.10 to 1.60 V signal, so at least 1.1 V of gate drive
-xmap out_p gate_a in_a_p vdda sg13_hv_pmos w=4u l=0.45u ng=2   $ about 1 kohm, follower base settles in 4 ns
-xman out_n gate_a in_a_n vdda sg13_hv_pmos w=4u l=0.45u ng=2
-xmbp out_p gate_b in_b_p vdda sg13_hv_pmos w=4u l=0.45u ng=2
-xmbn out_n gate_b in_b_n vdda sg13_hv_pmos w=4u l=0.45u ng=2
+xmap out_p gate_a in_a_p vdda sg13_hv_pmos w=20u l=0.45u ng=4   $ body at VDDA lifts |V_T| near 0.9 V at 1.1 V, so wide: the base current must drop under 1 mV
+xman out_n gate_a in_a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4
+xmbp out_p gate_b in_b_p vdda sg13_hv_pmos w=20u l=0.45u ng=4
+xmbn out_n gate_b in_b_n vdda sg13_hv_pmos w=20u l=0.45u ng=4
 
 * estimated wire loads
 cwire_out_p out_p vss 15f   $ estimated wire load to the follower

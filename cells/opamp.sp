@@ -1,0 +1,87 @@
+* opamp: two-stage fully differential integrator amplifier
+.subckt opamp inp inn outp outn vocm vcas ibias cmc_out cmc_in vdda vss
+
+* bias diode, 50 uA from the pin
+xmb0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2   $ unit mirror device, long for matching
+
+* input pair tail, 300 uA
+xmt tail ibias vss vss sg13_hv_nmos w=60u l=2u ng=12   $ six units
+
+* input pair, 16 npn13G2 a side; one instance a line so each draws its own mismatch
+xqp1 cp inp tail vss npn13G2 Nx=1
+xqp2 cp inp tail vss npn13G2 Nx=1
+xqp3 cp inp tail vss npn13G2 Nx=1
+xqp4 cp inp tail vss npn13G2 Nx=1
+xqp5 cp inp tail vss npn13G2 Nx=1
+xqp6 cp inp tail vss npn13G2 Nx=1
+xqp7 cp inp tail vss npn13G2 Nx=1
+xqp8 cp inp tail vss npn13G2 Nx=1
+xqp9 cp inp tail vss npn13G2 Nx=1
+xqp10 cp inp tail vss npn13G2 Nx=1
+xqp11 cp inp tail vss npn13G2 Nx=1
+xqp12 cp inp tail vss npn13G2 Nx=1
+xqp13 cp inp tail vss npn13G2 Nx=1
+xqp14 cp inp tail vss npn13G2 Nx=1
+xqp15 cp inp tail vss npn13G2 Nx=1
+xqp16 cp inp tail vss npn13G2 Nx=1
+xqn1 cn inn tail vss npn13G2 Nx=1
+xqn2 cn inn tail vss npn13G2 Nx=1
+xqn3 cn inn tail vss npn13G2 Nx=1
+xqn4 cn inn tail vss npn13G2 Nx=1
+xqn5 cn inn tail vss npn13G2 Nx=1
+xqn6 cn inn tail vss npn13G2 Nx=1
+xqn7 cn inn tail vss npn13G2 Nx=1
+xqn8 cn inn tail vss npn13G2 Nx=1
+xqn9 cn inn tail vss npn13G2 Nx=1
+xqn10 cn inn tail vss npn13G2 Nx=1
+xqn11 cn inn tail vss npn13G2 Nx=1
+xqn12 cn inn tail vss npn13G2 Nx=1
+xqn13 cn inn tail vss npn13G2 Nx=1
+xqn14 cn inn tail vss npn13G2 Nx=1
+xqn15 cn inn tail vss npn13G2 Nx=1
+xqn16 cn inn tail vss npn13G2 Nx=1
+
+* collector cascodes on vcas
+xmcp d1p vcas cp vss sg13_hv_nmos w=40u l=0.5u ng=8   $ wide, so the collectors sit high
+xmcn d1n vcas cn vss sg13_hv_nmos w=40u l=0.5u ng=8
+
+* first-stage loads; their gates take the first-stage common mode
+xmlp d1p cm1 vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8
+xmln d1n cm1 vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8
+xrs1p d1p cm1 vss rppd w=0.5u l=195u   $ 100 kohm
+xrs1n d1n cm1 vss rppd w=0.5u l=195u
+
+* Bleed 10 uA through each load so the second stages still conduct with the input pair off.
+* Without it, a reset integrator whose outputs start low holds its inputs, and itself, at vss.
+xmbp d1p ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
+xmbn d1n ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
+
+* second stages
+xm2p outp d1p vdda vdda sg13_hv_pmos w=88u l=0.5u ng=16   $ 2.2 times the load, 350 uA
+xm2n outn d1n vdda vdda sg13_hv_pmos w=88u l=0.5u ng=16
+xmkp outp cmc_in vss vss sg13_hv_nmos w=35u l=1u ng=7   $ seven times the CM amplifier output
+xmkn outn cmc_in vss vss sg13_hv_nmos w=35u l=1u ng=7
+
+* Miller compensation
+xrzp d1p zp vss rppd w=1u l=2u
+xrzn d1n zn vss rppd w=1u l=2u
+xccp zp outp cap_cmim w=31.6u l=31.6u   $ 1.5 pF
+xccn zn outn cap_cmim w=31.6u l=31.6u
+
+* common-mode amplifier
+xrs2p outp cm2 vss rppd w=0.5u l=195u   $ 100 kohm
+xrs2n outn cm2 vss rppd w=0.5u l=195u
+xmct tcm ibias vss vss sg13_hv_nmos w=20u l=2u ng=4   $ 100 uA
+xmc1 cmx cm2 tcm vss sg13_hv_nmos w=10u l=1u ng=2
+xmc2 cmy vocm tcm vss sg13_hv_nmos w=10u l=1u ng=2
+xmpx cmx cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
+xmpy cmy cmy vdda vdda sg13_hv_pmos w=10u l=1u ng=2
+xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
+xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=5u l=1u ng=1
+
+* estimated wire loads
+cwire_d1p d1p vss 10f   $ estimated wire load
+cwire_d1n d1n vss 10f   $ estimated wire load
+cwire_outp outp vss 15f   $ estimated wire load
+cwire_outn outn vss 15f   $ estimated wire load
+.ends opamp
