@@ -1,0 +1,1 @@
+"""joist-tally: pattern source, code reader and figures of the integrating digitizer."""

@@ -1,0 +1,5 @@
+import sys
+
+from .bench_post import main
+
+sys.exit(main("digitizer"))
