@@ -9,11 +9,16 @@ class JudgeError(ValueError):
     """The codes can't be judged against the pattern."""
 
 
+LATENCY = 2
+
+
 def judged(codes, pattern, discarded=1):
-    """The valid codes of the pattern's windows, checked against the window parity (A even, B odd)."""
+    """The valid codes of the pattern's judged windows, checked against the window parity (A even, B odd).
+
+    The first window after reset is discarded, and the last two only fill the latency."""
     kept = []
     for code in codes:
-        if not code.valid or code.window < discarded or code.window >= len(pattern):
+        if not code.valid or code.window < discarded or code.window >= len(pattern) - LATENCY:
             continue
         expected = "A" if code.window % 2 == 0 else "B"
         if code.integrator != expected:
