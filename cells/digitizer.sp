@@ -21,7 +21,7 @@ xdac top_p top_n bit_p6 bit_p5 bit_p4 bit_p3 bit_p2 bit_p1 bit_p0 bit_n6 bit_n5 
 xcmp top_p top_n clk en comp comp_b ibias_cmp vdda vddd vss comparator
 cwire_comp comp vss 10f   $ estimated load: capture flop input and wire
 
-* conversion control under Icarus
+* conversion control under Icarus, with the routed logic's clock-to-output delay at the slow corner
 aread [rst_n clk comp] [d_rst_n d_clk d_comp] read_bridge
 .model read_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 acontrol [d_rst_n d_clk d_comp] [d_ena_a d_ena_b d_rst_a d_rst_b d_mux_a d_mux_b d_smp d_en
@@ -29,7 +29,7 @@ acontrol [d_rst_n d_clk d_comp] [d_ena_a d_ena_b d_rst_a d_rst_b d_mux_a d_mux_b
 + code6 code5 code4 code3 code2 code1 code0 code_valid code_src] sar_control
 .model sar_control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_control.vvp"] delay=0.3n
 
-* Clock-to-output delay of the routed logic at the slow corner, 50 ps edges into the blocks' own inverters
+* 50 ps edges into the blocks' own inverters
 adrive [d_ena_a d_ena_b d_rst_a d_rst_b d_mux_a d_mux_b d_smp d_en
 + d_bit_p6 d_bit_p5 d_bit_p4 d_bit_p3 d_bit_p2 d_bit_p1 d_bit_p0 d_bit_n6 d_bit_n5 d_bit_n4 d_bit_n3 d_bit_n2 d_bit_n1 d_bit_n0]
 + [ena_a ena_b rst_a rst_b mux_a mux_b smp en

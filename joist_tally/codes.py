@@ -75,13 +75,13 @@ def edges(changes, level):
 def codes(signals, prefix=""):
     """Codes in the order they were produced, one for each window after the first two.
 
-    Windows start where smp rises; the output register changes at that edge, so every code is
+    Windows start where the logic side of smp (d_smp) rises; the output register changes at that edge, so every code is
     read where smp falls again. A code read in window m comes from window m - 2."""
-    wanted = ["smp", "code_valid", "code_src"] + [f"code{bit}" for bit in range(CODE_BITS)]
+    wanted = ["d_smp", "code_valid", "code_src"] + [f"code{bit}" for bit in range(CODE_BITS)]
     missing = [name for name in wanted if prefix + name not in signals]
     if missing:
         raise ReadError(f"the VCD lacks {', '.join(prefix + name for name in missing)}")
-    smp = signals[prefix + "smp"]
+    smp = signals[prefix + "d_smp"]
     starts, reads = edges(smp, "1"), edges(smp, "0")
     if len(starts) < 3:
         raise ReadError(f"the run has {len(starts)} sampling phases; a code needs at least 3 windows")

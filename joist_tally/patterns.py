@@ -14,6 +14,11 @@ PIN_SWING = 0.4
 EDGE = 200e-12
 COMMON_MODE = 1.35
 
+# bench clock: first rising edge 25 ps after 1 ns (50 ps edges), rst_n released before the 8th
+CLOCK_START = 1e-9 + 25e-12
+RELEASE_EDGES = 8
+FIRST_WINDOW_EDGE = CLOCK_START + RELEASE_EDGES * BIT_PERIOD
+
 # Clock edge to integration window at the typical corner. The benches keep it at every corner,
 # so a corner's own shift shows up in the first- and last-slot patterns.
 TYPICAL_T_W = 0.6e-9
@@ -98,7 +103,7 @@ def pwl_sources(pattern, first_edge, t_w=TYPICAL_T_W, source_p="src_p", source_n
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write a bench's pattern sources as a SPICE include")
     parser.add_argument("pattern", choices=("digitizer", "interleave"))
-    parser.add_argument("--first-edge", type=float, required=True, help="time of the clock edge that starts window 0 (s)")
+    parser.add_argument("--first-edge", type=float, default=FIRST_WINDOW_EDGE, help="time of the clock edge that starts window 0 (s)")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
     pattern = {"digitizer": DIGITIZER_PATTERN, "interleave": INTERLEAVE_PATTERN}[arguments.pattern]

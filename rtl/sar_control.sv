@@ -30,6 +30,7 @@ module sar_control (
     logic [2:0] phase;
     logic       window;
     logic [1:0] started;
+    logic       running;
     logic [6:0] trial;
 
     logic [2:0] next_phase;
@@ -38,14 +39,16 @@ module sar_control (
     assign next_phase  = phase + 3'd1;
     assign next_window = (phase == 3'd7) ? ~window : window;
 
-    // phase counter and window bit
+    // phase counter and window bit; the first edge after reset starts window 0 and ends no conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase  <= 3'd7;
-            window <= 1'b1;
+            phase   <= 3'd7;
+            window  <= 1'b1;
+            running <= 1'b0;
         end else begin
-            phase  <= next_phase;
-            window <= next_window;
+            phase   <= next_phase;
+            window  <= next_window;
+            running <= 1'b1;
         end
     end
 
@@ -72,7 +75,7 @@ module sar_control (
             code_src   <= 1'b0;
             code_valid <= 1'b0;
             started    <= 2'd0;
-        end else if (phase == 3'd7) begin
+        end else if (phase == 3'd7 && running) begin
             code       <= {trial[6:1], comp};
             code_src   <= next_window;
             code_valid <= (started == 2'd2);
