@@ -9,7 +9,7 @@ vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 ibias vdda ibias dc 50u
 
-* bench clock, 50 ps edges; clk rises at 0.225 ns + k T and falls T/2 later
+* bench clock with 50 ps edges, rising through half VDDD at 0.225 ns + k T
 vclock clock_source 0 pulse(0 {vddd} 0.2n 50p 50p {period/2-50p} {period})
 rclock clock_source clk 100
 cwire_clk clk 0 5f   $ estimated wire load
@@ -32,6 +32,7 @@ ssample_n plate_source_n inn sample 0 sample_switch
 .model sample_switch sw vt=0.5 vh=0 ron=100 roff=1e12
 cplate_p inp 0 0.45p
 cplate_n inn 0 0.45p
+.ic v(inp)=0.5 v(inn)=0.5
 
 xdut inp inn clk en out out_b ibias vdda vddd 0 comparator
 
@@ -43,6 +44,7 @@ cload_out_b out_b 0 10f
 set num_threads=1
 save v(clk) v(out) v(out_b) v(inp) v(inn) i(vvdda) i(vvddd)
 tran 5p 18.35n 0 5p
+rusage time
 
 let half = vddd_corner/2
 let period = 2.003e-9
@@ -51,6 +53,7 @@ let resolve_pos = 0
 let resolve_neg = 0
 let kick = 0
 let kick_diff = 0
+let kick_diff_overdrive = 0
 let vdiff = v(inp) - v(inn)
 
 * cycles 1 to 8: +0.5 V, -4 mV, +0.5 V, -4 mV, -0.5 V, +4 mV, -0.5 V, +4 mV
@@ -70,7 +73,7 @@ while k <= 8
     let wrong = wrong + 1
   end
 
-  * delay from clk falling to the output that moved, small inputs only
+  * delay from clk falling to out, 4 mV decisions only
   if small[k-1] eq 1
     let delay = 1
     if decided eq expected[k-1]
@@ -107,16 +110,23 @@ while k <= 8
     let kick = vecmax(swings)
   end
   compose swings values high_diff-held_diff held_diff-low_diff
-  if vecmax(swings) > kick_diff
-    let kick_diff = vecmax(swings)
+  if small[k-1] eq 1
+    if vecmax(swings) > kick_diff
+      let kick_diff = vecmax(swings)
+    end
+  else
+    if vecmax(swings) > kick_diff_overdrive
+      let kick_diff_overdrive = vecmax(swings)
+    end
   end
   let k = k + 1
 end
 
-* supply currents over cycles 1 to 8, the bias current counted at VDDA
+* supply power over cycles 1 to 8
+* The bench bias source hangs on VDDA, so the 50 uA that refbuf will supply is counted there.
 meas tran current_vdda avg i(vvdda) from=2.228e-9 to=18.252e-9
 meas tran current_vddd avg i(vvddd) from=2.228e-9 to=18.252e-9
-let power = vdd_corner*(50e-6 - current_vdda) - vddd_corner*current_vddd
+let power = -vdd_corner*current_vdda - vddd_corner*current_vddd
 
 let resolve_pos_ns = resolve_pos*1e9
 let resolve_neg_ns = resolve_neg*1e9
@@ -129,6 +139,7 @@ if wrong > 0
 end
 let kickback_mv = kick*1e3
 let kickback_diff_mv = kick_diff*1e3
+let kickback_overdrive_diff_mv = kick_diff_overdrive*1e3
 let comparator_power_mw = power*1e3
 let vdda_current_ua = -current_vdda*1e6
 let vddd_current_ua = -current_vddd*1e6
@@ -139,6 +150,7 @@ echo "resolve_neg_ns = $&resolve_neg_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
+echo "kickback_overdrive_diff_mv = $&kickback_overdrive_diff_mv"
 echo "comparator_power_mw = $&comparator_power_mw"
 echo "vdda_current_ua = $&vdda_current_ua"
 echo "vddd_current_ua = $&vddd_current_ua"

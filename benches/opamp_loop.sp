@@ -42,19 +42,24 @@ rena_b ena_b_ideal ena_b 1k
 rrst_b rst_b_ideal rst_b 1k
 
 .csparam logic_high = {vddd}
-.nodeset v(out_p)=1.35 v(out_n)=1.35 v(outb_p)=1.35 v(outb_n)=1.35
+
+* The plain Newton solve converges here where gmin and source stepping wander off.
+.option itl1=1000
+.nodeset v(out_p)=1.35 v(out_n)=1.35 v(outb_p)=1.35 v(outb_n)=1.35 v(fb_p)=1.35 v(fb_n)=1.35
+.nodeset v(xa.ip)=1.35 v(xa.in)=1.35 v(xa.xop.ep)=0.62 v(xa.xop.en)=0.62 v(xa.xop.d1p)=1.54 v(xa.xop.d1n)=1.54
+.nodeset v(xb.ip)=1.35 v(xb.in)=1.35 v(xb.xop.ep)=0.62 v(xb.xop.en)=0.62 v(xb.xop.d1p)=1.54 v(xb.xop.d1n)=1.54
 
 .control
 set num_threads=1
 
 * operating point while integrating
 op
-let vce_p = v(xa.xop.cp) - v(xa.xop.tail)
-let vce_n = v(xa.xop.cn) - v(xa.xop.tail)
+let vce_p = v(xa.xop.cp) - v(xa.xop.ep)
+let vce_n = v(xa.xop.cn) - v(xa.xop.ep)
 let out_cm_v = (v(out_p) + v(out_n)) / 2
 let out_diff_v = v(out_p) - v(out_n)
 let collector_v = v(xa.xop.cp)
-let emitter_v = v(xa.xop.tail)
+let emitter_v = v(xa.xop.ep)
 let first_stage_v = v(xa.xop.d1p)
 let vdda_current_ma = -i(vdda) * 1000
 let vddd_current_ua = -i(vddd) * 1e6
@@ -73,7 +78,7 @@ let ti = -(1 - ix) / ix
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
-meas ac ugf_int when tdb=0 fall=last
+meas ac ugf_int when tdb=0 fall=1
 meas ac ph_int find tph at=ugf_int
 let pm_integrating_deg = 180 + ph_int
 let ugf_integrating_mhz = ugf_int / 1e6
@@ -83,7 +88,8 @@ print pm_integrating_deg ugf_integrating_mhz
 alter vena_a dc = 0
 alter vrst_a dc = logic_high
 op
-print v(out_p) v(out_n) v(xa.xop.cp) v(xa.xop.d1p)
+let reset_out_cm_v = (v(out_p) + v(out_n)) / 2
+print reset_out_cm_v
 alter iinject_p acmag = 0
 alter iinject_n acmag = 0
 alter vbreak_p acmag = 0.5
@@ -100,7 +106,7 @@ let ti = -(1 - ix) / ix
 let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
-meas ac ugf_rst when tdb=0 fall=last
+meas ac ugf_rst when tdb=0 fall=1
 meas ac ph_rst find tph at=ugf_rst
 meas ac gain_rst find tdb at=1e3
 let pm_reset_deg = 180 + ph_rst
@@ -112,5 +118,6 @@ print pm_reset_deg ugf_reset_mhz reset_loop_gain_db
 let phase_margin_deg = (ac2.pm_integrating_deg + pm_reset_deg - abs(ac2.pm_integrating_deg - pm_reset_deg)) / 2
 let unity_gain_mhz = (ac2.ugf_integrating_mhz + ugf_reset_mhz - abs(ac2.ugf_integrating_mhz - ugf_reset_mhz)) / 2
 print phase_margin_deg unity_gain_mhz
+rusage time
 .endc
 .end

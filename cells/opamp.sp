@@ -4,42 +4,47 @@
 * bias diode, 50 uA from the pin
 xmb0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2   $ unit mirror device, long for matching
 
-* input pair tail, 300 uA
-xmt tail ibias vss vss sg13_hv_nmos w=60u l=2u ng=12   $ six units
+* input pair tails, 150 uA a side
+xmtp ep ibias vss vss sg13_hv_nmos w=30u l=2u ng=6   $ three units
+xmtn en ibias vss vss sg13_hv_nmos w=30u l=2u ng=6
+
+* Degenerate the pair to about 2.3 mS. The bare npn13G2 pair gives 5.8 mS, more than the
+* second stage, and no Miller capacitor of sensible size then holds the phase margin.
+xre ep en vss rppd w=2u l=3.8u   $ 520 ohm
 
 * input pair, 16 npn13G2 a side; one instance a line so each draws its own mismatch
-xqp1 cp inp tail vss npn13G2 Nx=1
-xqp2 cp inp tail vss npn13G2 Nx=1
-xqp3 cp inp tail vss npn13G2 Nx=1
-xqp4 cp inp tail vss npn13G2 Nx=1
-xqp5 cp inp tail vss npn13G2 Nx=1
-xqp6 cp inp tail vss npn13G2 Nx=1
-xqp7 cp inp tail vss npn13G2 Nx=1
-xqp8 cp inp tail vss npn13G2 Nx=1
-xqp9 cp inp tail vss npn13G2 Nx=1
-xqp10 cp inp tail vss npn13G2 Nx=1
-xqp11 cp inp tail vss npn13G2 Nx=1
-xqp12 cp inp tail vss npn13G2 Nx=1
-xqp13 cp inp tail vss npn13G2 Nx=1
-xqp14 cp inp tail vss npn13G2 Nx=1
-xqp15 cp inp tail vss npn13G2 Nx=1
-xqp16 cp inp tail vss npn13G2 Nx=1
-xqn1 cn inn tail vss npn13G2 Nx=1
-xqn2 cn inn tail vss npn13G2 Nx=1
-xqn3 cn inn tail vss npn13G2 Nx=1
-xqn4 cn inn tail vss npn13G2 Nx=1
-xqn5 cn inn tail vss npn13G2 Nx=1
-xqn6 cn inn tail vss npn13G2 Nx=1
-xqn7 cn inn tail vss npn13G2 Nx=1
-xqn8 cn inn tail vss npn13G2 Nx=1
-xqn9 cn inn tail vss npn13G2 Nx=1
-xqn10 cn inn tail vss npn13G2 Nx=1
-xqn11 cn inn tail vss npn13G2 Nx=1
-xqn12 cn inn tail vss npn13G2 Nx=1
-xqn13 cn inn tail vss npn13G2 Nx=1
-xqn14 cn inn tail vss npn13G2 Nx=1
-xqn15 cn inn tail vss npn13G2 Nx=1
-xqn16 cn inn tail vss npn13G2 Nx=1
+xqp1 cp inp ep vss npn13G2 Nx=1
+xqp2 cp inp ep vss npn13G2 Nx=1
+xqp3 cp inp ep vss npn13G2 Nx=1
+xqp4 cp inp ep vss npn13G2 Nx=1
+xqp5 cp inp ep vss npn13G2 Nx=1
+xqp6 cp inp ep vss npn13G2 Nx=1
+xqp7 cp inp ep vss npn13G2 Nx=1
+xqp8 cp inp ep vss npn13G2 Nx=1
+xqp9 cp inp ep vss npn13G2 Nx=1
+xqp10 cp inp ep vss npn13G2 Nx=1
+xqp11 cp inp ep vss npn13G2 Nx=1
+xqp12 cp inp ep vss npn13G2 Nx=1
+xqp13 cp inp ep vss npn13G2 Nx=1
+xqp14 cp inp ep vss npn13G2 Nx=1
+xqp15 cp inp ep vss npn13G2 Nx=1
+xqp16 cp inp ep vss npn13G2 Nx=1
+xqn1 cn inn en vss npn13G2 Nx=1
+xqn2 cn inn en vss npn13G2 Nx=1
+xqn3 cn inn en vss npn13G2 Nx=1
+xqn4 cn inn en vss npn13G2 Nx=1
+xqn5 cn inn en vss npn13G2 Nx=1
+xqn6 cn inn en vss npn13G2 Nx=1
+xqn7 cn inn en vss npn13G2 Nx=1
+xqn8 cn inn en vss npn13G2 Nx=1
+xqn9 cn inn en vss npn13G2 Nx=1
+xqn10 cn inn en vss npn13G2 Nx=1
+xqn11 cn inn en vss npn13G2 Nx=1
+xqn12 cn inn en vss npn13G2 Nx=1
+xqn13 cn inn en vss npn13G2 Nx=1
+xqn14 cn inn en vss npn13G2 Nx=1
+xqn15 cn inn en vss npn13G2 Nx=1
+xqn16 cn inn en vss npn13G2 Nx=1
 
 * collector cascodes on vcas
 xmcp d1p vcas cp vss sg13_hv_nmos w=40u l=0.5u ng=8   $ wide, so the collectors sit high
@@ -63,10 +68,10 @@ xmkp outp cmc_in vss vss sg13_hv_nmos w=35u l=1u ng=7   $ seven times the CM amp
 xmkn outn cmc_in vss vss sg13_hv_nmos w=35u l=1u ng=7
 
 * Miller compensation
-xrzp d1p zp vss rppd w=1u l=2u
-xrzn d1n zn vss rppd w=1u l=2u
-xccp zp outp cap_cmim w=31.6u l=31.6u   $ 1.5 pF
-xccn zn outn cap_cmim w=31.6u l=31.6u
+xrzp d1p zp vss rppd w=1u l=3u   $ 810 ohm
+xrzn d1n zn vss rppd w=1u l=3u
+xccp zp outp cap_cmim w=22u l=22u   $ 0.73 pF
+xccn zn outn cap_cmim w=22u l=22u
 
 * common-mode amplifier
 xrs2p outp cm2 vss rppd w=0.5u l=195u   $ 100 kohm
