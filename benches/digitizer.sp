@@ -24,10 +24,8 @@ print power_analog_mw logic_estimate_mw power_mw
 * highest V_CE of any npn13G2
 let vce_ef_p = v(xdig.xef.col_p) - v(xdig.xef.emit_p)
 let vce_ef_n = v(xdig.xef.col_n) - v(xdig.xef.emit_n)
-meas tran vce1 max vce_ef_p
-meas tran vce2 max vce_ef_n
-let max_vce_v = max(vce1, vce2)
-print max_vce_v
+let vce_ef = (vce_ef_p + vce_ef_n) / 2 + abs(vce_ef_p - vce_ef_n) / 2
+meas tran max_vce_v max vce_ef
 rusage totcputime
 .endc
 .end

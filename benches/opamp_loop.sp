@@ -1,8 +1,10 @@
 opamp_loop: differential loop gain of the integrator slice, integrating and reset
 
-* supplies and references
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* One copy of the input network and both slices for each configuration, so that a single
+* operating point serves all four AC runs and no switch changes state between them.
+.subckt loop_pair out_p out_n fb_p fb_n vdda vddd ena_a=0 rst_a=0 ena_b=0 rst_b=0
+
+* references from refbuf
 vocm_source vocm_ideal 0 1.35
 rvocm vocm_ideal vocm 500   $ refbuf output impedance
 vcas_source vcas_ideal 0 2.25
@@ -17,63 +19,96 @@ rsource_p source_p in_p 50
 rsource_n source_n in_n 50
 xinput in_p in_n sum_p sum_n cm 0 input_network
 
-* slice under test, loop broken between out and fb
+* slice under test, its out/fb pair left open
 xa sum_p sum_n out_p out_n fb_p fb_n cmc_a cmc_a ena_a rst_a vocm vcas ibias_a vdda vddd 0 int_slice
-vbreak_p fb_p out_p dc 0 ac 0.5
-vbreak_n fb_n out_n dc 0 ac 0.5 180
-iinject_p 0 out_p dc 0 ac 0
-iinject_n 0 out_n dc 0 ac 0 180
 cnext_a_p out_p 0 0.3p   $ stand-in for the mux and follower
 cnext_a_n out_n 0 0.3p   $ stand-in for the mux and follower
 
-* other slice, held in reset with its steering switches open
+* other slice, loop closed
 xb sum_p sum_n outb_p outb_n outb_p outb_n cmc_b cmc_b ena_b rst_b vocm vcas ibias_b vdda vddd 0 int_slice
 cnext_b_p outb_p 0 0.3p   $ stand-in for the mux and follower
 cnext_b_n outb_n 0 0.3p   $ stand-in for the mux and follower
 
 * control levels through gate-drive resistance
-vena_a ena_a_ideal 0 {vddd}
-vrst_a rst_a_ideal 0 0
+vena_a ena_a_ideal 0 {ena_a}
+vrst_a rst_a_ideal 0 {rst_a}
+vena_b ena_b_ideal 0 {ena_b}
+vrst_b rst_b_ideal 0 {rst_b}
 rena_a ena_a_ideal ena_a 1k
 rrst_a rst_a_ideal rst_a 1k
-vena_b ena_b_ideal 0 0
-vrst_b rst_b_ideal 0 {vddd}
 rena_b ena_b_ideal ena_b 1k
 rrst_b rst_b_ideal rst_b 1k
+.ends loop_pair
 
-.csparam logic_high = {vddd}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 
-* The plain Newton solve converges here where gmin and source stepping wander off.
+* integrating: A steers the input, B is in reset
+xint int_out_p int_out_n int_fb_p int_fb_n vdda vddd loop_pair ena_a={vddd} rst_b={vddd}
+vbreak_int_p int_fb_p int_out_p dc 0 ac 0.5
+vbreak_int_n int_fb_n int_out_n dc 0 ac 0.5 180
+iinject_int_p 0 int_out_p dc 0 ac 0
+iinject_int_n 0 int_out_n dc 0 ac 0 180
+
+* reset: A is in reset, B steers the input
+xrst rst_out_p rst_out_n rst_fb_p rst_fb_n vdda vddd loop_pair rst_a={vddd} ena_b={vddd}
+vbreak_rst_p rst_fb_p rst_out_p dc 0 ac 0
+vbreak_rst_n rst_fb_n rst_out_n dc 0 ac 0 180
+iinject_rst_p 0 rst_out_p dc 0 ac 0
+iinject_rst_n 0 rst_out_n dc 0 ac 0 180
+
+* Start Newton near the operating point and give it more iterations. From the default start
+* the npn13G2 self-heating goes to NaN at every corner but tt, and gmin and source stepping fail.
 .option itl1=1000
-.nodeset v(out_p)=1.35 v(out_n)=1.35 v(outb_p)=1.35 v(outb_n)=1.35 v(fb_p)=1.35 v(fb_n)=1.35
-.nodeset v(xa.ip)=1.35 v(xa.in)=1.35 v(xa.xop.ep)=0.62 v(xa.xop.en)=0.62 v(xa.xop.d1p)=1.54 v(xa.xop.d1n)=1.54
-.nodeset v(xb.ip)=1.35 v(xb.in)=1.35 v(xb.xop.ep)=0.62 v(xb.xop.en)=0.62 v(xb.xop.d1p)=1.54 v(xb.xop.d1n)=1.54
+.nodeset v(int_fb_p)=1.35 v(int_fb_n)=1.35 v(rst_fb_p)=1.35 v(rst_fb_n)=1.35
+.nodeset v(int_out_p)=1.35 v(int_out_n)=1.35 v(xint.xa.ip)=1.35 v(xint.xa.in)=1.35 v(xint.xa.xop.ep)=0.6 v(xint.xa.xop.en)=0.6
+.nodeset v(xint.xa.xop.cp)=1.2 v(xint.xa.xop.cn)=1.2 v(xint.xa.xop.d1p)=1.55 v(xint.xa.xop.d1n)=1.55 v(xint.xa.xop.cm1)=1.55
+.nodeset v(xint.xa.xop.cm2)=1.35 v(xint.xa.xop.cmx)=1.3 v(xint.xa.xop.cmy)=1.3 v(xint.xa.xop.tcm)=0.35 v(xint.cmc_a)=1.0
+.nodeset v(xint.xa.ens)={vdd} v(xint.xa.ensb)=0 v(xint.xa.enx)=0 v(xint.xa.eny)={vdd} v(xint.xa.enab)=0
+.nodeset v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd} v(xint.xa.rsx)={vdd} v(xint.xa.rsy)=0 v(xint.xa.rstb)={vddd}
+.nodeset v(xint.outb_p)=1.35 v(xint.outb_n)=1.35 v(xint.xb.ip)=1.35 v(xint.xb.in)=1.35 v(xint.xb.xop.ep)=0.6 v(xint.xb.xop.en)=0.6
+.nodeset v(xint.xb.xop.cp)=1.2 v(xint.xb.xop.cn)=1.2 v(xint.xb.xop.d1p)=1.55 v(xint.xb.xop.d1n)=1.55 v(xint.xb.xop.cm1)=1.55
+.nodeset v(xint.xb.xop.cm2)=1.35 v(xint.xb.xop.cmx)=1.3 v(xint.xb.xop.cmy)=1.3 v(xint.xb.xop.tcm)=0.35 v(xint.cmc_b)=1.0
+.nodeset v(xint.xb.ens)=0 v(xint.xb.ensb)={vdd} v(xint.xb.enx)={vdd} v(xint.xb.eny)=0 v(xint.xb.enab)={vddd}
+.nodeset v(xint.xb.rss)={vdd} v(xint.xb.rssb)=0 v(xint.xb.rsx)=0 v(xint.xb.rsy)={vdd} v(xint.xb.rstb)=0
+.nodeset v(rst_out_p)=1.35 v(rst_out_n)=1.35 v(xrst.xa.ip)=1.35 v(xrst.xa.in)=1.35 v(xrst.xa.xop.ep)=0.6 v(xrst.xa.xop.en)=0.6
+.nodeset v(xrst.xa.xop.cp)=1.2 v(xrst.xa.xop.cn)=1.2 v(xrst.xa.xop.d1p)=1.55 v(xrst.xa.xop.d1n)=1.55 v(xrst.xa.xop.cm1)=1.55
+.nodeset v(xrst.xa.xop.cm2)=1.35 v(xrst.xa.xop.cmx)=1.3 v(xrst.xa.xop.cmy)=1.3 v(xrst.xa.xop.tcm)=0.35 v(xrst.cmc_a)=1.0
+.nodeset v(xrst.xa.ens)=0 v(xrst.xa.ensb)={vdd} v(xrst.xa.enx)={vdd} v(xrst.xa.eny)=0 v(xrst.xa.enab)={vddd}
+.nodeset v(xrst.xa.rss)={vdd} v(xrst.xa.rssb)=0 v(xrst.xa.rsx)=0 v(xrst.xa.rsy)={vdd} v(xrst.xa.rstb)=0
+.nodeset v(xrst.outb_p)=1.35 v(xrst.outb_n)=1.35 v(xrst.xb.ip)=1.35 v(xrst.xb.in)=1.35 v(xrst.xb.xop.ep)=0.6 v(xrst.xb.xop.en)=0.6
+.nodeset v(xrst.xb.xop.cp)=1.2 v(xrst.xb.xop.cn)=1.2 v(xrst.xb.xop.d1p)=1.55 v(xrst.xb.xop.d1n)=1.55 v(xrst.xb.xop.cm1)=1.55
+.nodeset v(xrst.xb.xop.cm2)=1.35 v(xrst.xb.xop.cmx)=1.3 v(xrst.xb.xop.cmy)=1.3 v(xrst.xb.xop.tcm)=0.35 v(xrst.cmc_b)=1.0
+.nodeset v(xrst.xb.ens)={vdd} v(xrst.xb.ensb)=0 v(xrst.xb.enx)=0 v(xrst.xb.eny)={vdd} v(xrst.xb.enab)=0
+.nodeset v(xrst.xb.rss)=0 v(xrst.xb.rssb)={vdd} v(xrst.xb.rsx)={vdd} v(xrst.xb.rsy)=0 v(xrst.xb.rstb)={vddd}
 
 .control
 set num_threads=1
 
-* operating point while integrating
+* operating point
 op
-let vce_p = v(xa.xop.cp) - v(xa.xop.ep)
-let vce_n = v(xa.xop.cn) - v(xa.xop.ep)
-let out_cm_v = (v(out_p) + v(out_n)) / 2
-let out_diff_v = v(out_p) - v(out_n)
-let collector_v = v(xa.xop.cp)
-let emitter_v = v(xa.xop.ep)
-let first_stage_v = v(xa.xop.d1p)
+let vce_p = v(xint.xa.xop.cp) - v(xint.xa.xop.ep)
+let vce_n = v(xint.xa.xop.cn) - v(xint.xa.xop.ep)
+let out_cm_v = (v(int_out_p) + v(int_out_n)) / 2
+let out_diff_v = v(int_out_p) - v(int_out_n)
+let reset_out_cm_v = (v(rst_out_p) + v(rst_out_n)) / 2
+let collector_v = v(xint.xa.xop.cp)
+let emitter_v = v(xint.xa.xop.ep)
+let first_stage_v = v(xint.xa.xop.d1p)
 let vdda_current_ma = -i(vdda) * 1000
-let vddd_current_ua = -i(vddd) * 1e6
-print out_cm_v out_diff_v vce_p vce_n collector_v emitter_v first_stage_v vdda_current_ma vddd_current_ua
+print out_cm_v out_diff_v reset_out_cm_v vce_p vce_n collector_v emitter_v first_stage_v vdda_current_ma
 
 * integrating, voltage then current injection
+alter vbreak_int_p acmag = 0.5
+alter vbreak_int_n acmag = 0.5
 ac dec 40 1k 10G
-let tv = -(v(out_p) - v(out_n)) / (v(fb_p) - v(fb_n))
-alter vbreak_p acmag = 0
-alter vbreak_n acmag = 0
-alter iinject_p acmag = 0.5
-alter iinject_n acmag = 0.5
+let tv = -(v(int_out_p) - v(int_out_n)) / (v(int_fb_p) - v(int_fb_n))
+alter vbreak_int_p acmag = 0
+alter vbreak_int_n acmag = 0
+alter iinject_int_p acmag = 0.5
+alter iinject_int_n acmag = 0.5
 ac dec 40 1k 10G
-let ix = -(i(vbreak_p) - i(vbreak_n))
+let ix = -(i(vbreak_int_p) - i(vbreak_int_n))
 let ti = -(1 - ix) / ix
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdb = db(t)
@@ -85,23 +120,18 @@ let ugf_integrating_mhz = ugf_int / 1e6
 print pm_integrating_deg ugf_integrating_mhz
 
 * reset
-alter vena_a dc = 0
-alter vrst_a dc = logic_high
-op
-let reset_out_cm_v = (v(out_p) + v(out_n)) / 2
-print reset_out_cm_v
-alter iinject_p acmag = 0
-alter iinject_n acmag = 0
-alter vbreak_p acmag = 0.5
-alter vbreak_n acmag = 0.5
+alter iinject_int_p acmag = 0
+alter iinject_int_n acmag = 0
+alter vbreak_rst_p acmag = 0.5
+alter vbreak_rst_n acmag = 0.5
 ac dec 40 1k 10G
-let tv = -(v(out_p) - v(out_n)) / (v(fb_p) - v(fb_n))
-alter vbreak_p acmag = 0
-alter vbreak_n acmag = 0
-alter iinject_p acmag = 0.5
-alter iinject_n acmag = 0.5
+let tv = -(v(rst_out_p) - v(rst_out_n)) / (v(rst_fb_p) - v(rst_fb_n))
+alter vbreak_rst_p acmag = 0
+alter vbreak_rst_n acmag = 0
+alter iinject_rst_p acmag = 0.5
+alter iinject_rst_n acmag = 0.5
 ac dec 40 1k 10G
-let ix = -(i(vbreak_p) - i(vbreak_n))
+let ix = -(i(vbreak_rst_p) - i(vbreak_rst_n))
 let ti = -(1 - ix) / ix
 let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let tdb = db(t)

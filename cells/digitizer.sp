@@ -9,10 +9,10 @@
 .subckt digitizer in_p in_n clk rst_n vbg vdda vddd vss
 
 * references and bias
-xref vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_ref cmc_ref fb_ref_p fb_ref_n vdda vddd vss refbuf
+xref vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_ref cmc_ref vrefp vrefn vdda vddd vss refbuf
 
 * interleaved integrators
-xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a rst_b vocm vcas ibias_a ibias_b vdda vddd vss integrator
+xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a_n rst_b_n vocm vcas ibias_a ibias_b vdda vddd vss integrator
 
 * sampling path and SAR
 xmux out_a_p out_a_n out_b_p out_b_n base_p base_n mux_a mux_b vdda vddd vss mux
@@ -24,15 +24,15 @@ cwire_comp comp vss 10f   $ estimated load: capture flop input and wire
 * conversion control under Icarus, with the routed logic's clock-to-output delay at the slow corner
 aread [rst_n clk comp] [d_rst_n d_clk d_comp] read_bridge
 .model read_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
-acontrol [d_rst_n d_clk d_comp] [d_ena_a d_ena_b d_rst_a d_rst_b d_mux_a d_mux_b d_smp d_en
+acontrol [d_rst_n d_clk d_comp] [d_ena_a d_ena_b d_rst_a_n d_rst_b_n d_mux_a d_mux_b d_smp d_en
 + d_bit_p6 d_bit_p5 d_bit_p4 d_bit_p3 d_bit_p2 d_bit_p1 d_bit_p0 d_bit_n6 d_bit_n5 d_bit_n4 d_bit_n3 d_bit_n2 d_bit_n1 d_bit_n0
 + code6 code5 code4 code3 code2 code1 code0 code_valid code_src] sar_control
 .model sar_control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_control.vvp"] delay=0.3n
 
 * 50 ps edges into the blocks' own inverters
-adrive [d_ena_a d_ena_b d_rst_a d_rst_b d_mux_a d_mux_b d_smp d_en
+adrive [d_ena_a d_ena_b d_rst_a_n d_rst_b_n d_mux_a d_mux_b d_smp d_en
 + d_bit_p6 d_bit_p5 d_bit_p4 d_bit_p3 d_bit_p2 d_bit_p1 d_bit_p0 d_bit_n6 d_bit_n5 d_bit_n4 d_bit_n3 d_bit_n2 d_bit_n1 d_bit_n0]
-+ [ena_a ena_b rst_a rst_b mux_a mux_b smp en
++ [ena_a ena_b rst_a_n rst_b_n mux_a mux_b smp en
 + bit_p6 bit_p5 bit_p4 bit_p3 bit_p2 bit_p1 bit_p0 bit_n6 bit_n5 bit_n4 bit_n3 bit_n2 bit_n1 bit_n0] drive_bridge
 .model drive_bridge dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 .ends digitizer

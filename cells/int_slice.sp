@@ -1,7 +1,7 @@
 * int_slice: one reset integrator of the interleaved pair
 .include "opamp.sp"
 
-.subckt int_slice sum_p sum_n out_p out_n fb_p fb_n cmc_out cmc_in ena rst vocm vcas ibias vdda vddd vss
+.subckt int_slice sum_p sum_n out_p out_n fb_p fb_n cmc_out cmc_in ena rst_n vocm vcas ibias vdda vddd vss
 
 * ena level shifter, 1.2 V to 2.5 V
 xmeni enab ena vss vss sg13_lv_nmos w=1u l=0.13u
@@ -15,10 +15,10 @@ xmeb1p ensb eny vdda vdda sg13_hv_pmos w=4u l=0.45u
 xmeb2n ens ensb vss vss sg13_hv_nmos w=2u l=0.45u
 xmeb2p ens ensb vdda vdda sg13_hv_pmos w=4u l=0.45u
 
-* rst level shifter, 1.2 V to 2.5 V
-xmrni rstb rst vss vss sg13_lv_nmos w=1u l=0.13u
-xmrpi rstb rst vddd vddd sg13_lv_pmos w=2u l=0.13u
-xmrdx rsx rst vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+* reset level shifter, 1.2 V to 2.5 V; the reset is active low so that a slice sits in reset while the control is low
+xmrni rstb rst_n vss vss sg13_lv_nmos w=1u l=0.13u
+xmrpi rstb rst_n vddd vddd sg13_lv_pmos w=2u l=0.13u
+xmrdx rsx rst_n vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 xmrdy rsy rstb vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 xmrux rsx rsy vdda vdda sg13_hv_pmos w=1u l=0.45u
 xmruy rsy rsx vdda vdda sg13_hv_pmos w=1u l=0.45u
@@ -38,10 +38,10 @@ xcip ip fb_n cap_cmim w=36.45u l=36.45u   $ 2.0 pF with the edge term
 xcin in fb_p cap_cmim w=36.45u l=36.45u
 
 * reset switches
-xmrnp ip rss fb_n vss sg13_hv_nmos w=4u l=0.45u ng=2
-xmrpp ip rssb fb_n vdda sg13_hv_pmos w=8u l=0.45u ng=2
-xmrnn in rss fb_p vss sg13_hv_nmos w=4u l=0.45u ng=2
-xmrpn in rssb fb_p vdda sg13_hv_pmos w=8u l=0.45u ng=2
+xmrnp ip rssb fb_n vss sg13_hv_nmos w=4u l=0.45u ng=2
+xmrpp ip rss fb_n vdda sg13_hv_pmos w=8u l=0.45u ng=2
+xmrnn in rssb fb_p vss sg13_hv_nmos w=4u l=0.45u ng=2
+xmrpn in rss fb_p vdda sg13_hv_pmos w=8u l=0.45u ng=2
 
 xop ip in out_p out_n vocm vcas ibias cmc_out cmc_in vdda vss opamp
 

@@ -1,9 +1,14 @@
 * refbuf: DAC references, vocm, vcas and the bias currents, all from vbg
 
-* unit resistor of the reference string and the feedback divider, 1.875 kohm
+* unit resistor of the reference string, 1.875 kohm
 .subckt refbuf_unit a b vss
 xr a b vss rppd w=2u l=14.15u
 .ends refbuf_unit
+
+* unit resistor of the feedback divider, 0.94 kohm, so the sense nodes stay fast
+.subckt refbuf_half a b vss
+xr a b vss rppd w=2u l=7.0u
+.ends refbuf_half
 
 .subckt refbuf vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_out cmc_in fb_p fb_n vdda vddd vss
 
@@ -22,6 +27,13 @@ xmbc ibias_cmp pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4
 * internal sink reference, 50 uA
 xmbn nbias pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4
 xmn0 nbias nbias vss vss sg13_hv_nmos w=20u l=2u ng=4
+xmbl nlow pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4
+xmn1 nlow nlow vss vss sg13_hv_nmos w=100u l=2u ng=10   $ low current density for the vrefn sink
+
+* bias line decoupling; the output nodes swing and would otherwise reach every
+* mirror through the gate-drain capacitance of the loads
+xcpbias vdda pbias cap_cmim w=51.6u l=51.6u   $ 4 pF
+xcnbias nbias vss cap_cmim w=36.5u l=36.5u    $ 2 pF
 
 * vcas regulator: vcas = 30/16 vbg, and the string below it gives every other level
 xmrt rtail nbias vss vss sg13_hv_nmos w=4u l=2u ng=1   $ 10 uA
@@ -66,29 +78,36 @@ xs29 s28 s29 vss refbuf_unit
 xs30 s29 vcas vss refbuf_unit
 xcvocm vocm vss cap_cmim w=36.5u l=36.5u   $ 2 pF, the tap is 27 kohm
 
+* tap decoupling; without it the fold nodes couple into the taps through the gate
+* capacitances and bypass the dominant pole of the common-mode loop
+xcrefhi ref_hi vss cap_cmim w=25.8u l=25.8u   $ 1 pF
+xcreflo ref_lo vss cap_cmim w=25.8u l=25.8u
+xcrefcm ref_cm vss cap_cmim w=25.8u l=25.8u
+xccasn casn vss cap_cmim w=36.5u l=36.5u      $ 2 pF
+
 * feedback divider, fb_p to fb_n in 8 + 6 + 8 units, so sense_p - sense_n = 3/11 (vrefp - vrefn)
-xd1 fb_p d1 vss refbuf_unit
-xd2 d1 d2 vss refbuf_unit
-xd3 d2 d3 vss refbuf_unit
-xd4 d3 d4 vss refbuf_unit
-xd5 d4 d5 vss refbuf_unit
-xd6 d5 d6 vss refbuf_unit
-xd7 d6 d7 vss refbuf_unit
-xd8 d7 sense_p vss refbuf_unit
-xd9 sense_p d9 vss refbuf_unit
-xd10 d9 d10 vss refbuf_unit
-xd11 d10 sense_cm vss refbuf_unit
-xd12 sense_cm d12 vss refbuf_unit
-xd13 d12 d13 vss refbuf_unit
-xd14 d13 sense_n vss refbuf_unit
-xd15 sense_n d15 vss refbuf_unit
-xd16 d15 d16 vss refbuf_unit
-xd17 d16 d17 vss refbuf_unit
-xd18 d17 d18 vss refbuf_unit
-xd19 d18 d19 vss refbuf_unit
-xd20 d19 d20 vss refbuf_unit
-xd21 d20 d21 vss refbuf_unit
-xd22 d21 fb_n vss refbuf_unit
+xd1 fb_p d1 vss refbuf_half
+xd2 d1 d2 vss refbuf_half
+xd3 d2 d3 vss refbuf_half
+xd4 d3 d4 vss refbuf_half
+xd5 d4 d5 vss refbuf_half
+xd6 d5 d6 vss refbuf_half
+xd7 d6 d7 vss refbuf_half
+xd8 d7 sense_p vss refbuf_half
+xd9 sense_p d9 vss refbuf_half
+xd10 d9 d10 vss refbuf_half
+xd11 d10 sense_cm vss refbuf_half
+xd12 sense_cm d12 vss refbuf_half
+xd13 d12 d13 vss refbuf_half
+xd14 d13 sense_n vss refbuf_half
+xd15 sense_n d15 vss refbuf_half
+xd16 d15 d16 vss refbuf_half
+xd17 d16 d17 vss refbuf_half
+xd18 d17 d18 vss refbuf_half
+xd19 d18 d19 vss refbuf_half
+xd20 d19 d20 vss refbuf_half
+xd21 d20 d21 vss refbuf_half
+xd22 d21 fb_n vss refbuf_half
 
 * error amplifier: two PMOS pairs into one folded cascode, balanced when
 * sense_p - sense_n = ref_hi - ref_lo
@@ -102,14 +121,14 @@ xmfn fold_n sense_n tail_f vdda sg13_hv_pmos w=24u l=2u ng=4
 * fold sinks, fixed part and the part that the common-mode amplifier steers
 xmsp fold_p nbias vss vss sg13_hv_nmos w=16u l=2u ng=4   $ 40 uA
 xmsn fold_n nbias vss vss sg13_hv_nmos w=16u l=2u ng=4
-xmkp fold_p cmc_in vss vss sg13_hv_nmos w=10u l=2u ng=2   $ 20 uA
-xmkn fold_n cmc_in vss vss sg13_hv_nmos w=10u l=2u ng=2
+xmkp fold_p cmc_in vss vss sg13_hv_nmos w=10u l=1u ng=2   $ 20 uA; short, so cmc_in carries little capacitance
+xmkn fold_n cmc_in vss vss sg13_hv_nmos w=10u l=1u ng=2
 
 * cascodes and loads; the follower bases are the high-impedance nodes
 xmcp base_p casn fold_p vss sg13_hv_nmos w=10u l=1u ng=2
 xmcn base_n casn fold_n vss sg13_hv_nmos w=10u l=1u ng=2
-xmlp base_p pbias vdda vdda sg13_hv_pmos w=10.4u l=2u ng=2   $ 20 uA
-xmln base_n pbias vdda vdda sg13_hv_pmos w=10.4u l=2u ng=2
+xmlp base_p pbias vdda vdda sg13_hv_pmos w=20.8u l=4u ng=4   $ 20 uA, long for output resistance
+xmln base_n pbias vdda vdda sg13_hv_pmos w=20.8u l=4u ng=4
 
 * dominant pole at the bases, so the follower pole with the decoupling comes second
 xcxp base_p vss cap_cmim w=18.3u l=18.3u   $ 0.5 pF
@@ -117,17 +136,21 @@ xcxn base_n vss cap_cmim w=18.3u l=18.3u
 
 * common-mode amplifier: the divider mid-point against ref_cm
 xmct tail_c pbias vdda vdda sg13_hv_pmos w=10.4u l=2u ng=2   $ 20 uA
-xmc1 vss sense_cm tail_c vdda sg13_hv_pmos w=12u l=2u ng=2
-xmc2 cmc_out ref_cm tail_c vdda sg13_hv_pmos w=12u l=2u ng=2
-xmcd cmc_out cmc_out vss vss sg13_hv_nmos w=5u l=2u ng=1
+xmc1 cmd sense_cm tail_c vdda sg13_hv_pmos w=24u l=1u ng=4   $ wide for gain, near weak inversion
+xmc2 cmc_out ref_cm tail_c vdda sg13_hv_pmos w=24u l=1u ng=4
+xmcd cmc_out cmc_out vss vss sg13_hv_nmos w=5u l=1u ng=1   $ steered sinks are 2 x this diode
+xmce cmd cmd vss vss sg13_hv_nmos w=5u l=1u ng=1   $ dummy diode, equal drain voltages keep the pair free of offset
 
-* followers, collectors cascoded on vcas
+* followers
+* The vrefp base sits at 1.65 to 1.75 V, and a cascode on vcas cannot lift its source above
+* about 1.2 V against its body effect, so that collector drops 0.5 V in a resistor instead.
 xqfp colp base_p vrefp vss npn13G2 Nx=1
 xqfn coln base_n vrefn vss npn13G2 Nx=1
-xmfcp vdda vcas colp vss sg13_hv_nmos w=20u l=0.45u ng=4
+xrcp vdda colp vss rppd w=4u l=15.1u   $ 1 kohm, V_CE 1.33 V at 2.625 V
 xmfcn vdda vcas coln vss sg13_hv_nmos w=20u l=0.45u ng=4
-xrep vrefp vss vss rppd w=4u l=24.3u   $ 1.6 kohm, 0.5 mA
-xren vrefn vss vss rppd w=4u l=7.4u    $ 500 ohm, 0.5 mA
+xmep vrefp nbias vss vss sg13_hv_nmos w=200u l=2u ng=20   $ 0.5 mA
+* A resistor here would load the vrefn base with only beta x 500 ohm and cost 20 dB of loop gain.
+xmen vrefn nlow vss vss sg13_hv_nmos w=1000u l=2u ng=100   $ 0.5 mA at 0.12 V saturation, so it stays a current source at 0.25 V
 
 * decoupling, mostly between the references where it counts twice
 xcb1 vrefp vrefn cap_cmim w=75u l=75u   $ 8.4 pF each
@@ -137,12 +160,10 @@ xcb4 vrefp vrefn cap_cmim w=75u l=75u
 xcb5 vrefp vrefn cap_cmim w=75u l=75u
 xcb6 vrefp vrefn cap_cmim w=75u l=75u
 xcb7 vrefp vrefn cap_cmim w=75u l=75u
-xcp1 vrefp vss cap_cmim w=75u l=75u
-xcp2 vrefp vss cap_cmim w=75u l=75u
-xcp3 vrefp vss cap_cmim w=75u l=75u
+xcb8 vrefp vrefn cap_cmim w=75u l=75u
+xcb9 vrefp vrefn cap_cmim w=75u l=75u
+xcp1 vrefp vss cap_cmim w=75u l=75u   $ little to vss, so the common-mode follower pole stays high
 xcn1 vrefn vss cap_cmim w=75u l=75u
-xcn2 vrefn vss cap_cmim w=75u l=75u
-xcn3 vrefn vss cap_cmim w=75u l=75u
 
 * estimated wire loads
 cwire_vrefp vrefp vss 100f   $ estimated wire load, rails to both DACs

@@ -3,7 +3,8 @@
 // integrator integrates (A in even windows). Phase 0 samples the finished integrator onto the DAC with
 // the mid code already on the bottom plates; phases 1 to 7 each test one bit, MSB first, and the code is
 // registered at the next phase 0. An asynchronous rst_n holds both integrators in reset, and the first two
-// codes after its release are not flagged valid.
+// codes after its release are not flagged valid. The integrator resets are active low, so that the slices
+// sit in reset whenever the control outputs are low.
 `timescale 1ps/1ps
 
 module sar_control (
@@ -12,8 +13,8 @@ module sar_control (
     input  logic       comp,
     output logic       ena_a,
     output logic       ena_b,
-    output logic       rst_a,
-    output logic       rst_b,
+    output logic       rst_a_n,
+    output logic       rst_b_n,
     output logic       mux_a,
     output logic       mux_b,
     output logic       smp,
@@ -89,8 +90,8 @@ module sar_control (
         if (!rst_n) begin
             ena_a <= 1'b1;
             ena_b <= 1'b0;
-            rst_a <= 1'b1;
-            rst_b <= 1'b1;
+            rst_a_n <= 1'b0;
+            rst_b_n <= 1'b0;
             mux_a <= 1'b0;
             mux_b <= 1'b0;
             smp   <= 1'b0;
@@ -98,8 +99,8 @@ module sar_control (
         end else begin
             ena_a <= !next_window;
             ena_b <= next_window;
-            rst_a <= next_window && (next_phase >= 3'd3) && (next_phase <= 3'd6);
-            rst_b <= !next_window && (next_phase >= 3'd3) && (next_phase <= 3'd6);
+            rst_a_n <= !(next_window && (next_phase >= 3'd3) && (next_phase <= 3'd6));
+            rst_b_n <= !(!next_window && (next_phase >= 3'd3) && (next_phase <= 3'd6));
             mux_a <= next_window ? (next_phase <= 3'd1) : (next_phase >= 3'd2);
             mux_b <= next_window ? (next_phase >= 3'd2) : (next_phase <= 3'd1);
             smp   <= (next_phase == 3'd0);
