@@ -36,7 +36,7 @@ logic-reset: build/logic/reset.vvp
 test: all
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|*/scratch.toml) continue;; esac; \
+		case $$config in *.limits.toml|*/scratch*.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "Pending (signoff/pending):"

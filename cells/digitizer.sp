@@ -15,7 +15,7 @@ xref vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_ref cmc_re
 xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a_n rst_b_n vocm vcas ibias_a ibias_b vdda vddd vss integrator
 
 * sampling path and SAR
-xmux out_a_p out_a_n out_b_p out_b_n base_p base_n mux_a mux_b vdda vddd vss mux
+xmux out_a_p out_a_n out_b_p out_b_n base_p base_n mux_a mux_b vocm vdda vddd vss mux
 xef base_p base_n top_p top_n smp vcas ibias_ef vdda vddd vss emitter_follower
 xdac top_p top_n bit_p6 bit_p5 bit_p4 bit_p3 bit_p2 bit_p1 bit_p0 bit_n6 bit_n5 bit_n4 bit_n3 bit_n2 bit_n1 bit_n0 vrefp vrefn vddd vss sar_dac
 xcmp top_p top_n clk en comp comp_b ibias_cmp vdda vddd vss comparator
@@ -34,5 +34,5 @@ adrive [d_ena_a d_ena_b d_rst_a_n d_rst_b_n d_mux_a d_mux_b d_smp d_en
 + d_bit_p6 d_bit_p5 d_bit_p4 d_bit_p3 d_bit_p2 d_bit_p1 d_bit_p0 d_bit_n6 d_bit_n5 d_bit_n4 d_bit_n3 d_bit_n2 d_bit_n1 d_bit_n0]
 + [ena_a ena_b rst_a_n rst_b_n mux_a mux_b smp en
 + bit_p6 bit_p5 bit_p4 bit_p3 bit_p2 bit_p1 bit_p0 bit_n6 bit_n5 bit_n4 bit_n3 bit_n2 bit_n1 bit_n0] drive_bridge
-.model drive_bridge dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
+.model drive_bridge dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=50p t_fall=50p)
 .ends digitizer
