@@ -2,7 +2,7 @@ opamp_loop: differential loop gain of the integrator slice, integrating and rese
 
 * One copy of the input network and both slices for each configuration, so that a single
 * operating point serves all four AC runs and no switch changes state between them.
-.subckt loop_pair out_p out_n fb_p fb_n vdda vddd ena_a=0 rst_a=0 ena_b=0 rst_b=0
+.subckt loop_pair out_p out_n fb_p fb_n vdda vddd ena_a=0 rst_a_n=0 ena_b=0 rst_b_n=0
 
 * references from refbuf
 vocm_source vocm_ideal 0 1.35
@@ -20,38 +20,38 @@ rsource_n source_n in_n 50
 xinput in_p in_n sum_p sum_n cm 0 input_network
 
 * slice under test, its out/fb pair left open
-xa sum_p sum_n out_p out_n fb_p fb_n cmc_a cmc_a ena_a rst_a vocm vcas ibias_a vdda vddd 0 int_slice
+xa sum_p sum_n out_p out_n fb_p fb_n cmc_a cmc_a ena_a rst_a_n vocm vcas ibias_a vdda vddd 0 int_slice
 cnext_a_p out_p 0 0.3p   $ stand-in for the mux and follower
 cnext_a_n out_n 0 0.3p   $ stand-in for the mux and follower
 
 * other slice, loop closed
-xb sum_p sum_n outb_p outb_n outb_p outb_n cmc_b cmc_b ena_b rst_b vocm vcas ibias_b vdda vddd 0 int_slice
+xb sum_p sum_n outb_p outb_n outb_p outb_n cmc_b cmc_b ena_b rst_b_n vocm vcas ibias_b vdda vddd 0 int_slice
 cnext_b_p outb_p 0 0.3p   $ stand-in for the mux and follower
 cnext_b_n outb_n 0 0.3p   $ stand-in for the mux and follower
 
 * control levels through gate-drive resistance
 vena_a ena_a_ideal 0 {ena_a}
-vrst_a rst_a_ideal 0 {rst_a}
+vrst_a rst_a_ideal 0 {rst_a_n}
 vena_b ena_b_ideal 0 {ena_b}
-vrst_b rst_b_ideal 0 {rst_b}
+vrst_b rst_b_ideal 0 {rst_b_n}
 rena_a ena_a_ideal ena_a 1k
-rrst_a rst_a_ideal rst_a 1k
+rrst_a rst_a_ideal rst_a_n 1k
 rena_b ena_b_ideal ena_b 1k
-rrst_b rst_b_ideal rst_b 1k
+rrst_b rst_b_ideal rst_b_n 1k
 .ends loop_pair
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * integrating: A steers the input, B is in reset
-xint int_out_p int_out_n int_fb_p int_fb_n vdda vddd loop_pair ena_a={vddd} rst_b={vddd}
+xint int_out_p int_out_n int_fb_p int_fb_n vdda vddd loop_pair ena_a={vddd} rst_a_n={vddd}
 vbreak_int_p int_fb_p int_out_p dc 0 ac 0.5
 vbreak_int_n int_fb_n int_out_n dc 0 ac 0.5 180
 iinject_int_p 0 int_out_p dc 0 ac 0
 iinject_int_n 0 int_out_n dc 0 ac 0 180
 
 * reset: A is in reset, B steers the input
-xrst rst_out_p rst_out_n rst_fb_p rst_fb_n vdda vddd loop_pair rst_a={vddd} ena_b={vddd}
+xrst rst_out_p rst_out_n rst_fb_p rst_fb_n vdda vddd loop_pair ena_b={vddd} rst_b_n={vddd}
 vbreak_rst_p rst_fb_p rst_out_p dc 0 ac 0
 vbreak_rst_n rst_fb_n rst_out_n dc 0 ac 0 180
 iinject_rst_p 0 rst_out_p dc 0 ac 0
@@ -65,22 +65,22 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 .nodeset v(xint.xa.xop.cp)=1.2 v(xint.xa.xop.cn)=1.2 v(xint.xa.xop.d1p)=1.55 v(xint.xa.xop.d1n)=1.55 v(xint.xa.xop.cm1)=1.55
 .nodeset v(xint.xa.xop.cm2)=1.35 v(xint.xa.xop.cmx)=1.3 v(xint.xa.xop.cmy)=1.3 v(xint.xa.xop.tcm)=0.35 v(xint.cmc_a)=1.0
 .nodeset v(xint.xa.ens)={vdd} v(xint.xa.ensb)=0 v(xint.xa.enx)=0 v(xint.xa.eny)={vdd} v(xint.xa.enab)=0
-.nodeset v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd} v(xint.xa.rsx)={vdd} v(xint.xa.rsy)=0 v(xint.xa.rstb)={vddd}
+.nodeset v(xint.xa.rss)={vdd} v(xint.xa.rssb)=0 v(xint.xa.rsx)=0 v(xint.xa.rsy)={vdd} v(xint.xa.rstb)=0
 .nodeset v(xint.outb_p)=1.35 v(xint.outb_n)=1.35 v(xint.xb.ip)=1.35 v(xint.xb.in)=1.35 v(xint.xb.xop.ep)=0.6 v(xint.xb.xop.en)=0.6
 .nodeset v(xint.xb.xop.cp)=1.2 v(xint.xb.xop.cn)=1.2 v(xint.xb.xop.d1p)=1.55 v(xint.xb.xop.d1n)=1.55 v(xint.xb.xop.cm1)=1.55
 .nodeset v(xint.xb.xop.cm2)=1.35 v(xint.xb.xop.cmx)=1.3 v(xint.xb.xop.cmy)=1.3 v(xint.xb.xop.tcm)=0.35 v(xint.cmc_b)=1.0
 .nodeset v(xint.xb.ens)=0 v(xint.xb.ensb)={vdd} v(xint.xb.enx)={vdd} v(xint.xb.eny)=0 v(xint.xb.enab)={vddd}
-.nodeset v(xint.xb.rss)={vdd} v(xint.xb.rssb)=0 v(xint.xb.rsx)=0 v(xint.xb.rsy)={vdd} v(xint.xb.rstb)=0
+.nodeset v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd} v(xint.xb.rsx)={vdd} v(xint.xb.rsy)=0 v(xint.xb.rstb)={vddd}
 .nodeset v(rst_out_p)=1.35 v(rst_out_n)=1.35 v(xrst.xa.ip)=1.35 v(xrst.xa.in)=1.35 v(xrst.xa.xop.ep)=0.6 v(xrst.xa.xop.en)=0.6
 .nodeset v(xrst.xa.xop.cp)=1.2 v(xrst.xa.xop.cn)=1.2 v(xrst.xa.xop.d1p)=1.55 v(xrst.xa.xop.d1n)=1.55 v(xrst.xa.xop.cm1)=1.55
 .nodeset v(xrst.xa.xop.cm2)=1.35 v(xrst.xa.xop.cmx)=1.3 v(xrst.xa.xop.cmy)=1.3 v(xrst.xa.xop.tcm)=0.35 v(xrst.cmc_a)=1.0
 .nodeset v(xrst.xa.ens)=0 v(xrst.xa.ensb)={vdd} v(xrst.xa.enx)={vdd} v(xrst.xa.eny)=0 v(xrst.xa.enab)={vddd}
-.nodeset v(xrst.xa.rss)={vdd} v(xrst.xa.rssb)=0 v(xrst.xa.rsx)=0 v(xrst.xa.rsy)={vdd} v(xrst.xa.rstb)=0
+.nodeset v(xrst.xa.rss)=0 v(xrst.xa.rssb)={vdd} v(xrst.xa.rsx)={vdd} v(xrst.xa.rsy)=0 v(xrst.xa.rstb)={vddd}
 .nodeset v(xrst.outb_p)=1.35 v(xrst.outb_n)=1.35 v(xrst.xb.ip)=1.35 v(xrst.xb.in)=1.35 v(xrst.xb.xop.ep)=0.6 v(xrst.xb.xop.en)=0.6
 .nodeset v(xrst.xb.xop.cp)=1.2 v(xrst.xb.xop.cn)=1.2 v(xrst.xb.xop.d1p)=1.55 v(xrst.xb.xop.d1n)=1.55 v(xrst.xb.xop.cm1)=1.55
 .nodeset v(xrst.xb.xop.cm2)=1.35 v(xrst.xb.xop.cmx)=1.3 v(xrst.xb.xop.cmy)=1.3 v(xrst.xb.xop.tcm)=0.35 v(xrst.cmc_b)=1.0
 .nodeset v(xrst.xb.ens)={vdd} v(xrst.xb.ensb)=0 v(xrst.xb.enx)=0 v(xrst.xb.eny)={vdd} v(xrst.xb.enab)=0
-.nodeset v(xrst.xb.rss)=0 v(xrst.xb.rssb)={vdd} v(xrst.xb.rsx)={vdd} v(xrst.xb.rsy)=0 v(xrst.xb.rstb)={vddd}
+.nodeset v(xrst.xb.rss)={vdd} v(xrst.xb.rssb)=0 v(xrst.xb.rsx)=0 v(xrst.xb.rsy)={vdd} v(xrst.xb.rstb)=0
 
 .control
 set num_threads=1

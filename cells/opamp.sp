@@ -76,6 +76,8 @@ xccn zn outn cap_cmim w=22u l=22u
 * common-mode amplifier
 xrs2p outp cm2 vss rppd w=0.5u l=195u   $ 100 kohm
 xrs2n outn cm2 vss rppd w=0.5u l=195u
+xcs2p outp cm2 cap_cmim w=8.2u l=8.2u   $ 0.1 pF; its zero cancels the sense pole that the CM amplifier's gate makes with 50 kohm
+xcs2n outn cm2 cap_cmim w=8.2u l=8.2u
 xmct tcm ibias vss vss sg13_hv_nmos w=20u l=2u ng=4   $ 100 uA
 xmc1 cmx cm2 tcm vss sg13_hv_nmos w=10u l=1u ng=2
 xmc2 cmy vocm tcm vss sg13_hv_nmos w=10u l=1u ng=2
