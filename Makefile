@@ -6,7 +6,7 @@ CONFIG := signoff/joist_tally.toml
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset
+.PHONY: all test pattern signoff clean logic-bench logic-reset start
 
 all: build/rtl/sar_control.vvp $(PATTERNS)
 
@@ -46,6 +46,11 @@ test: all
 pattern: all
 	$(SIGNOFF) sim $(CONFIG) digitizer --corner tt | tee build/pattern.log
 	grep -h "^window\|min_step\|lowest_code\|highest_code" build/signoff/joist_tally.sim.digitizer/spec/digitizer/tt/post.log
+
+# start file of the mismatch runs, from the whole circuit's operating point at tt; rerun after a cell changes
+start: all
+	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner tt
+	$(PYTHON) -m joist_tally.nodesets build/signoff/operating_point.sim.operating_point/spec/operating_point/tt/operating_point.txt --out benches/start_tt.sp
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -154,6 +154,7 @@ echo "kickback_overdrive_diff_mv = $&kickback_overdrive_diff_mv"
 echo "comparator_power_mw = $&comparator_power_mw"
 echo "vdda_current_ua = $&vdda_current_ua"
 echo "vddd_current_ua = $&vddd_current_ua"
+rusage totalcputime
 .endc
 
 .end

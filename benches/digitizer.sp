@@ -3,9 +3,10 @@ joist-tally digitizer: impulse counts 0 to 8 through the whole circuit
 .include "$ROOT/cells/digitizer.sp"
 
 .include "$ROOT/benches/drive.sp"
+.include "$ROOT/benches/start_hand.sp"
 .include "$ROOT/build/patterns/digitizer.sp"
 
-.save i(vvdda) i(vvddd) v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
+.save i(vvdda) i(vvddd) v(xdig.xint.xa.ens) v(xdig.xint.xb.ens) v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
 
 .control
 set num_threads=1
@@ -21,11 +22,18 @@ let logic_estimate_mw = 1.2
 let power_mw = power_analog_mw + logic_estimate_mw
 print power_analog_mw logic_estimate_mw power_mw
 
+* Clock edge to window, taken where A's steering switches close and B's open, halfway between
+* the two gate crossings; window 2 starts on the clock edge at 49.097 ns
+meas tran a_closes when v(xdig.xint.xa.ens)={vdd_cs/2} rise=1 td=40n
+meas tran b_opens when v(xdig.xint.xb.ens)={vdd_cs/2} fall=1 td=40n
+let t_w_ns = ((a_closes + b_opens) / 2 - 49.097e-9) * 1e9
+print t_w_ns
+
 * highest V_CE of any npn13G2
 let vce_ef_p = v(xdig.xef.col_p) - v(xdig.xef.emit_p)
 let vce_ef_n = v(xdig.xef.col_n) - v(xdig.xef.emit_n)
 let vce_ef = (vce_ef_p + vce_ef_n) / 2 + abs(vce_ef_p - vce_ef_n) / 2
 meas tran max_vce_v max vce_ef
-rusage totcputime
+rusage totalcputime
 .endc
 .end

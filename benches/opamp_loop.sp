@@ -149,5 +149,6 @@ let phase_margin_deg = (ac2.pm_integrating_deg + pm_reset_deg - abs(ac2.pm_integ
 let unity_gain_mhz = (ac2.ugf_integrating_mhz + ugf_reset_mhz - abs(ac2.ugf_integrating_mhz - ugf_reset_mhz)) / 2
 print phase_margin_deg unity_gain_mhz
 rusage time
+rusage totalcputime
 .endc
 .end

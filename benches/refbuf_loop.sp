@@ -198,5 +198,6 @@ let startup_vref_diff_v = ds[n]
 let startup_ibias_a_ua = i(via_s)[n] * 1e6
 let startup_ibias_cmp_ua = i(vic_s)[n] * 1e6
 print startup_settle_us startup_vref_diff_v startup_ibias_a_ua startup_ibias_cmp_ua
+rusage totalcputime
 .endc
 .end

@@ -29,3 +29,48 @@ First code taken from the reset state
    The output register loaded a code on the first clock edge after rst_n, because the reset state
    sits in phase 7. That code counted as one of the two unflagged codes, so window 0 was flagged valid.
    A running flag now stops the load on that first edge, and the logic bench checks the valid window.
+
+Common-mode loop of the op-amp near its limit
+   The op-amp's common-mode loop first showed 43 degrees of phase margin in the reset configuration
+   and 52 degrees integrating (opamp_cmfb bench, tt, schematic). The 100 kohm sense resistors and the
+   gate of the common-mode amplifier made a pole near the 29 MHz crossover. A 0.1 pF cap_cmim across
+   each sense resistor puts a zero on that pole, and the margins are now 67 and 77 degrees.
+
+Follower bases left floating
+   With neither integrator selected (power-up, reset) the mux left the follower bases without a DC
+   path, and the whole-circuit operating point failed. A 200 kohm rhigh keeper from each mux output to
+   vocm now holds the bases, and the benches start Newton near the operating point with .nodeset lines,
+   because from the default start the npn13G2 self-heating runs away.
+
+Operating point lost in mismatch samples
+   The interleave bench failed its operating point in six of ten fixed-seed samples, although the
+   nominal circuit converged. The hand-set nodes covered the integrators and references only, and the
+   first Newton step of a sample drove the bias core transistor's self-heating to NaN. The mismatch
+   runs now start from every node of the nominal operating point (benches/start_tt.sp, written by
+   make start), and the samples converge.
+
+Window gain 22 % low
+   The first whole-circuit run at tt gave 0.27 V of integrated output for eight impulses, against the
+   planned 0.35 V, and the least count step was 5 codes. The steering switches (4 um hv NMOS with 8 um
+   hv PMOS) had about 1.4 kohm at 1.35 V, where the body effect weakens both, in series with the
+   9.15 kohm R_in. The switches are now four times wider (about 360 ohm) and R_in is trimmed to
+   8.7 kohm.
+
+Integrator reset left 7 % of the last window
+   After the gain fix the codes still scattered by about 2.5 codes around a straight fit of count and
+   slot position, and the scatter followed the sign of the same integrator's previous window. Each
+   integrator started its window at about 7 % of its last output. The reset switches were the same
+   narrow devices as the old steering switches, so ron C_int was about 2.8 ns against 8 ns of reset.
+   They are now four times wider too.
+
+Clock-to-window delay taken from the switch gates
+   The typical t_w was first put at the steering gates' crossing (1.11 ns at tt), but the codes then
+   gave the last slot of a window about 2 codes less than the first. An NMOS and a PMOS switch at
+   1.35 V only conduct near the ends of their gate swings, so the outgoing integrator stops taking
+   charge well before the gates cross. The typical t_w is now taken where the first and the last slot
+   weigh the same in a fit of the tt codes.
+
+StrongARM latch too slow at cold
+   The first comparator put a StrongARM latch behind the preamplifier and resolved 4 mV in 0.88 ns at
+   the cold corner (comparator bench, schematic), over the 0.7 ns row. It is now a double-tail latch,
+   whose integrating stage and latch each have their own current.

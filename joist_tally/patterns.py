@@ -19,9 +19,10 @@ CLOCK_START = 1e-9 + 25e-12
 RELEASE_EDGES = 8
 FIRST_WINDOW_EDGE = CLOCK_START + RELEASE_EDGES * BIT_PERIOD
 
-# Clock edge to integration window at the typical corner. The benches keep it at every corner,
-# so a corner's own shift shows up in the first- and last-slot patterns.
-TYPICAL_T_W = 0.6e-9
+# Clock edge to integration window at the typical corner (t_w_ns of the digitizer run at tt, on
+# the schematic). The benches keep it at every corner, so a corner's own shift shows up in the
+# first- and last-slot patterns.
+TYPICAL_T_W = 0.75e-9
 
 
 def slots(text):

@@ -1,0 +1,187 @@
+integrator_linearity: nine constant inputs across the full scale, end-point INL of slice A
+
+.include "$ROOT/cells/integrator.sp"
+
+* supplies
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+
+* references and bias from refbuf
+vvocm vocm_ideal 0 1.35
+rvocm vocm_ideal vocm 500   $ refbuf output impedance
+vvcas vcas_ideal 0 2.25
+rvcas vcas_ideal vcas 500   $ refbuf output impedance
+vvrefp vrefp_ideal 0 0.80
+rvrefp vrefp_ideal vrefp 25   $ refbuf follower
+cvrefp vrefp 0 45p            $ refbuf decoupling
+vvrefn vrefn_ideal 0 0.25
+rvrefn vrefn_ideal vrefn 25   $ refbuf follower
+cvrefn vrefn 0 45p            $ refbuf decoupling
+ibias_a vdda ibias_a dc 50u
+ibias_b vdda ibias_b dc 50u
+ibias_ef vdda ibias_ef dc 50u
+
+* timing: A integrates from start for one window, in every other window
+.param period=2.003n
+.param window={8 * period}
+.param cycle={2 * window}
+.param start={3 * period}
+.param change={start + window + 2.5 * period}
+.param edge=200p
+
+* Differential source levels, level i at (i - 4) * step + shift. The .control section sets step
+* and shift from a pilot run; the values here fit the typical gain.
+.param common_mode=1.35
+.param step=0.286
+.param shift=0
+.param level0={shift - 4 * step}
+.param level1={shift - 3 * step}
+.param level2={shift - 2 * step}
+.param level3={shift - step}
+.param level4={shift}
+.param level5={shift + step}
+.param level6={shift + 2 * step}
+.param level7={shift + 3 * step}
+.param level8={shift + 4 * step}
+
+* input: one level a cycle, changed in phase 2 of the window after A's, once A is sampled
+* Run order 0 8 1 7 2 6 3 5 4: the ends come first so that the pilot needs only two cycles, and
+* the alternation puts any residue of an incomplete reset into the INL instead of the gain.
+vsource_p src_p 0 pwl(0 {common_mode + level0 / 2}
++ {change} {common_mode + level0 / 2} {change + edge} {common_mode + level8 / 2}
++ {change + cycle} {common_mode + level8 / 2} {change + cycle + edge} {common_mode + level1 / 2}
++ {change + 2 * cycle} {common_mode + level1 / 2} {change + 2 * cycle + edge} {common_mode + level7 / 2}
++ {change + 3 * cycle} {common_mode + level7 / 2} {change + 3 * cycle + edge} {common_mode + level2 / 2}
++ {change + 4 * cycle} {common_mode + level2 / 2} {change + 4 * cycle + edge} {common_mode + level6 / 2}
++ {change + 5 * cycle} {common_mode + level6 / 2} {change + 5 * cycle + edge} {common_mode + level3 / 2}
++ {change + 6 * cycle} {common_mode + level3 / 2} {change + 6 * cycle + edge} {common_mode + level5 / 2}
++ {change + 7 * cycle} {common_mode + level5 / 2} {change + 7 * cycle + edge} {common_mode + level4 / 2})
+vsource_n src_n 0 pwl(0 {common_mode - level0 / 2}
++ {change} {common_mode - level0 / 2} {change + edge} {common_mode - level8 / 2}
++ {change + cycle} {common_mode - level8 / 2} {change + cycle + edge} {common_mode - level1 / 2}
++ {change + 2 * cycle} {common_mode - level1 / 2} {change + 2 * cycle + edge} {common_mode - level7 / 2}
++ {change + 3 * cycle} {common_mode - level7 / 2} {change + 3 * cycle + edge} {common_mode - level2 / 2}
++ {change + 4 * cycle} {common_mode - level2 / 2} {change + 4 * cycle + edge} {common_mode - level6 / 2}
++ {change + 5 * cycle} {common_mode - level6 / 2} {change + 5 * cycle + edge} {common_mode - level3 / 2}
++ {change + 6 * cycle} {common_mode - level3 / 2} {change + 6 * cycle + edge} {common_mode - level5 / 2}
++ {change + 7 * cycle} {common_mode - level5 / 2} {change + 7 * cycle + edge} {common_mode - level4 / 2})
+rsource_p src_p in_p 50
+rsource_n src_n in_n 50
+
+* control, 50 ps edges through gate-drive resistance
+* B stays in reset and takes the input current outside A's windows, so the summing nodes never float.
+vena_a ena_a_src 0 pulse(0 {vddd} {start} 50p 50p {window - 50p} {cycle})
+vena_b ena_b_src 0 pulse({vddd} 0 {start} 50p 50p {window - 50p} {cycle})
+vrst_a rst_a_src 0 pulse(0 {vddd} {start - period} 50p 50p {12 * period - 50p} {cycle})
+vrst_b rst_b_src 0 0
+vmux_a mux_a_src 0 pulse(0 {vddd} {start + 2 * period} 50p 50p {window - 50p} {cycle})
+vmux_b mux_b_src 0 pulse({vddd} 0 {start + 2 * period} 50p 50p {window - 50p} {cycle})
+vsmp smp_src 0 pulse(0 {vddd} {start} 50p 50p {period - 50p} {window})
+rena_a ena_a_src ena_a 1k
+rena_b ena_b_src ena_b 1k
+rrst_a rst_a_src rst_a_n 1k
+rrst_b rst_b_src rst_b_n 1k
+rmux_a mux_a_src mux_a 1k
+rmux_b mux_b_src mux_b 1k
+rsmp smp_src smp 1k
+
+* integrators and their load: mux, follower, sampling switch and DAC top plates at mid code
+xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a_n rst_b_n vocm vcas ibias_a ibias_b vdda vddd 0 integrator
+xmux out_a_p out_a_n out_b_p out_b_n base_p base_n mux_a mux_b vocm vdda vddd 0 mux
+xef base_p base_n top_p top_n smp vcas ibias_ef vdda vddd 0 emitter_follower
+xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vddd 0 sar_dac
+
+* Newton starts near the operating point: from the default start the npn13G2
+* self-heating of the op-amp input pairs runs away and gmin and source stepping fail
+.option itl1=1000
+.nodeset v(xint.xa.ip)=1.35 v(xint.xa.in)=1.35 v(xint.xa.xop.ep)=0.6 v(xint.xa.xop.en)=0.6 v(xint.xa.xop.cp)=1.2 v(xint.xa.xop.cn)=1.2
+.nodeset v(xint.xa.xop.d1p)=1.55 v(xint.xa.xop.d1n)=1.55 v(xint.xa.xop.cm1)=1.55 v(xint.xa.xop.cm2)=1.35 v(xint.xa.xop.cmx)=1.3 v(xint.xa.xop.cmy)=1.3 v(xint.xa.xop.tcm)=0.35
+.nodeset v(xint.xb.ip)=1.35 v(xint.xb.in)=1.35 v(xint.xb.xop.ep)=0.6 v(xint.xb.xop.en)=0.6 v(xint.xb.xop.cp)=1.2 v(xint.xb.xop.cn)=1.2
+.nodeset v(xint.xb.xop.d1p)=1.55 v(xint.xb.xop.d1n)=1.55 v(xint.xb.xop.cm1)=1.55 v(xint.xb.xop.cm2)=1.35 v(xint.xb.xop.cmx)=1.3 v(xint.xb.xop.cmy)=1.3 v(xint.xb.xop.tcm)=0.35
+.nodeset v(out_a_p)=1.35 v(out_a_n)=1.35 v(out_b_p)=1.35 v(out_b_n)=1.35 v(xint.cmc_a)=1.0 v(xint.cmc_b)=1.0
+.nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)={vdd} v(xint.xa.enx)={vdd} v(xint.xa.eny)=0 v(xint.xa.enab)={vddd}
+.nodeset v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd} v(xint.xa.rsx)={vdd} v(xint.xa.rsy)=0 v(xint.xa.rstb)={vddd}
+.nodeset v(xint.xb.ens)={vdd} v(xint.xb.ensb)=0 v(xint.xb.enx)=0 v(xint.xb.eny)={vdd} v(xint.xb.enab)=0
+.nodeset v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd} v(xint.xb.rsx)={vdd} v(xint.xb.rsy)=0 v(xint.xb.rstb)={vddd}
+.nodeset v(base_p)=1.36 v(base_n)=1.36 v(xef.emit_p)=0.5 v(xef.emit_n)=0.5 v(xef.col_p)=1.28 v(xef.col_n)=1.28
+.nodeset v(top_p)=0.5 v(top_n)=0.5 v(ibias_ef)=0.9
+
+* read times for the .control section
+.csparam pilot_step_cs={step}
+.csparam cycle_cs={cycle}
+.csparam before_cs={start - 100p}
+.csparam read_cs={start + window + 1.5 * period}
+.csparam middle_cs={start + window / 2}
+.csparam pilot_stop_cs={start + cycle + window + 2 * period}
+.csparam stop_cs={start + 8 * cycle + window + 2 * period}
+
+.save v(in_p) v(in_n) v(out_a_p) v(out_a_n) v(top_p) v(top_n)
+
+.control
+set num_threads=1
+
+* pilot: the two ends at the typical step
+tran 20p $&pilot_stop_cs 0 20p
+let output = v(out_a_p) - v(out_a_n)
+meas tran pilot_low find output at=$&read_cs
+let read_high = read_cs + cycle_cs
+meas tran pilot_high find output at=$&read_high
+let pilot_gain = (pilot_high - pilot_low) / (8 * pilot_step_cs)
+let pilot_offset = (pilot_high + pilot_low) / 2
+let new_step = 0.125 / pilot_gain
+let new_shift = -pilot_offset / pilot_gain
+alterparam step = $&new_step
+alterparam shift = $&new_shift
+rusage time
+reset
+
+* nine levels, run order 0 8 1 7 2 6 3 5 4
+tran 20p $&stop_cs 0 20p
+let output = v(out_a_p) - v(out_a_n)
+let pin = v(in_p) - v(in_n)
+let cycle_index = 0
+foreach level 0 8 1 7 2 6 3 5 4
+  let t_before = before_cs + cycle_index * cycle_cs
+  let t_read = read_cs + cycle_index * cycle_cs
+  meas tran start_{$level} find output at=$&t_before
+  meas tran held_{$level} find output at=$&t_read
+  let integrated_{$level} = held_{$level} - start_{$level}
+  let cycle_index = cycle_index + 1
+end
+let t_low = middle_cs
+let t_high = middle_cs + cycle_cs
+meas tran pin_low find pin at=$&t_low
+meas tran pin_high find pin at=$&t_high
+
+* full scale, gain and reset residue
+* Level 8 runs right after level 0, so its start shows what A's reset leaves of the -0.5 V end.
+let full_scale_low_v = held_0
+let full_scale_high_v = held_8
+let gain = (integrated_8 - integrated_0) / (pin_high - pin_low)
+let reset_residue_pct = 100 * abs(start_8 / held_0)
+print full_scale_low_v full_scale_high_v gain reset_residue_pct
+
+* end-point line of the integrated steps
+* Each window's own step is judged, output at the read less output at the window start, so the
+* reset residue above stays out of the INL.
+let worst = 0
+foreach level 0 1 2 3 4 5 6 7 8
+  let deviation = integrated_{$level} - integrated_0 - (integrated_8 - integrated_0) * $level / 8
+  let deviation_{$level}_mv = deviation * 1000
+  print deviation_{$level}_mv
+  let worst = (worst + abs(deviation) + abs(worst - abs(deviation))) / 2
+end
+
+* Print the figure only when both ends reach the full scale within 2 %; a short span would
+* judge the integrator over less than its range.
+let high_miss = abs(full_scale_high_v - 0.5)
+let low_miss = abs(full_scale_low_v + 0.5)
+if (high_miss < 0.01) & (low_miss < 0.01)
+  let inl_pct = worst * 100
+  print inl_pct
+else
+  echo "full scale missed by $&high_miss V at the top and $&low_miss V at the bottom, so no inl_pct"
+end
+rusage time
+.endc
+.end

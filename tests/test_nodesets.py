@@ -1,0 +1,33 @@
+import pytest
+
+from joist_tally import nodesets
+
+OPERATING_POINT = """vdda xdig.vocm xdig.xref.vrefp vvdda#branch xdig.xint.xa.xop.ep
+2.5 1.35 0.8044 -5.1e-3 0.6
+"""
+
+
+def test_node_voltages_keep_only_the_circuit_nodes():
+    voltages = nodesets.node_voltages(OPERATING_POINT, "xdig.")
+    assert voltages == [("xdig.vocm", 1.35), ("xdig.xref.vrefp", 0.8044), ("xdig.xint.xa.xop.ep", 0.6)]
+
+
+def test_nodeset_lines_carry_name_and_level():
+    lines = nodesets.nodeset_lines([("xdig.vocm", 1.35), ("xdig.vrefn", 0.2615)], per_line=1)
+    assert lines == [".nodeset v(xdig.vocm)=1.35", ".nodeset v(xdig.vrefn)=0.2615"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "xdig.vocm xdig.vrefp\n1.35\n",
+    "xdig.vocm\nabc\n",
+    "xdig.vocm\nnan\n",
+    "vdda\n2.5\n",
+])
+def test_a_garbled_operating_point_fails(text):
+    with pytest.raises(nodesets.StartError):
+        nodesets.node_voltages(text, "xdig.")
+
+
+def test_a_missing_file_fails(tmp_path):
+    assert nodesets.main([str(tmp_path / "none.txt"), "--out", str(tmp_path / "start.sp")]) == 1
