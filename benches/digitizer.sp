@@ -6,7 +6,10 @@ joist-tally digitizer: impulse counts 0 to 8 through the whole circuit
 .include "$ROOT/benches/start_hand.sp"
 .include "$ROOT/build/patterns/digitizer.sp"
 
-.save i(vvdda) i(vvddd) v(xdig.xint.xa.ens) v(xdig.xint.xb.ens) v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
+.save i(vvdda) i(vvddd) v(xdig.xint.xa.ens) v(xdig.xint.xb.ens)
+.save v(xdig.xref.pbias) v(xdig.xref.ecore) v(xdig.xref.colp) v(xdig.vrefp) v(xdig.xref.coln) v(xdig.vrefn)
+.save v(xdig.xint.xa.xop.cp) v(xdig.xint.xa.xop.ep) v(xdig.xint.xa.xop.cn) v(xdig.xint.xa.xop.en)
+.save v(xdig.xint.xb.xop.cp) v(xdig.xint.xb.xop.ep) v(xdig.xint.xb.xop.cn) v(xdig.xint.xb.xop.en) v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
 
 .control
 set num_threads=1
@@ -22,18 +25,32 @@ let logic_estimate_mw = 1.2
 let power_mw = power_analog_mw + logic_estimate_mw
 print power_analog_mw logic_estimate_mw power_mw
 
-* Clock edge to window, taken where A's steering switches close and B's open, halfway between
-* the two gate crossings; window 2 starts on the clock edge at 49.097 ns
+* Steering gates' crossing after the clock edge that starts window 2 (49.097 ns). The window
+* itself opens earlier, because the outgoing switches stop conducting well before the gates cross.
 meas tran a_closes when v(xdig.xint.xa.ens)={vdd_cs/2} rise=1 td=40n
 meas tran b_opens when v(xdig.xint.xb.ens)={vdd_cs/2} fall=1 td=40n
-let t_w_ns = ((a_closes + b_opens) / 2 - 49.097e-9) * 1e9
-print t_w_ns
+let steering_crossing_ns = ((a_closes + b_opens) / 2 - 49.097e-9) * 1e9
+print steering_crossing_ns
 
-* highest V_CE of any npn13G2
-let vce_ef_p = v(xdig.xef.col_p) - v(xdig.xef.emit_p)
-let vce_ef_n = v(xdig.xef.col_n) - v(xdig.xef.emit_n)
-let vce_ef = (vce_ef_p + vce_ef_n) / 2 + abs(vce_ef_p - vce_ef_n) / 2
-meas tran max_vce_v max vce_ef
+* highest V_CE of any npn13G2: bias core, reference followers, sampling followers and both op-amp pairs
+let vce_bias_core = v(xdig.xref.pbias) - v(xdig.xref.ecore)
+let vce_vrefp_buffer = v(xdig.xref.colp) - v(xdig.vrefp)
+let vce_vrefn_buffer = v(xdig.xref.coln) - v(xdig.vrefn)
+let vce_follower_p = v(xdig.xef.col_p) - v(xdig.xef.emit_p)
+let vce_follower_n = v(xdig.xef.col_n) - v(xdig.xef.emit_n)
+let vce_pair_a_p = v(xdig.xint.xa.xop.cp) - v(xdig.xint.xa.xop.ep)
+let vce_pair_a_n = v(xdig.xint.xa.xop.cn) - v(xdig.xint.xa.xop.en)
+let vce_pair_b_p = v(xdig.xint.xb.xop.cp) - v(xdig.xint.xb.xop.ep)
+let vce_pair_b_n = v(xdig.xint.xb.xop.cn) - v(xdig.xint.xb.xop.en)
+let max_vce_v = -1
+foreach device bias_core vrefp_buffer vrefn_buffer follower_p follower_n pair_a_p pair_a_n pair_b_p pair_b_n
+  meas tran vce_{$device}_v max vce_{$device}
+  let vce = vce_{$device}_v
+  if vce > max_vce_v
+    let max_vce_v = vce
+  end
+end
+print max_vce_v
 rusage totalcputime
 .endc
 .end

@@ -44,10 +44,11 @@ ibias_ef vdda ibias_ef dc 50u
 .param level7={shift + 3 * step}
 .param level8={shift + 4 * step}
 
-* input: one level a cycle, changed in phase 2 of the window after A's, once A is sampled
+* input: quiet for the operating point, then one level a cycle, changed in phase 2 of the window
+* after A's, once A is sampled
 * Run order 0 8 1 7 2 6 3 5 4: the ends come first so that the pilot needs only two cycles, and
-* the alternation puts any residue of an incomplete reset into the INL instead of the gain.
-vsource_p src_p 0 pwl(0 {common_mode + level0 / 2}
+* every later window follows one of the other sign, the hardest history for A's reset.
+vsource_p src_p 0 pwl(0 {common_mode} {period} {common_mode} {period + edge} {common_mode + level0 / 2}
 + {change} {common_mode + level0 / 2} {change + edge} {common_mode + level8 / 2}
 + {change + cycle} {common_mode + level8 / 2} {change + cycle + edge} {common_mode + level1 / 2}
 + {change + 2 * cycle} {common_mode + level1 / 2} {change + 2 * cycle + edge} {common_mode + level7 / 2}
@@ -56,7 +57,7 @@ vsource_p src_p 0 pwl(0 {common_mode + level0 / 2}
 + {change + 5 * cycle} {common_mode + level6 / 2} {change + 5 * cycle + edge} {common_mode + level3 / 2}
 + {change + 6 * cycle} {common_mode + level3 / 2} {change + 6 * cycle + edge} {common_mode + level5 / 2}
 + {change + 7 * cycle} {common_mode + level5 / 2} {change + 7 * cycle + edge} {common_mode + level4 / 2})
-vsource_n src_n 0 pwl(0 {common_mode - level0 / 2}
+vsource_n src_n 0 pwl(0 {common_mode} {period} {common_mode} {period + edge} {common_mode - level0 / 2}
 + {change} {common_mode - level0 / 2} {change + edge} {common_mode - level8 / 2}
 + {change + cycle} {common_mode - level8 / 2} {change + cycle + edge} {common_mode - level1 / 2}
 + {change + 2 * cycle} {common_mode - level1 / 2} {change + 2 * cycle + edge} {common_mode - level7 / 2}
@@ -108,6 +109,7 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 
 * read times for the .control section
 .csparam pilot_step_cs={step}
+.csparam pilot_shift_cs={shift}
 .csparam cycle_cs={cycle}
 .csparam before_cs={start - 100p}
 .csparam read_cs={start + window + 1.5 * period}
@@ -121,15 +123,22 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 set num_threads=1
 
 * pilot: the two ends at the typical step
+* Level 8 starts from what the reset left of level 0, so the new ends allow for that residue.
 tran 20p $&pilot_stop_cs 0 20p
 let output = v(out_a_p) - v(out_a_n)
-meas tran pilot_low find output at=$&read_cs
+let before_high = before_cs + cycle_cs
 let read_high = read_cs + cycle_cs
+meas tran pilot_start_low find output at=$&before_cs
+meas tran pilot_low find output at=$&read_cs
+meas tran pilot_start_high find output at=$&before_high
 meas tran pilot_high find output at=$&read_high
-let pilot_gain = (pilot_high - pilot_low) / (8 * pilot_step_cs)
-let pilot_offset = (pilot_high + pilot_low) / 2
-let new_step = 0.125 / pilot_gain
-let new_shift = -pilot_offset / pilot_gain
+let pilot_gain = (pilot_high - pilot_start_high - pilot_low + pilot_start_low) / (8 * pilot_step_cs)
+let pilot_offset = pilot_low - pilot_start_low - pilot_gain * (pilot_shift_cs - 4 * pilot_step_cs)
+let pilot_residue = pilot_start_high / pilot_low
+let lowest = (-0.5 - pilot_start_low - pilot_offset) / pilot_gain
+let highest = (0.5 + 0.5 * pilot_residue - pilot_offset) / pilot_gain
+let new_step = (highest - lowest) / 8
+let new_shift = lowest + 4 * new_step
 alterparam step = $&new_step
 alterparam shift = $&new_shift
 rusage time
