@@ -19,9 +19,10 @@ CLOCK_START = 1e-9 + 25e-12
 RELEASE_EDGES = 8
 FIRST_WINDOW_EDGE = CLOCK_START + RELEASE_EDGES * BIT_PERIOD
 
-# Clock edge to integration window at the typical corner (t_w_ns of the digitizer run at tt, on
-# the schematic). The benches keep it at every corner, so a corner's own shift shows up in the
-# first- and last-slot patterns.
+# Clock edge to integration window at the typical corner. It is set where the first and the last
+# slot of a window weigh the same in a least-squares fit of the digitizer codes at tt (schematic);
+# the steering gates cross later, at about 1.1 ns. The benches keep it at every corner, so a
+# corner's own shift shows up in the first- and last-slot patterns.
 TYPICAL_T_W = 0.75e-9
 
 
