@@ -47,10 +47,12 @@ pattern: all
 	$(SIGNOFF) sim $(CONFIG) digitizer --corner tt | tee build/pattern.log
 	grep -h "^window\|min_step\|lowest_code\|highest_code" build/signoff/joist_tally.sim.digitizer/spec/digitizer/tt/post.log
 
-# start file of the mismatch runs, from the whole circuit's operating point at tt; rerun after a cell changes
+# start files from the operating points at tt (whole circuit, op-amp loop pair); rerun after a cell changes
 start: all
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner tt
 	$(PYTHON) -m joist_tally.nodesets build/signoff/operating_point.sim.operating_point/spec/operating_point/tt/operating_point.txt --out benches/start_tt.sp
+	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
+	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" --out benches/start_loop_tt.sp
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

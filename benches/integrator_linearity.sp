@@ -107,6 +107,23 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 .nodeset v(base_p)=1.36 v(base_n)=1.36 v(xef.emit_p)=0.5 v(xef.emit_n)=0.5 v(xef.col_p)=1.28 v(xef.col_n)=1.28
 .nodeset v(top_p)=0.5 v(top_n)=0.5 v(ibias_ef)=0.9
 
+* The thermal nodes of every npn13G2 start at no temperature rise. Without them the operating
+* point at the slow corner still goes to NaN, even from the quiet input.
+.nodeset v(xint.xa.xop.xqp1.t)=0 v(xint.xa.xop.xqp2.t)=0 v(xint.xa.xop.xqp3.t)=0 v(xint.xa.xop.xqp4.t)=0 v(xint.xa.xop.xqp5.t)=0 v(xint.xa.xop.xqp6.t)=0 v(xint.xa.xop.xqp7.t)=0 v(xint.xa.xop.xqp8.t)=0
+.nodeset v(xint.xa.xop.xqp9.t)=0 v(xint.xa.xop.xqp10.t)=0 v(xint.xa.xop.xqp11.t)=0 v(xint.xa.xop.xqp12.t)=0 v(xint.xa.xop.xqp13.t)=0 v(xint.xa.xop.xqp14.t)=0 v(xint.xa.xop.xqp15.t)=0 v(xint.xa.xop.xqp16.t)=0
+.nodeset v(xint.xa.xop.xqn1.t)=0 v(xint.xa.xop.xqn2.t)=0 v(xint.xa.xop.xqn3.t)=0 v(xint.xa.xop.xqn4.t)=0 v(xint.xa.xop.xqn5.t)=0 v(xint.xa.xop.xqn6.t)=0 v(xint.xa.xop.xqn7.t)=0 v(xint.xa.xop.xqn8.t)=0
+.nodeset v(xint.xa.xop.xqn9.t)=0 v(xint.xa.xop.xqn10.t)=0 v(xint.xa.xop.xqn11.t)=0 v(xint.xa.xop.xqn12.t)=0 v(xint.xa.xop.xqn13.t)=0 v(xint.xa.xop.xqn14.t)=0 v(xint.xa.xop.xqn15.t)=0 v(xint.xa.xop.xqn16.t)=0
+.nodeset v(xint.xb.xop.xqp1.t)=0 v(xint.xb.xop.xqp2.t)=0 v(xint.xb.xop.xqp3.t)=0 v(xint.xb.xop.xqp4.t)=0 v(xint.xb.xop.xqp5.t)=0 v(xint.xb.xop.xqp6.t)=0 v(xint.xb.xop.xqp7.t)=0 v(xint.xb.xop.xqp8.t)=0
+.nodeset v(xint.xb.xop.xqp9.t)=0 v(xint.xb.xop.xqp10.t)=0 v(xint.xb.xop.xqp11.t)=0 v(xint.xb.xop.xqp12.t)=0 v(xint.xb.xop.xqp13.t)=0 v(xint.xb.xop.xqp14.t)=0 v(xint.xb.xop.xqp15.t)=0 v(xint.xb.xop.xqp16.t)=0
+.nodeset v(xint.xb.xop.xqn1.t)=0 v(xint.xb.xop.xqn2.t)=0 v(xint.xb.xop.xqn3.t)=0 v(xint.xb.xop.xqn4.t)=0 v(xint.xb.xop.xqn5.t)=0 v(xint.xb.xop.xqn6.t)=0 v(xint.xb.xop.xqn7.t)=0 v(xint.xb.xop.xqn8.t)=0
+.nodeset v(xint.xb.xop.xqn9.t)=0 v(xint.xb.xop.xqn10.t)=0 v(xint.xb.xop.xqn11.t)=0 v(xint.xb.xop.xqn12.t)=0 v(xint.xb.xop.xqn13.t)=0 v(xint.xb.xop.xqn14.t)=0 v(xint.xb.xop.xqn15.t)=0 v(xint.xb.xop.xqn16.t)=0
+.nodeset v(xef.xqp.t)=0 v(xef.xqn.t)=0
+
+* mux and follower gate drive: A and the sampling switches off, B selected
+.nodeset v(xmux.xlsa.x)=0 v(xmux.xlsa.x_b)={vdd} v(xmux.xlsa.in_b)={vddd} v(xmux.gate_a)={vdd} v(xmux.gate_a_off)=0
+.nodeset v(xmux.xlsb.x)={vdd} v(xmux.xlsb.x_b)=0 v(xmux.xlsb.in_b)=0 v(xmux.gate_b)=0 v(xmux.gate_b_off)={vdd}
+.nodeset v(xef.xls.x)=0 v(xef.xls.x_b)={vdd} v(xef.xls.in_b)={vddd} v(xef.gate_on)=0 v(xef.gate_off)={vdd}
+
 * read times for the .control section
 .csparam pilot_step_cs={step}
 .csparam pilot_shift_cs={shift}

@@ -60,6 +60,7 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 * Start Newton near the operating point and give it more iterations. From the default start
 * the npn13G2 self-heating goes to NaN at every corner but tt, and gmin and source stepping fail.
 .option itl1=1000
+.include "$ROOT/benches/start_loop_tt.sp"
 .nodeset v(int_fb_p)=1.35 v(int_fb_n)=1.35 v(rst_fb_p)=1.35 v(rst_fb_n)=1.35
 .nodeset v(int_out_p)=1.35 v(int_out_n)=1.35 v(xint.xa.ip)=1.35 v(xint.xa.in)=1.35 v(xint.xa.xop.ep)=0.6 v(xint.xa.xop.en)=0.6
 .nodeset v(xint.xa.xop.cp)=1.2 v(xint.xa.xop.cn)=1.2 v(xint.xa.xop.d1p)=1.55 v(xint.xa.xop.d1n)=1.55 v(xint.xa.xop.cm1)=1.55
@@ -85,8 +86,11 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 .control
 set num_threads=1
 
-* operating point
+* operating point, also kept for the start file
 op
+set wr_vecnames
+set wr_singlescale
+wrdata operating_point.txt all
 let vce_p = v(xint.xa.xop.cp) - v(xint.xa.xop.ep)
 let vce_n = v(xint.xa.xop.cn) - v(xint.xa.xop.ep)
 let out_cm_v = (v(int_out_p) + v(int_out_n)) / 2

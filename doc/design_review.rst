@@ -94,8 +94,13 @@ cases R1 to R5 below.
      - With a follower cut off (power-up, overrange) its cascode carries no current and the
        collector rises towards 1.55 V.
      - serious
-     - A small bleed current at every cascoded follower collector keeps the cascode conducting.
-     - max_vce_v of the digitizer run; powerup and overrange runs are pending
+     - A small bleed current at every cascoded follower collector keeps the cascode conducting,
+       and 200 kohm keepers hold the follower bases at vocm while neither integrator is selected.
+       The power-up run showed a second case: the vrefp follower of the reference buffer, whose
+       collector hangs from a 1 kohm resistor, reaches 2.2 V while its bias is still off. That one
+       is not fixed yet.
+     - max_vce_v of the digitizer run over every npn13G2 (row npn_vce) and of the powerup run
+       (the project's row npn_vce_powerup, pending); an overrange input is not run yet (pending)
    * - R5
      - power_mw leaves out the control logic, about 1.2 mW from VDDD.
      - moderate
