@@ -55,6 +55,7 @@ iinject_rst 0 rst_cmc_out dc 0 ac 0
 
 * operating point start, as in the differential loop bench
 .option itl1=1000
+.include "$ROOT/benches/start_cmfb_tt.sp"
 .nodeset v(xint.out_p)=1.35 v(xint.out_n)=1.35 v(xint.xa.ip)=1.35 v(xint.xa.in)=1.35 v(xint.xa.xop.ep)=0.6 v(xint.xa.xop.en)=0.6
 .nodeset v(xint.xa.xop.cp)=1.2 v(xint.xa.xop.cn)=1.2 v(xint.xa.xop.d1p)=1.55 v(xint.xa.xop.d1n)=1.55 v(xint.xa.xop.cm1)=1.55
 .nodeset v(xint.xa.xop.cm2)=1.35 v(xint.xa.xop.cmx)=1.3 v(xint.xa.xop.cmy)=1.3 v(xint.xa.xop.tcm)=0.35 v(int_cmc_out)=1.0 v(int_cmc_in)=1.0
@@ -81,6 +82,9 @@ set num_threads=1
 
 * operating point
 op
+set wr_vecnames
+set wr_singlescale
+wrdata operating_point.txt all
 let out_cm_v = (v(xint.out_p) + v(xint.out_n)) / 2
 let reset_out_cm_v = (v(xrst.out_p) + v(xrst.out_n)) / 2
 let cmc_v = v(int_cmc_out)
