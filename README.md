@@ -1,0 +1,95 @@
+# joist-tally
+
+joist-tally is an integrating digitizer IP for an IEEE 802.15.4a impulse-radio UWB receiver in IHP
+SG13G2. Two reset integrators take turns on the differential baseband with no dead time, each
+summing the eight 2 ns slots of one 16 ns window, and a 7-bit SAR ADC converts every finished window
+at 62.4 MS/s from the 499.2 MHz bit clock. Its main figure is a distinct, monotonic code for zero to
+eight received impulses. The analog blocks run from 2.5 V, and the latch, the DAC switches and the
+conversion control from 1.2 V.
+
+The design carries the published 250 nm SiGe integrating digitizer (Digel et al., "An Integrating
+Digitizer for an IR-UWB Receiver") into SG13G2. Its own technique is the steering of one shared
+input resistor pair between the two integrators: the resistor current always flows into one
+integrator or the other, and charge that arrives while the switches change over stays on the summing
+node and reaches the next integrator.
+
+```
+            +-------------------- int_slice A ----------------+
+ in_p/in_n  |  steer_a     opamp + C_int + reset      out_a    |      mux      emitter_follower      sar_dac       comparator
+ --50R--+-->|--o/o--> sum ------------------------> ----------|---> o/o ---+                        (top plates)
+        |   +-------------------------------------------------+           +--> npn EF ---o/o smp --> 2 x 128 C_u -->  preamp + latch --> comp
+ input_network (2 x 50R termination, shared R_in pair)                     |    (hv cascode)                                     |
+        |   +-------------------- int_slice B ----------------+           |                           ^ DAC bits       clk, en  v
+        +-->|--o/o--> sum ------------------------> out_b ----|---> o/o ---+                           |              sar_control (SV)
+            +-------------------------------------------------+                                      +-- code[6:0], code_valid, code_src
+ vbg --> refbuf --> vrefp, vrefn (DAC), vocm (integrator CM), vcas (cascode gates), ibias (all blocks)
+```
+
+## Results
+
+Every figure below comes from the transistor-level schematic in ngspice 45 with the kit's models;
+no layout is drawn or extracted yet. Each names the bench and corner of the `signoff sim` run that
+made it (2026-12-22). Rows that `signoff run` judges at the other corners, and everything not met
+yet, are in `signoff/pending`, which CI prints.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| count_step_typical | at least 6 codes | 9 codes | digitizer, tt |
+| count_step | at least 6 codes | 9 at tt, 4 at slow | digitizer, tt and slow |
+| count_lowest_code, count_highest_code | 1 to 126 | 17 to 109 at tt, 27 to 100 at slow | digitizer, tt and slow |
+| npn_vce | at most 1.5 V | 1.165 V at tt, 1.222 V at slow | digitizer, tt and slow |
+| power | at most 28 mW | 14.2 mW (13.0 mW simulated, 1.2 mW logic estimate) | digitizer, tt |
+| integrator_inl | at most 2 % | 0.015 % | integrator_linearity, tt |
+| opamp_phase_margin | at least 55 deg | 65.9 deg at tt, 59.1 deg at fast | opamp_loop |
+| opamp_unity_gain | at least 250 MHz | 272 MHz at tt, 223 MHz at slow | opamp_loop |
+| opamp_cmfb_phase_margin | at least 55 deg | 67.1 deg at tt, 63.4 deg at fast | opamp_cmfb |
+| interleave_match | at most 1 LSB | 1 LSB in 3 of the 10 samples | interleave, tt mismatch |
+| comparator_resolve | at most 0.7 ns | 0.38 ns at slow | comparator |
+| refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.3 and 61.8 deg at tt, 63.0 and 58.6 deg at fast | refbuf_loop |
+| powerup | at most 2 us | 0.62 us | powerup, tt |
+| npn_vce_powerup (own row) | at most 1.5 V | 2.20 V, vrefp follower | powerup, tt |
+
+The logic power in `power_mw` is an estimate for the routed conversion control at typical, added
+to the simulated supply currents because d_cosim draws none. It is printed apart as
+`logic_estimate_mw`. The Python model, the ENOB and model-agreement rows, the flow of the conversion
+control, the drawn slice and the datasheet are not built yet.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
+Icarus Verilog 13, GNU make and Python 3 with pytest. `signoff run` ends with one verdict line, and
+only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+
+## Use
+
+    make pattern    # the built-in pattern through the whole circuit at tt; prints the code of every window
+    make test       # builds the logic and patterns, runs the tests and signoff run on every configuration
+
+`make start` rewrites the start files (`benches/start_*.sp`) from the operating points at tt, and
+must be run after a cell changes. `make clean` removes `build/`.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `integrator.sp` and `digitizer.sp` join the leaf cells |
+| `benches/` | ngspice decks of every row, the bench surroundings and the generated start files |
+| `rtl/` | the conversion control in SystemVerilog and its d_cosim wrapper |
+| `joist_tally/` | pattern source, code reader, count figures and the start-file writer |
+| `tests/` | Python tests, the logic bench and reset test, planted faults |
+| `signoff/` | the configuration, the locked limits it includes, and the pending list |
+| `doc/` | the design review table and the design failures met on the way |
+
+## Run times
+
+Seconds that ngspice reports for one run with one thread (`rusage totalcputime`, which prints the
+elapsed time), read from the run logs of `signoff sim` on this machine.
+
+| Bench | Corner | Seconds |
+|---|---|---|
+| digitizer (21 windows) | tt | 354 |
+| interleave (6 windows a sample) | tt, each mismatch sample | 110 to 113 |
+| integrator_linearity | tt | 58 (analysis time, `rusage time`) |
+| opamp_loop | cold | 6 |
+| opamp_cmfb | tt | 6 |
+| comparator | slow | 2 |
+| refbuf_loop | tt | 38 |
+| powerup | tt | 10 |
