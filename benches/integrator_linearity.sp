@@ -6,7 +6,7 @@ integrator_linearity: nine constant inputs across the full scale, end-point INL 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
-* references and bias from refbuf
+* refbuf stand-ins: references and bias currents
 vvocm vocm_ideal 0 1.35
 rvocm vocm_ideal vocm 500   $ refbuf output impedance
 vvcas vcas_ideal 0 2.25

@@ -141,6 +141,14 @@ xmc2 cmc_out ref_cm tail_c vdda sg13_hv_pmos w=24u l=1u ng=4
 xmcd cmc_out cmc_out vss vss sg13_hv_nmos w=5u l=1u ng=1   $ steered sinks are 2 x this diode
 xmce cmd cmd vss vss sg13_hv_nmos w=5u l=1u ng=1   $ dummy diode, equal drain voltages keep the pair free of offset
 
+* vrefp start-up
+* Until the bias core conducts, the error amplifier leaves base_p low while vdda rises, and the
+* vrefp follower, cut off, would see the whole supply across it. A PMOS pulls base_p up while
+* the bias is absent, so the follower stays on and its V_CE near one V_BE; the bias turns it off.
+xmsu_sense bias_on pbias vdda vdda sg13_hv_pmos w=5.2u l=2u ng=1   $ about 10 uA once biased, into 300 kohm: bias_on near vdda
+xrsu bias_on vss vss rhigh w=0.5u l=110u                           $ 300 kohm, holds bias_on low without bias
+xmsu_pull base_p bias_on vdda vdda sg13_hv_pmos w=1u l=1u           $ off with bias_on at vdda
+
 * followers
 * The vrefp base sits at 1.65 to 1.75 V, and a cascode on vcas cannot lift its source above
 * about 1.2 V against its body effect, so that collector drops 0.5 V in a resistor instead.

@@ -74,3 +74,12 @@ StrongARM latch too slow at cold
    The first comparator put a StrongARM latch behind the preamplifier and resolved 4 mV in 0.88 ns at
    the cold corner (comparator bench, schematic), over the 0.7 ns row. It is now a double-tail latch,
    whose integrating stage and latch each have their own current.
+
+Reference follower cut off at power-up
+   The powerup bench showed 2.20 V across the vrefp follower at tt while both supplies ramped. Until
+   the bias core conducts, the error amplifier leaves the follower base low, and the follower's
+   1 kohm collector resistor then drops nothing. A small PMOS now pulls the base up while the bias is
+   absent (a 10 uA copy of the bias into 300 kohm turns it off), and the figure is 1.47 V at tt,
+   1.25 V at slow and 1.48 V at cold. At fast it is still 1.75 V: after start-up the follower cuts
+   off again while its emitter sink discharges the decoupling, and the vrefn cascode and the bias
+   core transistor reach 1.64 and 1.61 V. That case stays open.

@@ -47,7 +47,7 @@ yet, are in `signoff/pending`, which CI prints.
 | comparator_resolve | at most 0.7 ns | 0.38 ns at slow | comparator |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.3 and 61.8 deg at tt, 63.0 and 58.6 deg at fast | refbuf_loop |
 | powerup | at most 2 us | 0.62 us | powerup, tt |
-| npn_vce_powerup (own row) | at most 1.5 V | 2.20 V, vrefp follower | powerup, tt |
+| npn_vce_powerup (own row) | at most 1.5 V | 1.47 V at tt, 1.75 V at fast (vrefp follower) | powerup, tt and fast |
 
 The logic power in `power_mw` is an estimate for the routed conversion control at typical, added
 to the simulated supply currents because d_cosim draws none. It is printed apart as
