@@ -87,9 +87,10 @@ cases R1 to R5 below.
      - Nine inputs at the count levels span only +-0.35 V while the INL is divided by 1 V; a cubic
        bow grows 2.9 times out to +-0.5 V.
      - serious
-     - The linearity bench scales its nine inputs at each corner so that the output spans the
-       whole +-0.5 V; the count span is printed apart.
-     - integrator_linearity bench (inl_pct over the full range, inl_counts_pct)
+     - The linearity bench measures the corner's gain in a pilot run and scales its nine inputs so
+       that the output spans the whole +-0.5 V. It prints the ends it reached and prints no inl_pct
+       when either end misses +-0.5 V by more than 10 mV.
+     - integrator_linearity bench (inl_pct, full_scale_low_v, full_scale_high_v)
    * - R4
      - With a follower cut off (power-up, overrange) its cascode carries no current and the
        collector rises towards 1.55 V.
