@@ -23,7 +23,7 @@ FIRST_WINDOW_EDGE = CLOCK_START + RELEASE_EDGES * BIT_PERIOD
 # slot of a window weigh the same in a least-squares fit of the digitizer codes at tt (schematic);
 # the steering gates cross later, at about 1.1 ns. The benches keep it at every corner, so a
 # corner's own shift shows up in the first- and last-slot patterns.
-TYPICAL_T_W = 0.75e-9
+TYPICAL_T_W = 1.0e-9
 
 
 def slots(text):

@@ -80,16 +80,19 @@ must be run after a cell changes. `make clean` removes `build/`.
 
 ## Run times
 
-Seconds that ngspice reports for one run with one thread (`rusage totalcputime`, which prints the
-elapsed time), read from the run logs of `signoff sim` on this machine.
+Seconds of each ngspice run in one whole `signoff run` on this machine (8 cores, every run with one
+thread, runs side by side), read from the run logs. Most decks end with `rusage totalcputime`,
+which ngspice 45 prints as the elapsed time; the op-amp and linearity decks print the analysis time
+(`rusage time`). The whole `signoff run` took about 10 minutes, and the bench limits are counts:
+21 windows, 10 mismatch samples of 6 windows, nine linearity points.
 
-| Bench | Corner | Seconds |
-|---|---|---|
-| digitizer (21 windows) | tt | 354 |
-| interleave (6 windows a sample) | tt, each mismatch sample | 110 to 113 |
-| integrator_linearity | tt | 58 (analysis time, `rusage time`) |
-| opamp_loop | cold | 6 |
-| opamp_cmfb | tt | 6 |
-| comparator | slow | 2 |
-| refbuf_loop | tt | 38 |
-| powerup | tt | 10 |
+| Bench | tt | slow | cold | fast |
+|---|---|---|---|---|
+| digitizer | 511 | 567 | 551 | 537 |
+| interleave (each of 10 samples, tt) | 130 to 167 | | | |
+| integrator_linearity | 68 | 63 | 65 | 72 |
+| opamp_loop | 7 | 6 | 3 | 2 |
+| opamp_cmfb | 4 | 6 | 3 | 3 |
+| comparator | | 4 | 4 | |
+| refbuf_loop | 45 | 46 | 53 | 50 |
+| powerup | 15 | 12 | 17 | 13 |
