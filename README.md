@@ -34,20 +34,20 @@ yet, are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical | at least 6 codes | 9 codes | digitizer, tt |
-| count_step | at least 6 codes | 9 at tt, 4 at slow | digitizer, tt and slow |
-| count_lowest_code, count_highest_code | 1 to 126 | 17 to 109 at tt, 27 to 100 at slow | digitizer, tt and slow |
-| npn_vce | at most 1.5 V | 1.165 V at tt, 1.222 V at slow | digitizer, tt and slow |
+| count_step_typical | at least 6 codes | 11 codes | digitizer, tt |
+| count_step | at least 6 codes | 11 at tt, 6 at slow, 8 at cold, 10 at fast | digitizer |
+| count_lowest_code, count_highest_code | 1 to 126 | 17 to 110 at tt, 8 to 118 at fast | digitizer |
+| npn_vce | at most 1.5 V | 1.23 V at tt, 1.39 V at fast | digitizer |
 | power | at most 28 mW | 14.2 mW (13.0 mW simulated, 1.2 mW logic estimate) | digitizer, tt |
-| integrator_inl | at most 2 % | 0.015 % | integrator_linearity, tt |
+| integrator_inl | at most 2 % | 0.015 % at tt, 0.053 % at slow | integrator_linearity |
 | opamp_phase_margin | at least 55 deg | 65.9 deg at tt, 59.1 deg at fast | opamp_loop |
-| opamp_unity_gain | at least 250 MHz | 272 MHz at tt, 223 MHz at slow | opamp_loop |
+| opamp_unity_gain | at least 250 MHz | 272 MHz at tt, 223 MHz at slow (not met) | opamp_loop |
 | opamp_cmfb_phase_margin | at least 55 deg | 67.1 deg at tt, 63.4 deg at fast | opamp_cmfb |
-| interleave_match | at most 1 LSB | 1 LSB in 3 of the 10 samples | interleave, tt mismatch |
-| comparator_resolve | at most 0.7 ns | 0.38 ns at slow | comparator |
+| interleave_match | at most 1 LSB | 0 to 1 LSB over 10 samples | interleave, tt mismatch |
+| comparator_resolve | at most 0.7 ns | 0.38 ns at slow, 0.37 ns at cold | comparator |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.3 and 61.8 deg at tt, 63.0 and 58.6 deg at fast | refbuf_loop |
-| powerup | at most 2 us | 0.62 us | powerup, tt |
-| npn_vce_powerup (own row) | at most 1.5 V | 1.47 V at tt, 1.75 V at fast (vrefp follower) | powerup, tt and fast |
+| powerup | at most 2 us | 0.62 us at tt, 1.04 us at slow | powerup |
+| npn_vce_powerup (own row) | at most 1.5 V | 1.47 V at tt, 1.75 V at fast (not met) | powerup |
 
 The logic power in `power_mw` is an estimate for the routed conversion control at typical, added
 to the simulated supply currents because d_cosim draws none. It is printed apart as
