@@ -68,7 +68,8 @@ Clock-to-window delay taken from the switch gates
    gave the last slot of a window about 2 codes less than the first. An NMOS and a PMOS switch at
    1.35 V only conduct near the ends of their gate swings, so the outgoing integrator stops taking
    charge well before the gates cross. The typical t_w is now taken where the first and the last slot
-   weigh the same in a fit of the tt codes.
+   weigh the same in a least-squares fit of the tt codes, 1.0 ns once the reset was clean. With it
+   the least count step at slow went from 4 to 6 codes (digitizer runs, schematic).
 
 StrongARM latch too slow at cold
    The first comparator put a StrongARM latch behind the preamplifier and resolved 4 mV in 0.88 ns at
