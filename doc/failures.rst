@@ -4,16 +4,16 @@ Design failures
 Each failure met on the way, with its cause and its fix.
 
 DAC with a driver in every unit
-   The first DAC gave each 3 fF unit its own inverter between the references. The array alone then
-   took 65 CPU seconds for one 16 ns window in ngspice, above the whole circuit's budget. The cause is
-   512 PSP transistors that every time step evaluates. Each bit now has one driver sized to its units,
-   and every unit capacitor stays its own instance, so the units still draw their own mismatch.
+   The first DAC gave each 3 fF unit its own inverter between the references. The array alone then took
+   65 CPU seconds for one 16 ns window in ngspice, above the whole circuit's budget. The cause is 512
+   PSP transistors that every time step evaluates. Each bit now has one driver sized to its units, and
+   every unit capacitor stays its own instance, so the units still draw their own mismatch.
 
 Follower collector pulled into saturation
    With a 10 um sg13_hv_nmos cascode at 0.6 mA the follower collector sat at 0.94 V, below the 1.6 V
-   base, and the npn13G2 saturated. The hv device's body effect and low transconductance need about
-   1.3 V of gate-source voltage at that width. The cascode is now 100 um wide and the collector sits
-   near 1.27 V.
+   base, and the npn13G2 saturated. The hv device's body effect and low transconductance need about 1.3
+   V of gate-source voltage at that width. The cascode is now 100 um wide and the collector sits near
+   1.27 V.
 
 Multiplexer drop at the low end of the swing
    A 4 um hv PMOS pass switch dropped 60 mV of base current at 1.1 V. Its body on VDDA lifts the
@@ -26,15 +26,15 @@ Operating point with floating top plates
    (ngspice option rshunt) gives the operating point a path and changes nothing at 16 ns.
 
 First code taken from the reset state
-   The output register loaded a code on the first clock edge after rst_n, because the reset state
-   sits in phase 7. That code counted as one of the two unflagged codes, so window 0 was flagged valid.
-   A running flag now stops the load on that first edge, and the logic bench checks the valid window.
+   The output register loaded a code on the first clock edge after rst_n, because the reset state sits
+   in phase 7. That code counted as one of the two unflagged codes, so window 0 was flagged valid. A
+   running flag now stops the load on that first edge, and the logic bench checks the valid window.
 
 Common-mode loop of the op-amp near its limit
-   The op-amp's common-mode loop first showed 43 degrees of phase margin in the reset configuration
-   and 52 degrees integrating (opamp_cmfb bench, tt, schematic). The 100 kohm sense resistors and the
-   gate of the common-mode amplifier made a pole near the 29 MHz crossover. A 0.1 pF cap_cmim across
-   each sense resistor puts a zero on that pole, and the margins are now 67 and 77 degrees.
+   The op-amp's common-mode loop first showed 43 degrees of phase margin in the reset configuration and
+   52 degrees integrating (opamp_cmfb bench, tt, schematic). The 100 kohm sense resistors and the gate
+   of the common-mode amplifier made a pole near the 29 MHz crossover. A 0.1 pF cap_cmim across each
+   sense resistor puts a zero on that pole, and the margins are now 67 and 77 degrees.
 
 Follower bases left floating
    With neither integrator selected (power-up, reset) the mux left the follower bases without a DC
@@ -46,30 +46,30 @@ Operating point lost in mismatch samples
    The interleave bench failed its operating point in six of ten fixed-seed samples, although the
    nominal circuit converged. The hand-set nodes covered the integrators and references only, and the
    first Newton step of a sample drove the bias core transistor's self-heating to NaN. The mismatch
-   runs now start from every node of the nominal operating point (benches/start_tt.sp, written by
-   make start), and the samples converge.
+   runs now start from every node of the nominal operating point (benches/start_tt.sp, written by make
+   start), and the samples converge.
 
 Window gain 22 % low
-   The first whole-circuit run at tt gave 0.27 V of integrated output for eight impulses, against the
-   planned 0.35 V, and the least count step was 5 codes. The steering switches (4 um hv NMOS with 8 um
-   hv PMOS) had about 1.4 kohm at 1.35 V, where the body effect weakens both, in series with the
-   9.15 kohm R_in. The switches are now four times wider (about 360 ohm) and R_in is trimmed to
-   8.7 kohm.
+   The first whole-circuit run at tt (digitizer bench with its waveforms kept, schematic) gave 0.27 V
+   of integrated output for eight impulses, against the planned 0.35 V, and the least count step was 5
+   codes. The steering switches (4 um hv NMOS with 8 um hv PMOS) had about 1.4 kohm at 1.35 V, where
+   the body effect weakens both, in series with the 9.15 kohm R_in. The switches are now four times
+   wider (about 360 ohm) and R_in is trimmed to 8.7 kohm.
 
 Integrator reset left 7 % of the last window
-   After the gain fix the codes still scattered by about 2.5 codes around a straight fit of count and
-   slot position, and the scatter followed the sign of the same integrator's previous window. Each
-   integrator started its window at about 7 % of its last output. The reset switches were the same
-   narrow devices as the old steering switches, so ron C_int was about 2.8 ns against 8 ns of reset.
-   They are now four times wider too.
+   After the gain fix the codes of the digitizer run at tt (schematic) still scattered by about 2.5
+   codes around a straight fit of count and slot position, and the scatter followed the sign of the
+   same integrator's previous window. Each integrator started its window at about 7 % of its last
+   output. The reset switches were the same narrow devices as the old steering switches, so ron C_int
+   was about 2.8 ns against 8 ns of reset. They are now four times wider too.
 
 Clock-to-window delay taken from the switch gates
-   The typical t_w was first put at the steering gates' crossing (1.11 ns at tt), but the codes then
-   gave the last slot of a window about 2 codes less than the first. An NMOS and a PMOS switch at
-   1.35 V only conduct near the ends of their gate swings, so the outgoing integrator stops taking
-   charge well before the gates cross. The typical t_w is now taken where the first and the last slot
-   weigh the same in a least-squares fit of the tt codes, 1.0 ns once the reset was clean. With it
-   the least count step at slow went from 4 to 6 codes (digitizer runs, schematic).
+   The typical t_w was first put at the steering gates' crossing (1.11 ns in the digitizer run at tt,
+   schematic), but the codes then gave the last slot of a window about 2 codes less than the first. An
+   NMOS and a PMOS switch at 1.35 V only conduct near the ends of their gate swings, so the outgoing
+   integrator stops taking charge well before the gates cross. The typical t_w is now taken where the
+   first and the last slot weigh the same in a least-squares fit of the tt codes, 1.0 ns once the reset
+   was clean. With it the least count step at slow went from 4 to 6 codes (digitizer runs, schematic).
 
 StrongARM latch too slow at cold
    The first comparator put a StrongARM latch behind the preamplifier and resolved 4 mV in 0.88 ns at
@@ -77,10 +77,10 @@ StrongARM latch too slow at cold
    whose integrating stage and latch each have their own current.
 
 Reference follower cut off at power-up
-   The powerup bench showed 2.20 V across the vrefp follower at tt while both supplies ramped. Until
-   the bias core conducts, the error amplifier leaves the follower base low, and the follower's
-   1 kohm collector resistor then drops nothing. A small PMOS now pulls the base up while the bias is
-   absent (a 10 uA copy of the bias into 300 kohm turns it off), and the figure is 1.47 V at tt,
-   1.25 V at slow and 1.48 V at cold. At fast it is still 1.75 V: after start-up the follower cuts
-   off again while its emitter sink discharges the decoupling, and the vrefn cascode and the bias
+   The powerup bench showed 2.20 V across the vrefp follower at tt (schematic) while both supplies
+   ramped. Until the bias core conducts, the error amplifier leaves the follower base low, and the
+   follower's 1 kohm collector resistor then drops nothing. A small PMOS now pulls the base up while
+   the bias is absent (a 10 uA copy of the bias into 300 kohm turns it off), and the figure is 1.47 V
+   at tt, 1.25 V at slow and 1.48 V at cold. At fast it is still 1.75 V: after start-up the follower
+   cuts off again while its emitter sink discharges the decoupling, and the vrefn cascode and the bias
    core transistor reach 1.64 and 1.61 V. That case stays open.
