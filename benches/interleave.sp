@@ -1,17 +1,21 @@
-joist-tally interleave: one pattern through B, A and B, codes compared
+joist-tally interleave: one pattern through B, A and B, codes and held samples compared
 
 .include "$ROOT/cells/digitizer.sp"
 .include "$ROOT/benches/drive.sp"
-.include "$ROOT/benches/start_tt.sp"
+.include "$ROOT/benches/start_cold.sp"
 .include "$ROOT/build/patterns/interleave.sp"
 
-.save i(vvdda)
+.save i(vvdda) v(xdig.top_p) v(xdig.top_n)
 
 .control
 set num_threads=1
-* window 0 starts at 17.05 ns; the code of window 3 is read in phase 0 of window 5
-tran 20p 103n 0 20p
+* Window 0 starts at 17.05 ns. The code of window 3 is read in phase 0 of window 5, and window 5
+* is held until the sampling phase of window 6 ends at 115.5 ns.
+tran 20p 117n 0 20p
 eprvcd xdig.d_smp xdig.code_valid xdig.code_src xdig.code6 xdig.code5 xdig.code4 xdig.code3 xdig.code2 xdig.code1 xdig.code0 > codes.vcd
+set wr_vecnames
+set wr_singlescale
+wrdata held.txt v(xdig.top_p) v(xdig.top_n)
 rusage totalcputime
 .endc
 .end

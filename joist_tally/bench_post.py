@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import codes as code_reader
-from . import figures, patterns
+from . import figures, held_samples, patterns
 
 
 def report(bench, folder, prefix):
@@ -21,6 +21,17 @@ def report(bench, folder, prefix):
         result = figures.interleave_figures(found, pattern)
     for name, value in result.items():
         print(f"{name} = {value}")
+    if bench == "interleave":
+        signals = code_reader.read_vcd(open(Path(folder) / "codes.vcd").read())
+        if prefix + "d_smp" not in signals:
+            raise code_reader.ReadError(f"the VCD lacks {prefix}d_smp")
+        times, differences = held_samples.read(Path(folder) / "held.txt")
+        samples = held_samples.held(signals[prefix + "d_smp"], times, differences)
+        for window, volts in sorted(samples.items()):
+            if window < len(pattern):
+                print(f"window {window} integrator {'A' if window % 2 == 0 else 'B'} count {patterns.count(pattern[window])}: held {volts * 1000:.2f} mV")
+        for name, value in held_samples.held_figures(samples, pattern).items():
+            print(f"{name} = {value:.2f}")
 
 
 def main(bench, argv=None):
@@ -31,7 +42,7 @@ def main(bench, argv=None):
         return 2
     try:
         report(bench, folder, os.environ.get("JOIST_TALLY_PREFIX", "xdig."))
-    except (code_reader.ReadError, figures.JudgeError) as error:
+    except (code_reader.ReadError, figures.JudgeError, held_samples.HeldError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -59,14 +59,16 @@ DIGITIZER_PATTERN = tuple(slots(text) for text in (
     "00000000",  # 20 latency
 ))
 
-# The same pattern through B, A and B after a count of 8, for the interleave bench
+# The same pattern through B, A and B after a count of 8, for the interleave bench. Windows 4 and
+# 5 fill the codes' latency, and their held samples compare a count of 2 with impulses in the
+# first and the last slot.
 INTERLEAVE_PATTERN = tuple(slots(text) for text in (
     "11111111",  # 0 discarded after reset
     "01101011",  # 1 B
     "01101011",  # 2 A
     "01101011",  # 3 B
-    "00000000",  # 4 latency
-    "00000000",  # 5 latency
+    "10000001",  # 4 A, held sample only
+    "10000001",  # 5 B, held sample only
 ))
 
 
