@@ -47,10 +47,21 @@ pattern: all
 	$(SIGNOFF) sim $(CONFIG) digitizer --corner tt | tee build/pattern.log
 	grep -h "^window\|min_step\|lowest_code\|highest_code" build/signoff/joist_tally.sim.digitizer/spec/digitizer/tt/post.log
 
-# start files from the operating points at tt (whole circuit, op-amp loop and common-mode pairs); rerun after a cell changes
+# Start files from the whole circuit's operating point at the cold corner (ss, -20 C, low supplies),
+# whose Newton basin is the narrowest: from its nodes every other corner converges directly. After a
+# cell change the first pass may need ngspice's transient fallback; the second starts from the first
+# and must reach a true operating point. Then the op-amp loop and common-mode pairs at tt.
+START_RUN = build/start/pass2/spec/operating_point/cold
+BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
+REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
+
 start: all
-	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner tt
-	$(PYTHON) -m joist_tally.nodesets build/signoff/operating_point.sim.operating_point/spec/operating_point/tt/operating_point.txt --out benches/start_tt.sp
+	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass1
+	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --out benches/start_cold.sp
+	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass2
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --out benches/start_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --out benches/start_blocks_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --out benches/start_refbuf_cold.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
 	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" --out benches/start_loop_tt.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb

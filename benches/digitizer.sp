@@ -3,7 +3,7 @@ joist-tally digitizer: impulse counts 0 to 8 through the whole circuit
 .include "$ROOT/cells/digitizer.sp"
 
 .include "$ROOT/benches/drive.sp"
-.include "$ROOT/benches/start_hand.sp"
+.include "$ROOT/benches/start_cold.sp"
 .include "$ROOT/build/patterns/digitizer.sp"
 
 .save i(vvdda) i(vvddd) v(xdig.xint.xa.ens) v(xdig.xint.xb.ens)

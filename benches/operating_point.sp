@@ -1,8 +1,8 @@
-joist-tally operating point: every node of the whole circuit at rest, for the start file
+joist-tally operating point: every node of the whole circuit at rest, for the start files
 
 .include "$ROOT/cells/digitizer.sp"
 .include "$ROOT/benches/drive.sp"
-.include "$ROOT/benches/start_hand.sp"
+.include "$ROOT/benches/start_cold.sp"
 .include "$ROOT/build/patterns/interleave.sp"
 
 .control

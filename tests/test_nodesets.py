@@ -31,3 +31,31 @@ def test_a_garbled_operating_point_fails(text):
 
 def test_a_missing_file_fails(tmp_path):
     assert nodesets.main([str(tmp_path / "none.txt"), "--out", str(tmp_path / "start.sp")]) == 1
+
+
+def test_several_prefixes_and_a_stripped_path():
+    voltages = nodesets.node_voltages(OPERATING_POINT, ["xdig.xref.", "xdig.vocm"])
+    assert nodesets.stripped(voltages, "xdig.") == [("vocm", 1.35), ("xref.vrefp", 0.8044)]
+
+
+def test_a_newton_operating_point_passes():
+    nodesets.true_operating_point("Doing analysis at TEMP = -20.000000\nNo. of Data Rows : 1\n")
+    nodesets.true_operating_point("Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 1\n")
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 1\n",
+    "Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small\n",
+    "",
+])
+def test_a_transient_fallback_or_no_operating_point_fails(log):
+    with pytest.raises(nodesets.StartError):
+        nodesets.true_operating_point(log)
+
+
+def test_a_fallback_log_writes_no_start_file(tmp_path):
+    (tmp_path / "op.txt").write_text(OPERATING_POINT)
+    (tmp_path / "run.log").write_text("Note: Transient op finished successfully\nNo. of Data Rows : 1\n")
+    out = tmp_path / "start.sp"
+    assert nodesets.main([str(tmp_path / "op.txt"), "--log", str(tmp_path / "run.log"), "--out", str(out)]) == 1
+    assert not out.exists()
