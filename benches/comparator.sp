@@ -4,10 +4,23 @@ comparator: 4 mV decisions after 0.5 V overdrive from the DAC top-plate capacita
 .csparam vdd_corner={vdd}
 .csparam vddd_corner={vddd}
 
-* supplies and bias
+* supplies
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
-ibias vdda ibias dc 50u
+vvdda_ref vdda_ref 0 {vdd}
+
+* Bias from the reference buffer on its own supply, fed as in the whole circuit. Its 50 uA
+* into the comparator is added to the comparator's power below, through vbias_sense.
+vbandgap bg 0 1.2
+rbandgap bg vbg 1k
+xref vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_ref cmc_ref vrefp vrefn vdda_ref vddd 0 refbuf
+vbias_sense ibias_cmp ibias 0
+.include "$ROOT/benches/start_refbuf_cold.sp"
+
+* the other bias outputs into their blocks' input diodes
+xmload_a ibias_a ibias_a 0 0 sg13_hv_nmos w=10u l=2u ng=2    $ op-amp unit mirror
+xmload_b ibias_b ibias_b 0 0 sg13_hv_nmos w=10u l=2u ng=2    $ op-amp unit mirror
+xmload_ef ibias_ef ibias_ef 0 0 sg13_hv_nmos w=2u l=1u ng=1  $ follower bias mirror
 
 * bench clock with 50 ps edges, rising through half VDDD at 0.225 ns + k T
 vclock clock_source 0 pulse(0 {vddd} 0.2n 50p 50p {period/2-50p} {period})
@@ -42,7 +55,7 @@ cload_out_b out_b 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(out) v(out_b) v(inp) v(inn) i(vvdda) i(vvddd)
+save v(clk) v(out) v(out_b) v(inp) v(inn) i(vvdda) i(vvddd) i(vbias_sense) v(ibias)
 tran 5p 18.35n 0 5p
 rusage time
 
@@ -122,11 +135,11 @@ while k <= 8
   let k = k + 1
 end
 
-* supply power over cycles 1 to 8
-* The bench bias source hangs on VDDA, so the 50 uA that refbuf will supply is counted there.
+* supply power over cycles 1 to 8, with the bias current counted on VDDA
 meas tran current_vdda avg i(vvdda) from=2.228e-9 to=18.252e-9
 meas tran current_vddd avg i(vvddd) from=2.228e-9 to=18.252e-9
-let power = -vdd_corner*current_vdda - vddd_corner*current_vddd
+meas tran current_bias avg i(vbias_sense) from=2.228e-9 to=18.252e-9
+let power = -vdd_corner*(current_vdda - current_bias) - vddd_corner*current_vddd
 
 let resolve_pos_ns = resolve_pos*1e9
 let resolve_neg_ns = resolve_neg*1e9
@@ -141,8 +154,9 @@ let kickback_mv = kick*1e3
 let kickback_diff_mv = kick_diff*1e3
 let kickback_overdrive_diff_mv = kick_diff_overdrive*1e3
 let comparator_power_mw = power*1e3
-let vdda_current_ua = -current_vdda*1e6
+let vdda_current_ua = -(current_vdda - current_bias)*1e6
 let vddd_current_ua = -current_vddd*1e6
+let bias_current_ua = current_bias*1e6
 let wrong_decisions = wrong
 echo "resolve_ns = $&resolve_ns"
 echo "resolve_pos_ns = $&resolve_pos_ns"
@@ -154,6 +168,7 @@ echo "kickback_overdrive_diff_mv = $&kickback_overdrive_diff_mv"
 echo "comparator_power_mw = $&comparator_power_mw"
 echo "vdda_current_ua = $&vdda_current_ua"
 echo "vddd_current_ua = $&vddd_current_ua"
+echo "bias_current_ua = $&bias_current_ua"
 rusage totalcputime
 .endc
 

@@ -1,17 +1,23 @@
-* mux: hv PMOS pass switches from the two integrators to the followers
+* mux: sg13_hv transmission gates from the two integrators to the followers
 .include "level_shifter.sp"
 
 .subckt mux in_a_p in_a_n in_b_p in_b_n out_p out_n sel_a sel_b vocm vdda vddd vss
 
-* gate drive, low while selected
-xlsa sel_a gate_a_off gate_a vdda vddd vss level_shifter
-xlsb sel_b gate_b_off gate_b vdda vddd vss level_shifter
+* gate drive: ngate high and pgate low while selected
+xlsa sel_a ngate_a pgate_a vdda vddd vss level_shifter
+xlsb sel_b ngate_b pgate_b vdda vddd vss level_shifter
 
-* pass switches; 1.10 to 1.60 V signal, so at least 1.1 V of gate drive
-xmap out_p gate_a in_a_p vdda sg13_hv_pmos w=20u l=0.45u ng=4   $ body at VDDA lifts |V_T| near 0.9 V at 1.1 V, so wide: the base current must drop under 1 mV
-xman out_n gate_a in_a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4
-xmbp out_p gate_b in_b_p vdda sg13_hv_pmos w=20u l=0.45u ng=4
-xmbn out_n gate_b in_b_n vdda sg13_hv_pmos w=20u l=0.45u ng=4
+* transmission gates for the 1.10 to 1.60 V swing
+* The PMOS alone, body on VDDA, was barely on at 1.10 V at fast and cold, so the NMOS carries the
+* low end. Equal sizes make the two gate charges nearly cancel.
+xmap out_p pgate_a in_a_p vdda sg13_hv_pmos w=20u l=0.45u ng=4
+xman out_n pgate_a in_a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4
+xmbp out_p pgate_b in_b_p vdda sg13_hv_pmos w=20u l=0.45u ng=4
+xmbn out_n pgate_b in_b_n vdda sg13_hv_pmos w=20u l=0.45u ng=4
+xnap out_p ngate_a in_a_p vss sg13_hv_nmos w=20u l=0.45u ng=4   $ below 3 mV of drop at 3 uA over the swing
+xnan out_n ngate_a in_a_n vss sg13_hv_nmos w=20u l=0.45u ng=4
+xnbp out_p ngate_b in_b_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+xnbn out_n ngate_b in_b_n vss sg13_hv_nmos w=20u l=0.45u ng=4
 
 * output keepers
 * With neither slice selected (power-up, reset) the follower bases would float and the
