@@ -6,20 +6,11 @@ integrator_linearity: nine constant inputs across the full scale, end-point INL 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
-* refbuf stand-ins: references and bias currents
-vvocm vocm_ideal 0 1.35
-rvocm vocm_ideal vocm 500   $ refbuf output impedance
-vvcas vcas_ideal 0 2.25
-rvcas vcas_ideal vcas 500   $ refbuf output impedance
-vvrefp vrefp_ideal 0 0.80
-rvrefp vrefp_ideal vrefp 25   $ refbuf follower
-cvrefp vrefp 0 45p            $ refbuf decoupling
-vvrefn vrefn_ideal 0 0.25
-rvrefn vrefn_ideal vrefn 25   $ refbuf follower
-cvrefn vrefn 0 45p            $ refbuf decoupling
-ibias_a vdda ibias_a dc 50u
-ibias_b vdda ibias_b dc 50u
-ibias_ef vdda ibias_ef dc 50u
+* references and bias from the reference buffer, fed as in the whole circuit
+vbandgap bg 0 1.2
+rbandgap bg vbg 1k
+xref vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_ref cmc_ref vrefp vrefn vdda vddd 0 refbuf
+xmload_cmp ibias_cmp ibias_cmp 0 0 sg13_hv_nmos w=4u l=1u ng=2   $ the comparator's bias diode
 
 * timing: A integrates from start for one window, in every other window
 .param period=2.003n
@@ -92,20 +83,13 @@ xmux out_a_p out_a_n out_b_p out_b_n base_p base_n mux_a mux_b vocm vdda vddd 0 
 xef base_p base_n top_p top_n smp vcas ibias_ef vdda vddd 0 emitter_follower
 xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vddd 0 sar_dac
 
-* Newton starts near the operating point: from the default start the npn13G2
-* self-heating of the op-amp input pairs runs away and gmin and source stepping fail
-.option itl1=1000
-.nodeset v(xint.xa.ip)=1.35 v(xint.xa.in)=1.35 v(xint.xa.xop.ep)=0.6 v(xint.xa.xop.en)=0.6 v(xint.xa.xop.cp)=1.2 v(xint.xa.xop.cn)=1.2
-.nodeset v(xint.xa.xop.d1p)=1.55 v(xint.xa.xop.d1n)=1.55 v(xint.xa.xop.cm1)=1.55 v(xint.xa.xop.cm2)=1.35 v(xint.xa.xop.cmx)=1.3 v(xint.xa.xop.cmy)=1.3 v(xint.xa.xop.tcm)=0.35
-.nodeset v(xint.xb.ip)=1.35 v(xint.xb.in)=1.35 v(xint.xb.xop.ep)=0.6 v(xint.xb.xop.en)=0.6 v(xint.xb.xop.cp)=1.2 v(xint.xb.xop.cn)=1.2
-.nodeset v(xint.xb.xop.d1p)=1.55 v(xint.xb.xop.d1n)=1.55 v(xint.xb.xop.cm1)=1.55 v(xint.xb.xop.cm2)=1.35 v(xint.xb.xop.cmx)=1.3 v(xint.xb.xop.cmy)=1.3 v(xint.xb.xop.tcm)=0.35
-.nodeset v(out_a_p)=1.35 v(out_a_n)=1.35 v(out_b_p)=1.35 v(out_b_n)=1.35 v(xint.cmc_a)=1.0 v(xint.cmc_b)=1.0
+* Newton starts from the whole circuit's operating point at the cold corner; the lines below
+* then set this bench's own switch states
+.include "$ROOT/benches/start_blocks_cold.sp"
 .nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)={vdd} v(xint.xa.enx)={vdd} v(xint.xa.eny)=0 v(xint.xa.enab)={vddd}
 .nodeset v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd} v(xint.xa.rsx)={vdd} v(xint.xa.rsy)=0 v(xint.xa.rstb)={vddd}
 .nodeset v(xint.xb.ens)={vdd} v(xint.xb.ensb)=0 v(xint.xb.enx)=0 v(xint.xb.eny)={vdd} v(xint.xb.enab)=0
 .nodeset v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd} v(xint.xb.rsx)={vdd} v(xint.xb.rsy)=0 v(xint.xb.rstb)={vddd}
-.nodeset v(base_p)=1.36 v(base_n)=1.36 v(xef.emit_p)=0.5 v(xef.emit_n)=0.5 v(xef.col_p)=1.28 v(xef.col_n)=1.28
-.nodeset v(top_p)=0.5 v(top_n)=0.5 v(ibias_ef)=0.9
 
 * The thermal nodes of every npn13G2 start at no temperature rise. Without them the operating
 * point at the slow corner still goes to NaN, even from the quiet input.
@@ -120,8 +104,8 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 .nodeset v(xef.xqp.t)=0 v(xef.xqn.t)=0
 
 * mux and follower gate drive: A and the sampling switches off, B selected
-.nodeset v(xmux.xlsa.x)=0 v(xmux.xlsa.x_b)={vdd} v(xmux.xlsa.in_b)={vddd} v(xmux.gate_a)={vdd} v(xmux.gate_a_off)=0
-.nodeset v(xmux.xlsb.x)={vdd} v(xmux.xlsb.x_b)=0 v(xmux.xlsb.in_b)=0 v(xmux.gate_b)=0 v(xmux.gate_b_off)={vdd}
+.nodeset v(xmux.xlsa.x)=0 v(xmux.xlsa.x_b)={vdd} v(xmux.xlsa.in_b)={vddd} v(xmux.pgate_a)={vdd} v(xmux.ngate_a)=0
+.nodeset v(xmux.xlsb.x)={vdd} v(xmux.xlsb.x_b)=0 v(xmux.xlsb.in_b)=0 v(xmux.pgate_b)=0 v(xmux.ngate_b)={vdd}
 .nodeset v(xef.xls.x)=0 v(xef.xls.x_b)={vdd} v(xef.xls.in_b)={vddd} v(xef.gate_on)=0 v(xef.gate_off)={vdd}
 
 * read times for the .control section
@@ -134,7 +118,7 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 .csparam pilot_stop_cs={start + cycle + window + 2 * period}
 .csparam stop_cs={start + 8 * cycle + window + 2 * period}
 
-.save v(in_p) v(in_n) v(out_a_p) v(out_a_n) v(top_p) v(top_n)
+.save v(in_p) v(in_n) v(out_a_p) v(out_a_n) v(base_p) v(base_n) v(top_p) v(top_n)
 
 .control
 set num_threads=1
@@ -164,6 +148,9 @@ reset
 * nine levels, run order 0 8 1 7 2 6 3 5 4
 tran 20p $&stop_cs 0 20p
 let output = v(out_a_p) - v(out_a_n)
+let plates = v(top_p) - v(top_n)
+let drop_p = v(out_a_p) - v(base_p)
+let drop_n = v(out_a_n) - v(base_n)
 let pin = v(in_p) - v(in_n)
 let cycle_index = 0
 foreach level 0 8 1 7 2 6 3 5 4
@@ -171,6 +158,7 @@ foreach level 0 8 1 7 2 6 3 5 4
   let t_read = read_cs + cycle_index * cycle_cs
   meas tran start_{$level} find output at=$&t_before
   meas tran held_{$level} find output at=$&t_read
+  meas tran plate_{$level} find plates at=$&t_read
   let integrated_{$level} = held_{$level} - start_{$level}
   let cycle_index = cycle_index + 1
 end
@@ -208,6 +196,37 @@ if (high_miss < 0.01) & (low_miss < 0.01)
 else
   echo "full scale missed by $&high_miss V at the top and $&low_miss V at the bottom, so no inl_pct"
 end
+
+* top plates: the same levels through the mux, the followers and the sampling switches
+* Each held sample also carries what A's reset left, which the integrated steps above take out. It
+* is taken out here at the chain's own gain, from the integrator output at the window start.
+let chain_gain = (plate_8 - plate_0) / (held_8 - held_0)
+foreach level 0 1 2 3 4 5 6 7 8
+  let plate_step_{$level} = plate_{$level} - chain_gain * start_{$level}
+end
+let top_plate_low_v = plate_0
+let top_plate_high_v = plate_8
+let plate_span = plate_step_8 - plate_step_0
+let plate_worst = 0
+foreach level 0 1 2 3 4 5 6 7 8
+  let deviation = plate_step_{$level} - plate_step_0 - plate_span * $level / 8
+  let top_plate_deviation_{$level}_mv = deviation * 1000
+  print top_plate_deviation_{$level}_mv
+  let plate_worst = (plate_worst + abs(deviation) + abs(plate_worst - abs(deviation))) / 2
+end
+let top_plate_inl_pct = 100 * plate_worst / plate_span
+print chain_gain top_plate_low_v top_plate_high_v top_plate_inl_pct
+
+* mux drop at both ends of the swing, base below the integrator output
+let t_read_low = read_cs
+let t_read_high = read_cs + cycle_cs
+meas tran drop_p_low find drop_p at=$&t_read_low
+meas tran drop_n_low find drop_n at=$&t_read_low
+meas tran drop_p_high find drop_p at=$&t_read_high
+meas tran drop_n_high find drop_n at=$&t_read_high
+compose drops values drop_p_low drop_n_low drop_p_high drop_n_high
+let mux_drop_max_mv = 1000 * vecmax(abs(drops))
+print mux_drop_max_mv
 rusage time
 .endc
 .end
