@@ -6,7 +6,7 @@ CONFIG := signoff/joist_tally.toml
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset start
+.PHONY: all test pattern signoff clean logic-bench logic-reset start crossings
 
 all: build/rtl/sar_control.vvp $(PATTERNS)
 
@@ -66,6 +66,22 @@ start: all
 	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" --out benches/start_loop_tt.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb
 	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" --out benches/start_cmfb_tt.sp
+
+# Every bench's shortest run and the whole circuit once at each crossing of the specification's
+# ranges, outside CI. It fails where a run faults or its operating point needed the transient fallback.
+CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := operating_point integrator_linearity comparator opamp_loop opamp_cmfb refbuf_loop powerup interleave digitizer
+
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+				> build/crossings/$$corner.$$bench.txt 2>&1; \
+			cat build/crossings/$$corner.$$bench.txt; \
+		done; \
+	done
+	! grep -l "transient fallback\|ngspice:\|error\|fault" build/crossings/*.txt
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
