@@ -82,6 +82,7 @@ crossings: all
 		done; \
 	done
 	! grep -l "transient fallback\|ngspice:\|error\|fault" build/crossings/*.txt
+	! grep -l "Transient op" build/crossings/*/*/spec/*/*/run.log
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
