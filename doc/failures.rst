@@ -84,3 +84,24 @@ Reference follower cut off at power-up
    at tt, 1.25 V at slow and 1.48 V at cold. At fast it is still 1.75 V: after start-up the follower
    cuts off again while its emitter sink discharges the decoupling, and the vrefn cascode and the bias
    core transistor reach 1.64 and 1.61 V. That case stays open.
+
+Multiplexer switch cut off at the low end of the swing
+   The hv PMOS pass switches, body on VDDA, left the follower base 12 to 14 mV above a 1.10 V
+   integrator side at fast and cold, which compresses the low end of full scale by up to 1.8 LSB. A DC
+   sweep of one 20 um switch with 3 uA of load (hand deck on the schematic) dropped 1.87 V at 1.10 V at
+   ff and -20 C, so the switch was off there and the base current came through the keeper. With the
+   body effect the PMOS threshold reaches the 1.1 V of gate drive. Each switch is now a transmission
+   gate of an sg13_hv PMOS and an equal sg13_hv NMOS, driven by both outputs of its level shifter, and
+   the same sweep drops at most 4.2 mV (ss, -20 C) over 1.05 to 1.65 V.
+
+Whole-circuit operating point lost at cold and at the fast-hot-low crossing
+   From the start file taken at tt, the whole circuit's operating point at cold failed Newton, gmin
+   and source stepping and was reached only by ngspice's transient fallback (operating_point bench,
+   cold, schematic). At the crossing ff, 85 C, 2.375 V and 1.14 V with fast passives the hand-set start
+   gave a singular matrix at the vrefn follower and a NaN in the npn13G2 temperature limiter, and the
+   transient fallback then stopped with a time step too small (operating_point bench, that crossing,
+   schematic). Starting from the cold operating point and putting back the tt levels of one block at a
+   time showed that the reference buffer's tt levels alone make the cold run fail. Its bias core and
+   vcas regulator move by up to 0.24 V between tt and -20 C. The start files are now written by make
+   start from the operating point at cold, in two passes so that the second is a true operating point,
+   and from them Newton converges directly at tt, slow, cold, fast and that crossing.

@@ -34,22 +34,33 @@ yet, are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical | at least 6 codes | 11 codes | digitizer, tt |
-| count_step | at least 6 codes | 11 at tt, 6 at slow, 8 at cold, 10 at fast | digitizer |
-| count_lowest_code, count_highest_code | 1 to 126 | 17 to 110 at tt, 8 to 118 at fast | digitizer |
-| npn_vce | at most 1.5 V | 1.23 V at tt, 1.39 V at fast | digitizer |
-| power | at most 28 mW | 14.2 mW (13.0 mW simulated, 1.2 mW logic estimate) | digitizer, tt |
-| integrator_inl | at most 2 % | 0.015 % at tt, 0.053 % at slow | integrator_linearity |
+| count_step_typical | at least 6 codes | 10 codes | digitizer, tt |
+| count_step | at least 6 codes | 10 at tt, 6 at slow, 8 at cold, 10 at fast | digitizer |
+| count_lowest_code, count_highest_code | 1 to 126 | 17 to 110 at tt, 25 to 102 at cold, 8 to 118 at fast | digitizer |
+| npn_vce | at most 1.5 V | 1.25 V at tt, 1.39 V at fast | digitizer |
+| power | at most 28 mW | 14.3 mW (13.1 mW simulated, 1.2 mW logic estimate) | digitizer, tt |
+| integrator_inl | at most 2 % | 0.008 % at tt, 0.025 % at slow, 0.020 % at cold, 0.006 % at fast | integrator_linearity |
 | opamp_phase_margin | at least 55 deg | 65.9 deg at tt, 59.1 deg at fast | opamp_loop |
 | opamp_unity_gain | at least 250 MHz | 272 MHz at tt, 223 MHz at slow (not met) | opamp_loop |
 | opamp_cmfb_phase_margin | at least 55 deg | 67.1 deg at tt, 63.4 deg at fast | opamp_cmfb |
 | interleave_match | at most 1 LSB | 0 to 1 LSB over 10 samples | interleave, tt mismatch |
-| comparator_resolve | at most 0.7 ns | 0.38 ns at slow, 0.37 ns at cold | comparator |
+| interleave_held_match (own row) | at most 1 LSB | 0.17 and 0.60 LSB over 2 samples | interleave, tt mismatch |
+| comparator_resolve | at most 0.7 ns | 0.39 ns at slow, 0.41 ns at cold | comparator |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.3 and 61.8 deg at tt, 63.0 and 58.6 deg at fast | refbuf_loop |
 | powerup | at most 2 us | 0.62 us at tt, 1.04 us at slow | powerup |
 | npn_vce_powerup (own row) | at most 1.5 V | 1.47 V at tt, 1.75 V at fast (not met) | powerup |
 
-The logic power in `power_mw` is an estimate for the routed conversion control at typical, added
+The linearity and comparator benches take their bias and references from the reference buffer at
+each corner (49.4 uA at slow and 39.8 uA at cold into the comparator). The linearity bench also
+judges the held top-plate samples, mux, followers and sampling switches included, against their own
+end-point line: `top_plate_inl_pct` is 0.077 % at tt, 0.089 % at slow, 0.029 % at cold and 0.093 %
+at fast, with the ends near -0.49 and +0.49 V. The mux drops at most 2.9 mV from an integrator side
+to its follower base at either end of the swing (`mux_drop_max_mv`, slow). In the interleave bench
+`held_difference_lsb` is the largest difference of A's and B's held samples for one pattern, over a
+count of 5 and a count of 2 with impulses in the first and the last slot.
+
+The count_step figures at slow and fast, npn_vce at fast and the code range at fast come from runs
+before the mux became a transmission gate. The logic power in `power_mw` is an estimate for the routed conversion control at typical, added
 to the simulated supply currents because d_cosim draws none. It is printed apart as
 `logic_estimate_mw`. The Python model, the ENOB and model-agreement rows, the flow of the conversion
 control, the drawn slice and the datasheet are not built yet.
@@ -65,8 +76,14 @@ only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdi
     make pattern    # the built-in pattern through the whole circuit at tt; prints the code of every window
     make test       # builds the logic and patterns, runs the tests and signoff run on every configuration
 
-`make start` rewrites the start files (`benches/start_*.sp`) from the operating points at tt, and
-must be run after a cell changes. `make clean` removes `build/`.
+`make start` rewrites the start files (`benches/start_*.sp`) and must be run after a cell changes.
+The whole-circuit files come from the operating point at the cold corner, where Newton's basin is
+narrowest, and from their nodes every other corner converges directly. The command runs that
+operating point twice: the first pass may need ngspice's transient fallback after a large change, and
+the second, started from the first, must converge on its own or the target fails. The op-amp loop and
+common-mode files still come from tt. `make crossings` runs every bench's shortest run and the whole
+circuit once at each crossing of the specification's ranges (`benches/crossings.toml`), outside CI,
+and fails where an operating point needed the transient fallback. `make clean` removes `build/`.
 
 | Folder | Contents |
 |---|---|
@@ -84,15 +101,17 @@ Seconds of each ngspice run in one whole `signoff run` on this machine (8 cores,
 thread, runs side by side), read from the run logs. Most decks end with `rusage totalcputime`,
 which ngspice 45 prints as the elapsed time; the op-amp and linearity decks print the analysis time
 (`rusage time`). The whole `signoff run` took about 10 minutes, and the bench limits are counts:
-21 windows, 10 mismatch samples of 6 windows, nine linearity points.
+21 windows, 10 mismatch samples of 7 windows, nine linearity points. The linearity, comparator and
+the newer interleave times come from single `signoff sim` runs made after those benches took the
+reference buffer in and the interleave run grew to 117 ns, with other runs sharing the machine.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
 | digitizer | 511 | 567 | 551 | 537 |
-| interleave (each of 10 samples, tt) | 130 to 167 | | | |
-| integrator_linearity | 68 | 63 | 65 | 72 |
+| interleave (each of 10 samples, tt) | 130 to 167 (103 ns run); 244 (2 samples, 117 ns run) | | | |
+| integrator_linearity | 150 | 141 | 154 | 150 |
 | opamp_loop | 7 | 6 | 3 | 2 |
 | opamp_cmfb | 4 | 6 | 3 | 3 |
-| comparator | | 4 | 4 | |
+| comparator | | 14 | 15 | |
 | refbuf_loop | 45 | 46 | 53 | 50 |
 | powerup | 15 | 12 | 17 | 13 |
