@@ -6,7 +6,7 @@ CONFIG := signoff/joist_tally.toml
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset start
+.PHONY: all test pattern signoff clean logic-bench logic-reset start crossings
 
 all: build/rtl/sar_control.vvp $(PATTERNS)
 
@@ -47,14 +47,42 @@ pattern: all
 	$(SIGNOFF) sim $(CONFIG) digitizer --corner tt | tee build/pattern.log
 	grep -h "^window\|min_step\|lowest_code\|highest_code" build/signoff/joist_tally.sim.digitizer/spec/digitizer/tt/post.log
 
-# start files from the operating points at tt (whole circuit, op-amp loop and common-mode pairs); rerun after a cell changes
+# Start files from the whole circuit's operating point at the cold corner (ss, -20 C, low supplies),
+# whose Newton basin is the narrowest: from its nodes every other corner converges directly. After a
+# cell change the first pass may need ngspice's transient fallback; the second starts from the first
+# and must reach a true operating point. Then the op-amp loop and common-mode pairs at tt.
+START_RUN = build/start/pass2/spec/operating_point/cold
+BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
+REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
+
 start: all
-	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner tt
-	$(PYTHON) -m joist_tally.nodesets build/signoff/operating_point.sim.operating_point/spec/operating_point/tt/operating_point.txt --out benches/start_tt.sp
+	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass1
+	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --out benches/start_cold.sp
+	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass2
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --out benches/start_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --out benches/start_blocks_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --out benches/start_refbuf_cold.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
 	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" --out benches/start_loop_tt.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb
 	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" --out benches/start_cmfb_tt.sp
+
+# Every bench's shortest run and the whole circuit once at each crossing of the specification's
+# ranges, outside CI. It fails where a run faults or its operating point needed the transient fallback.
+CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := operating_point integrator_linearity comparator opamp_loop opamp_cmfb refbuf_loop powerup interleave digitizer
+
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+				> build/crossings/$$corner.$$bench.txt 2>&1; \
+			cat build/crossings/$$corner.$$bench.txt; \
+		done; \
+	done
+	! grep -l "transient fallback\|ngspice:\|error\|fault" build/crossings/*.txt
+	! grep -l "Transient op" build/crossings/*/*/spec/*/*/run.log
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
