@@ -7,7 +7,7 @@ joist-tally digitizer: impulse counts 0 to 8 through the whole circuit
 .include "$ROOT/build/patterns/digitizer.sp"
 
 .save i(vvdda) i(vvddd) v(xdig.xint.xa.ens) v(xdig.xint.xb.ens)
-.save v(xdig.xref.pbias) v(xdig.xref.ecore) v(xdig.xref.colp) v(xdig.vrefp) v(xdig.xref.coln) v(xdig.vrefn)
+.save v(xdig.xref.colp) v(xdig.vrefp) v(xdig.xref.coln) v(xdig.vrefn)
 .save v(xdig.xint.xa.xop.cp) v(xdig.xint.xa.xop.ep) v(xdig.xint.xa.xop.cn) v(xdig.xint.xa.xop.en)
 .save v(xdig.xint.xb.xop.cp) v(xdig.xint.xb.xop.ep) v(xdig.xint.xb.xop.cn) v(xdig.xint.xb.xop.en) v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
 
@@ -32,8 +32,7 @@ meas tran b_opens when v(xdig.xint.xb.ens)={vdd_cs/2} fall=1 td=40n
 let steering_crossing_ns = ((a_closes + b_opens) / 2 - 49.097e-9) * 1e9
 print steering_crossing_ns
 
-* highest V_CE of any npn13G2: bias core, reference followers, sampling followers and both op-amp pairs
-let vce_bias_core = v(xdig.xref.pbias) - v(xdig.xref.ecore)
+* highest V_CE of any npn13G2: reference followers, sampling followers and both op-amp pairs
 let vce_vrefp_buffer = v(xdig.xref.colp) - v(xdig.vrefp)
 let vce_vrefn_buffer = v(xdig.xref.coln) - v(xdig.vrefn)
 let vce_follower_p = v(xdig.xef.col_p) - v(xdig.xef.emit_p)
@@ -43,7 +42,7 @@ let vce_pair_a_n = v(xdig.xint.xa.xop.cn) - v(xdig.xint.xa.xop.en)
 let vce_pair_b_p = v(xdig.xint.xb.xop.cp) - v(xdig.xint.xb.xop.ep)
 let vce_pair_b_n = v(xdig.xint.xb.xop.cn) - v(xdig.xint.xb.xop.en)
 let max_vce_v = -1
-foreach device bias_core vrefp_buffer vrefn_buffer follower_p follower_n pair_a_p pair_a_n pair_b_p pair_b_n
+foreach device vrefp_buffer vrefn_buffer follower_p follower_n pair_a_p pair_a_n pair_b_p pair_b_n
   meas tran vce_{$device}_v max vce_{$device}
   let vce = vce_{$device}_v
   if vce > max_vce_v

@@ -26,7 +26,7 @@ xdig in_p in_n clk rst_n vbg vdda vddd 0 digitizer
 
 .save v(xdig.vrefp) v(xdig.vrefn) v(xdig.vocm) v(xdig.vcas) v(xdig.ibias_a) v(xdig.ibias_b) v(xdig.ibias_ef) v(xdig.ibias_cmp)
 .save v(xdig.out_a_p) v(xdig.out_a_n) v(xdig.out_b_p) v(xdig.out_b_n)
-.save v(xdig.xref.pbias) v(xdig.xref.ecore) v(xdig.xref.colp) v(xdig.xref.coln)
+.save v(xdig.xref.colp) v(xdig.xref.coln)
 .save v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
 .save v(xdig.xint.xa.xop.cp) v(xdig.xint.xa.xop.ep) v(xdig.xint.xa.xop.cn) v(xdig.xint.xa.xop.en)
 .save v(xdig.xint.xb.xop.cp) v(xdig.xint.xb.xop.ep) v(xdig.xint.xb.xop.cn) v(xdig.xint.xb.xop.en)
@@ -86,7 +86,6 @@ if moving = 0
 end
 
 * collector-emitter voltage of every npn13G2; the 16 devices of each pair half share their nodes
-let vce_bias_core = v(xdig.xref.pbias) - v(xdig.xref.ecore)
 let vce_vrefp_buffer = v(xdig.xref.colp) - v(xdig.vrefp)
 let vce_vrefn_buffer = v(xdig.xref.coln) - v(xdig.vrefn)
 let vce_follower_p = v(xdig.xef.col_p) - v(xdig.xef.emit_p)
@@ -96,7 +95,7 @@ let vce_pair_a_n = v(xdig.xint.xa.xop.cn) - v(xdig.xint.xa.xop.en)
 let vce_pair_b_p = v(xdig.xint.xb.xop.cp) - v(xdig.xint.xb.xop.ep)
 let vce_pair_b_n = v(xdig.xint.xb.xop.cn) - v(xdig.xint.xb.xop.en)
 let max_vce_v = -1
-foreach device bias_core vrefp_buffer vrefn_buffer follower_p follower_n pair_a_p pair_a_n pair_b_p pair_b_n
+foreach device vrefp_buffer vrefn_buffer follower_p follower_n pair_a_p pair_a_n pair_b_p pair_b_n
   meas tran vce_{$device}_v max vce_{$device}
   let vce = vce_{$device}_v
   if vce > max_vce_v

@@ -29,6 +29,22 @@ xlb ibd ibd 0 0 sg13_hv_nmos w=40u l=2u ng=8
 xle ied ied 0 0 sg13_hv_nmos w=40u l=2u ng=8
 xlc icd icd 0 0 sg13_hv_nmos w=40u l=2u ng=8
 
+* vcas into the cascode gates that it drives: two sampling followers and the four collector
+* cascodes of the two integrator op-amps, each with its working current from its own supply
+vload vload 0 {vdd}
+xlf1 vload vcas lf1 0 sg13_hv_nmos w=100u l=0.45u ng=10
+xlf2 vload vcas lf2 0 sg13_hv_nmos w=100u l=0.45u ng=10
+xlo1 vload vcas lo1 0 sg13_hv_nmos w=40u l=0.5u ng=8
+xlo2 vload vcas lo2 0 sg13_hv_nmos w=40u l=0.5u ng=8
+xlo3 vload vcas lo3 0 sg13_hv_nmos w=40u l=0.5u ng=8
+xlo4 vload vcas lo4 0 sg13_hv_nmos w=40u l=0.5u ng=8
+rlf1 lf1 0 2k
+rlf2 lf2 0 2k
+rlo1 lo1 0 6k
+rlo2 lo2 0 6k
+rlo3 lo3 0 6k
+rlo4 lo4 0 6k
+
 * two DACs on the references; the first switches its MSB pair at 200 ns
 * Top plates are held near 0.5 V through 100 Mohm, which leaves them floating for nanoseconds.
 xdac1 top1p top1n b6p 0 0 0 0 0 0 b6n 0 0 0 0 0 0 vrefp vrefn vddd 0 sar_dac
@@ -79,13 +95,13 @@ let refbuf_power_mw = (-i(vdda) * vddv - i(vddd) * vdddv) * 1e3
 let vbg_current_na = -i(vbgs) * 1e9
 let vce_refp_v = v(xdut.colp) - v(vrefp)
 let vce_refn_v = v(xdut.coln) - v(vrefn)
-let vce_core_v = v(xdut.pbias) - v(xdut.ecore)
+let bias_fb_v = v(xdut.bias_fb)
 let vbc_refp_v = v(xdut.base_p) - v(xdut.colp)
 let vbc_refn_v = v(xdut.base_n) - v(xdut.coln)
 let vdda_margin_v = v(vdda) - v(vcas)
 print vrefp_v vrefn_v vref_diff_v vocm_v vcas_v vdda_margin_v
 print ibias_a_ua ibias_b_ua ibias_ef_ua ibias_cmp_ua refbuf_power_mw vbg_current_na
-print vce_refp_v vce_refn_v vce_core_v vbc_refp_v vbc_refn_v
+print vce_refp_v vce_refn_v vbc_refp_v vbc_refn_v bias_fb_v
 
 * differential loop: voltage injection, then current injection
 alter @vjp[acmag] = 0.5
@@ -144,6 +160,48 @@ end
 let cm_dc_gain_db = lgcdb[0]
 print cm_phase_margin_deg cm_unity_gain_mhz cm_dc_gain_db
 
+* vcas regulator loop, broken in front of its amplifier's gate by vprobe_cas
+* A voltage injection alone gives the loop gain here, because the gate side's impedance is far
+* above the string tap's at every frequency that counts.
+alter @vjc[acmag] = 0
+alter @ijc[acmag] = 0
+alter @v.xdut.vprobe_cas[acmag] = 1
+ac dec 20 1k 10g
+let lgr = -v(xdut.vfb) / v(xdut.vfb_sense)
+let lgrdb = db(lgr)
+let lgrph = 180 / pi * cph(lgr)
+let vcas_phase_margin_deg = -999
+let vcas_unity_gain_mhz = -1
+let vcas_ugf = -1
+meas ac vcas_ugf when lgrdb=0 fall=1
+if vcas_ugf > 0
+  meas ac vcas_ph find lgrph at=vcas_ugf
+  let vcas_phase_margin_deg = 180 + vcas_ph
+  let vcas_unity_gain_mhz = vcas_ugf / 1e6
+end
+let vcas_dc_gain_db = lgrdb[0]
+print vcas_phase_margin_deg vcas_unity_gain_mhz vcas_dc_gain_db
+
+* bias core loop, the same way at vprobe_bias
+alter @v.xdut.vprobe_cas[acmag] = 0
+alter @v.xdut.vprobe_bias[acmag] = 1
+ac dec 20 1k 10g
+let lgb = -v(xdut.bias_fb) / v(xdut.bias_sense)
+let lgbdb = db(lgb)
+let lgbph = 180 / pi * cph(lgb)
+let bias_phase_margin_deg = -999
+let bias_unity_gain_mhz = -1
+let bias_ugf = -1
+meas ac bias_ugf when lgbdb=0 fall=1
+if bias_ugf > 0
+  meas ac bias_ph find lgbph at=bias_ugf
+  let bias_phase_margin_deg = 180 + bias_ph
+  let bias_unity_gain_mhz = bias_ugf / 1e6
+end
+let bias_dc_gain_db = lgbdb[0]
+print bias_phase_margin_deg bias_unity_gain_mhz bias_dc_gain_db
+alter @v.xdut.vprobe_bias[acmag] = 0
+
 * droop and start-up
 tran 1n 3u
 let dref = v(vrefp) - v(vrefn)
@@ -198,6 +256,28 @@ let startup_vref_diff_v = ds[n]
 let startup_ibias_a_ua = i(via_s)[n] * 1e6
 let startup_ibias_cmp_ua = i(vic_s)[n] * 1e6
 print startup_settle_us startup_vref_diff_v startup_ibias_a_ua startup_ibias_cmp_ua
+
+* bias current over -20 to 85 C at both ends of the supply range, at this corner's process
+alter @vdda[dc] = 2.375
+dc temp -20 85 5
+meas dc ibias_low_1 min i(via)
+meas dc ibias_high_1 max i(via)
+set ibias_low_1 = $&ibias_low_1
+set ibias_high_1 = $&ibias_high_1
+alter @vdda[dc] = 2.625
+dc temp -20 85 5
+meas dc ibias_low_2 min i(via)
+meas dc ibias_high_2 max i(via)
+let ibias_low_ua = $ibias_low_1 * 1e6
+if ibias_low_2 < $ibias_low_1
+  let ibias_low_ua = ibias_low_2 * 1e6
+end
+let ibias_high_ua = $ibias_high_1 * 1e6
+if ibias_high_2 > $ibias_high_1
+  let ibias_high_ua = ibias_high_2 * 1e6
+end
+let ibias_drift_pct = (ibias_high_ua - ibias_low_ua) / (ibias_high_ua + ibias_low_ua) * 200
+print ibias_low_ua ibias_high_ua ibias_drift_pct
 rusage totalcputime
 .endc
 .end

@@ -12,11 +12,17 @@ xr a b vss rppd w=2u l=7.0u
 
 .subckt refbuf vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_out cmc_in fb_p fb_n vdda vddd vss
 
-* bias core, I = (vbg - V_BE) / R with no loop, so it starts with vbg
-* The current rises with temperature (about 40 uA at -20 C, 60 uA at 85 C) because V_BE falls.
-xq0 pbias vbg ecore vss npn13G2 Nx=1
-xr0 ecore vss vss rppd w=2u l=67.4u   $ 8.8 kohm, 50 uA at 27 C
-xm0 pbias pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4   $ 1.1 V drop keeps Q0's V_CE under 1.3 V at the fast corner
+* bias core: vbg across xrb0, I = vbg / R
+* The amplifier holds bias_fb at vbg by the gate of xmb0, so pbias is its output. Its tail comes
+* from a resistor rather than from pbias, so the core has no zero-current state to start from.
+xmb0 bias_fb pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4   $ equal to the bias outputs
+xrb0 bias_fb vss vss rppd w=2u l=184u                       $ 24 kohm, 50 uA from 1.2 V
+vprobe_bias bias_sense bias_fb dc 0                         $ loop break for the stability bench
+xmba1 pbias vbg bias_tail vss sg13_hv_nmos w=10u l=2u ng=2
+xmba2 bias_mirror bias_sense bias_tail vss sg13_hv_nmos w=10u l=2u ng=2
+xmba3 bias_mirror bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
+xmba4 pbias bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
+xrba bias_tail vss vss rhigh w=0.5u l=7.3u                  $ 20 kohm, about 20 uA
 
 * bias outputs
 xmba ibias_a pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4
@@ -37,13 +43,15 @@ xcnbias nbias vss cap_cmim w=36.5u l=36.5u    $ 2 pF
 
 * vcas regulator: vcas = 30/16 vbg, and the string below it gives every other level
 xmrt rtail nbias vss vss sg13_hv_nmos w=4u l=2u ng=1   $ 10 uA
-xmr1 rdiode vfb rtail vss sg13_hv_nmos w=10u l=2u ng=2
+xmr1 rdiode vfb_sense rtail vss sg13_hv_nmos w=10u l=2u ng=2
 xmr2 rgate vbg rtail vss sg13_hv_nmos w=10u l=2u ng=2
+vprobe_cas vfb_sense vfb dc 0   $ loop break for the stability bench
 xmr3 rdiode rdiode vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 xmr4 rgate rdiode vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 xmpass vcas rgate vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8   $ still sources 40 uA with 0.125 V across it at 2.375 V
 xrzr rgate rz vss rppd w=1u l=19u   $ 5 kohm, about 1/gm of the pass device
 xccr rz vcas cap_cmim w=36.5u l=36.5u   $ 2 pF Miller
+xcff vcas vfb cap_cmim w=36.5u l=36.5u   $ 2 pF lead across the string, against the pole of its tap capacitors
 
 * reference string, 30 units of 75 mV
 xs1 vss s1 vss refbuf_unit
@@ -77,6 +85,7 @@ xs28 s27 s28 vss refbuf_unit
 xs29 s28 s29 vss refbuf_unit
 xs30 s29 vcas vss refbuf_unit
 xcvocm vocm vss cap_cmim w=36.5u l=36.5u   $ 2 pF, the tap is 27 kohm
+xcs28 s28 vss cap_cmim w=25.8u l=25.8u     $ 1 pF under the vrefn cascode gate
 
 * tap decoupling; without it the fold nodes couple into the taps through the gate
 * capacitances and bypass the dominant pole of the common-mode loop
@@ -141,21 +150,20 @@ xmc2 cmc_out ref_cm tail_c vdda sg13_hv_pmos w=24u l=1u ng=4
 xmcd cmc_out cmc_out vss vss sg13_hv_nmos w=5u l=1u ng=1   $ steered sinks are 2 x this diode
 xmce cmd cmd vss vss sg13_hv_nmos w=5u l=1u ng=1   $ dummy diode, equal drain voltages keep the pair free of offset
 
-* vrefp start-up
-* Until the bias core conducts, the error amplifier leaves base_p low while vdda rises, and the
-* vrefp follower, cut off, would see the whole supply across it. A PMOS pulls base_p up while
-* the bias is absent, so the follower stays on and its V_CE near one V_BE; the bias turns it off.
-xmsu_sense bias_on pbias vdda vdda sg13_hv_pmos w=5.2u l=2u ng=1   $ about 10 uA once biased, into 300 kohm: bias_on near vdda
-xrsu bias_on vss vss rhigh w=0.5u l=110u                           $ 300 kohm, holds bias_on low without bias
-xmsu_pull base_p bias_on vdda vdda sg13_hv_pmos w=1u l=1u           $ off with bias_on at vdda
-
 * followers
-* The vrefp base sits at 1.65 to 1.75 V, and a cascode on vcas cannot lift its source above
-* about 1.2 V against its body effect, so that collector drops 0.5 V in a resistor instead.
+* The vrefp base sits at 1.65 to 1.75 V, too high for an NMOS cascode below vdda, so its
+* collector rides one PMOS V_GS above the emitter instead: xmcs feeds more than the follower
+* takes and xmclp returns the rest to vss. V_CE stays near 1 V whether the follower conducts or not.
 xqfp colp base_p vrefp vss npn13G2 Nx=1
+xmcs colp pbias vdda vdda sg13_hv_pmos w=182u l=1u ng=28      $ about 0.7 mA, short to keep pbias light
+xmclp vss vrefp colp colp sg13_hv_pmos w=60u l=0.5u ng=12     $ source on its own well, so V_GS has no body effect
+xccolp colp vss cap_cmim w=25.8u l=25.8u                      $ 1 pF, carries the collector through DAC steps
+
+* The vrefn cascode gate is taken 2 units below vcas, and a bleed keeps the cascode conducting
+* while the follower is off, so its source never drifts up towards the gate.
 xqfn coln base_n vrefn vss npn13G2 Nx=1
-xrcp vdda colp vss rppd w=4u l=15.1u   $ 1 kohm, V_CE 1.33 V at 2.625 V
-xmfcn vdda vcas coln vss sg13_hv_nmos w=20u l=0.45u ng=4
+xmfcn vdda s28 coln vss sg13_hv_nmos w=40u l=0.45u ng=8
+xmbln coln nbias vss vss sg13_hv_nmos w=8u l=2u ng=2          $ 20 uA bleed
 xmep vrefp nbias vss vss sg13_hv_nmos w=200u l=2u ng=20   $ 0.5 mA
 * A resistor here would load the vrefn base with only beta x 500 ohm and cost 20 dB of loop gain.
 xmen vrefn nlow vss vss sg13_hv_nmos w=1000u l=2u ng=100   $ 0.5 mA at 0.12 V saturation, so it stays a current source at 0.25 V
