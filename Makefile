@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/joist_tally.toml
 
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
-PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp
+PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patterns/overrange.sp
 
 .PHONY: all test pattern signoff clean logic-bench logic-reset start
 
