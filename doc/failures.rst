@@ -84,3 +84,38 @@ Reference follower cut off at power-up
    at tt, 1.25 V at slow and 1.48 V at cold. At fast it is still 1.75 V: after start-up the follower
    cuts off again while its emitter sink discharges the decoupling, and the vrefn cascode and the bias
    core transistor reach 1.64 and 1.61 V. That case stays open.
+
+Bias currents low at cold
+   The loop-free bias core set its current as (vbg - V_BE) / R, so the current rose with temperature
+   as V_BE fell: 39.8 uA at cold against 49.2 uA at tt (the buffer alone with its bias pins into hv NMOS
+   diodes, schematic). The core now holds vbg across a 24 kohm rppd with an amplifier that drives the
+   PMOS gate line pbias, and every bias output mirrors that current. The span over -20 to 85 C and
+   2.375 to 2.625 V is 1.8 % at each process corner (refbuf_loop, ibias_drift_pct, schematic); what is
+   left between corners is the rppd sheet resistance, 45.4 uA at slow and 56.4 uA at fast.
+
+Bias core late after the supply ramp
+   With an 8 uA tail in the new bias amplifier the powerup bench settled 0.93 us after the ramp at
+   fast, against 0.46 us before (schematic). The 4 pF decoupling from pbias to vdda drags pbias up with
+   the 2.5 V/us ramp, and the tail could not pull it down until the ramp ended, so the bias and
+   everything behind it started late. The tail is now 20 uA and the vrefp collector supply uses a
+   shorter device, which halves its gate load on pbias, and the figure is 0.50 us at fast and 1.41 us
+   at cold, the slowest corner (powerup, schematic).
+
+vcas loop margin lost to the string taps
+   The first run of the vcas regulator's loop, broken at vprobe_cas in the buffer alone at tt
+   (schematic), gave 51.6 degrees. The decoupling capacitors on the string taps around vfb put a pole
+   near 3 MHz in the divider, close to the 1.7 MHz crossover, and the new 1 pF under the vrefn cascode
+   gate made it worse. A 2 pF cap_cmim from vcas to vfb leads that pole, and the margin is now 70.8
+   degrees at tt and at least 70.7 degrees at every corner with the blocks' cascode gates on vcas
+   (refbuf_loop, schematic).
+
+Reference followers at power-up, closed
+   The open case above (1.75 V on the vrefp follower at fast) is closed by three changes. The vrefp
+   follower's collector is now fed by a PMOS current source of about 0.7 mA and held one PMOS V_GS
+   above the emitter by a PMOS whose gate is vrefp and whose source sits on its own well, so V_CE stays
+   near 1 V whether the follower conducts or not. The vrefn cascode takes its gate from the string two
+   units below vcas and carries a 20 uA bleed, so its source cannot drift up while the follower is off.
+   The bias core has no npn13G2 any more. The powerup bench now gives 1.07 V at tt, 1.00 V at slow,
+   1.10 V at cold and 1.14 V at fast (schematic), and 1.11, 1.08 and 1.31 V at the crossings ff 85 C
+   2.375 V bcs, ss -20 C 2.625 V bcs and ff 85 C 2.375 V wcs (the same deck with those models, run by
+   hand, schematic). The start-up pull-up on the vrefp base is no longer needed and was removed.
