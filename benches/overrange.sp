@@ -19,7 +19,8 @@ tran 20p 151n 0 20p
 eprvcd xdig.d_smp xdig.code_valid xdig.code_src xdig.code6 xdig.code5 xdig.code4 xdig.code3 xdig.code2 xdig.code1 xdig.code0 > codes.vcd
 
 * integrator A's highest output over the overrange window, 81.15 to 97.18 ns, and its sample
-meas tran overrange_out_a_v max v(xdig.out_a_p)-v(xdig.out_a_n) from=81n to=100n
+let out_a = v(xdig.out_a_p) - v(xdig.out_a_n)
+meas tran overrange_out_a_v max out_a from=81n to=100n
 
 * highest V_CE of any npn13G2 over the whole run
 let vce_vrefp_buffer = v(xdig.xref.colp) - v(xdig.vrefp)

@@ -1,4 +1,4 @@
-refbuf loop bench: differential and common-mode loop gain under two DACs, droop and start-up
+refbuf loop bench: differential, common-mode, vcas and bias loop gains under two DACs, droop, start-up and bias drift
 
 * supplies and the bench bandgap
 vdda vdda 0 {vdd}

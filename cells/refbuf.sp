@@ -15,14 +15,15 @@ xr a b vss rppd w=2u l=7.0u
 * bias core: vbg across xrb0, I = vbg / R
 * The amplifier holds bias_fb at vbg by the gate of xmb0, so pbias is its output. Its tail comes
 * from a resistor rather than from pbias, so the core has no zero-current state to start from.
+* vprobe_bias and vprobe_cas are zero-volt loop probes, wires in every run but the loop bench's.
 xmb0 bias_fb pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4   $ equal to the bias outputs
 xrb0 bias_fb vss vss rppd w=2u l=184u                       $ 24 kohm, 50 uA from 1.2 V
-vprobe_bias bias_sense bias_fb dc 0                         $ loop break for the stability bench
-xmba1 pbias vbg bias_tail vss sg13_hv_nmos w=10u l=2u ng=2
-xmba2 bias_mirror bias_sense bias_tail vss sg13_hv_nmos w=10u l=2u ng=2
-xmba3 bias_mirror bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
-xmba4 pbias bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
-xrba bias_tail vss vss rhigh w=0.5u l=7.3u                  $ 20 kohm, about 20 uA
+vprobe_bias bias_sense bias_fb dc 0
+xmamp1 pbias vbg bias_tail vss sg13_hv_nmos w=10u l=2u ng=2
+xmamp2 bias_mirror bias_sense bias_tail vss sg13_hv_nmos w=10u l=2u ng=2
+xmamp3 bias_mirror bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
+xmamp4 pbias bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
+xramp bias_tail vss vss rhigh w=0.5u l=7.3u                  $ 20 kohm, about 20 uA
 
 * bias outputs
 xmba ibias_a pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4
@@ -45,7 +46,7 @@ xcnbias nbias vss cap_cmim w=36.5u l=36.5u    $ 2 pF
 xmrt rtail nbias vss vss sg13_hv_nmos w=4u l=2u ng=1   $ 10 uA
 xmr1 rdiode vfb_sense rtail vss sg13_hv_nmos w=10u l=2u ng=2
 xmr2 rgate vbg rtail vss sg13_hv_nmos w=10u l=2u ng=2
-vprobe_cas vfb_sense vfb dc 0   $ loop break for the stability bench
+vprobe_cas vfb_sense vfb dc 0
 xmr3 rdiode rdiode vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 xmr4 rgate rdiode vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 xmpass vcas rgate vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8   $ still sources 40 uA with 0.125 V across it at 2.375 V
@@ -162,8 +163,10 @@ xccolp colp vss cap_cmim w=25.8u l=25.8u                      $ 1 pF, carries th
 * The vrefn cascode gate is taken 2 units below vcas, and a bleed keeps the cascode conducting
 * while the follower is off, so its source never drifts up towards the gate.
 xqfn coln base_n vrefn vss npn13G2 Nx=1
-xmfcn vdda s28 coln vss sg13_hv_nmos w=40u l=0.45u ng=8
+xmfcn vdda s28 coln vss sg13_hv_nmos w=40u l=0.45u ng=8     $ wide, so the collector sits near 1 V at 0.5 mA
 xmbln coln nbias vss vss sg13_hv_nmos w=8u l=2u ng=2          $ 20 uA bleed
+
+* follower sinks
 xmep vrefp nbias vss vss sg13_hv_nmos w=200u l=2u ng=20   $ 0.5 mA
 * A resistor here would load the vrefn base with only beta x 500 ohm and cost 20 dB of loop gain.
 xmen vrefn nlow vss vss sg13_hv_nmos w=1000u l=2u ng=100   $ 0.5 mA at 0.12 V saturation, so it stays a current source at 0.25 V
