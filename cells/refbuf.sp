@@ -25,6 +25,10 @@ xmamp3 bias_mirror bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 xmamp4 pbias bias_mirror vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 xramp bias_tail vss vss rhigh w=0.5u l=7.3u                  $ 20 kohm, about 20 uA
 
+* Newton starts the bias core near its operating point. From zero, the first step of the whole
+* circuit's operating point at fast drove an npn13G2's self-heating to NaN and the point failed.
+.nodeset v(bias_fb)=1.2 v(bias_sense)=1.2 v(bias_tail)=0.35 v(bias_mirror)=1.4
+
 * bias outputs
 xmba ibias_a pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4
 xmbb ibias_b pbias vdda vdda sg13_hv_pmos w=26u l=2u ng=4
