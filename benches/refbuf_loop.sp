@@ -223,35 +223,12 @@ let es3 = abs(v(vocm_s) - v(vocm_s)[n]) / 13e-3
 let es4 = abs(i(via_s) - i(via_s)[n]) / 1e-6
 let es5 = abs(i(vic_s) - i(vic_s)[n]) / 1e-6
 let es6 = abs(v(vrefp_s) + v(vrefn_s) - v(vrefp_s)[n] - v(vrefn_s)[n]) / 20e-3
-let esmax = es1
-let k = 0
-while k <= n
-  if es2[k] > esmax[k]
-    let esmax[k] = es2[k]
-  end
-  if es3[k] > esmax[k]
-    let esmax[k] = es3[k]
-  end
-  if es4[k] > esmax[k]
-    let esmax[k] = es4[k]
-  end
-  if es5[k] > esmax[k]
-    let esmax[k] = es5[k]
-  end
-  if es6[k] > esmax[k]
-    let esmax[k] = es6[k]
-  end
-  let k = k + 1
-end
-let settle_index = 0
-let k = 0
-while k <= n
-  if esmax[k] > 1
-    let settle_index = k
-  end
-  let k = k + 1
-end
-let startup_settle_us = time[settle_index] * 1e6
+let esmax = (es1 + es2 + abs(es1 - es2)) / 2
+let esmax = (esmax + es3 + abs(esmax - es3)) / 2
+let esmax = (esmax + es4 + abs(esmax - es4)) / 2
+let esmax = (esmax + es5 + abs(esmax - es5)) / 2
+let esmax = (esmax + es6 + abs(esmax - es6)) / 2
+let startup_settle_us = vecmax(time * (esmax gt 1)) * 1e6
 let startup_vref_diff_v = ds[n]
 let startup_ibias_a_ua = i(via_s)[n] * 1e6
 let startup_ibias_cmp_ua = i(vic_s)[n] * 1e6
@@ -259,13 +236,13 @@ print startup_settle_us startup_vref_diff_v startup_ibias_a_ua startup_ibias_cmp
 
 * bias current over -20 to 85 C at both ends of the supply range, at this corner's process
 alter @vdda[dc] = 2.375
-dc temp -20 85 5
+dc temp -20 85 52.5
 meas dc ibias_low_1 min i(via)
 meas dc ibias_high_1 max i(via)
 set ibias_low_1 = $&ibias_low_1
 set ibias_high_1 = $&ibias_high_1
 alter @vdda[dc] = 2.625
-dc temp -20 85 5
+dc temp -20 85 52.5
 meas dc ibias_low_2 min i(via)
 meas dc ibias_high_2 max i(via)
 let ibias_low_ua = $ibias_low_1 * 1e6

@@ -70,18 +70,22 @@ INTERLEAVE_PATTERN = tuple(slots(text) for text in (
 ))
 
 
-# Overrange: one window on A at twice the differential full scale, between windows that repeat
-# on each integrator, so the codes after it can be compared with the same codes before it.
-# Eight impulses fill 70 % of full scale, so a window held at PIN_SWING / 0.7 fills it.
+# Overrange: one window on A that integrates to twice the differential full scale, between windows
+# that repeat on each integrator, so the codes after it can be compared with the same codes before
+# it. Eight impulses fill 70 % of full scale, so a window held at PIN_SWING / 0.7 fills it. The
+# window's first and last slot stay at the impulse level and the six between carry the rest, because
+# a corner's own window edge moves part of those two slots into the neighbouring windows, and at
+# the overrange level that alone would shift the next window's code by a code or two at fast.
 FULL_SCALE_FILL = 0.7
 OVERRANGE_SWING = 2 * PIN_SWING / FULL_SCALE_FILL
+OVERRANGE_INNER_SWING = (SLOTS * OVERRANGE_SWING - 2 * PIN_SWING) / (SLOTS - 2)
 OVERRANGE_WINDOW = 4
 OVERRANGE_PATTERN = tuple(slots(text) for text in (
     "00001111",  # 0 discarded after reset
     "01010101",  # 1 B 4
     "01101011",  # 2 A 5, before
     "01010101",  # 3 B 4, before
-    "11111111",  # 4 A overrange, every slot at OVERRANGE_SWING
+    "11111111",  # 4 A overrange, the inner six slots at OVERRANGE_INNER_SWING
     "01010101",  # 5 B 4, after
     "01101011",  # 6 A 5, after
     "00000000",  # 7 latency
@@ -120,14 +124,15 @@ def pwl_sources(pattern, first_edge, t_w=TYPICAL_T_W, source_p="src_p", source_n
     return "\n".join(lines) + "\n"
 
 
-def slot_levels(pattern, overrange_window=None, swing=PIN_SWING, overrange_swing=OVERRANGE_SWING):
-    """Differential pin level of every slot: +-swing, and +overrange_swing through the overrange window."""
+def slot_levels(pattern, overrange_window=None, swing=PIN_SWING, inner_swing=OVERRANGE_INNER_SWING):
+    """Differential pin level of every slot: +-swing, and in the overrange window +swing in its first
+    and last slot and +inner_swing between them."""
     if overrange_window is not None and not 0 <= overrange_window < len(pattern):
         raise ValueError(f"overrange window {overrange_window} is outside the {len(pattern)}-window pattern")
     levels = []
     for index, window in enumerate(pattern):
         if index == overrange_window:
-            levels.extend([overrange_swing] * len(window))
+            levels.extend([swing] + [inner_swing] * (len(window) - 2) + [swing])
         else:
             levels.extend(swing if slot else -swing for slot in window)
     return levels
@@ -148,7 +153,7 @@ def level_points(levels, first_edge, t_w=TYPICAL_T_W, rest=-PIN_SWING, edge=EDGE
 
 
 def overrange_sources(pattern, overrange_window, first_edge, t_w=TYPICAL_T_W, source_p="src_p", source_n="src_n"):
-    """The two pattern sources of pwl_sources, with the overrange window at OVERRANGE_SWING."""
+    """The two pattern sources of pwl_sources, with the overrange window raised as slot_levels does."""
     points = level_points(slot_levels(pattern, overrange_window), first_edge, t_w)
     lines = []
     for name, sign in ((source_p, 1), (source_n, -1)):

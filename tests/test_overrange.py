@@ -24,11 +24,15 @@ def recovery(values):
 def test_overrange_level_is_twice_full_scale():
     # eight impulses at 0.4 V fill 70 % of full scale, so full scale needs 0.571 V in every slot
     assert patterns.OVERRANGE_SWING == pytest.approx(1.142857, abs=1e-6)
+    # the six inner slots carry what the two edge slots at 0.4 V leave of 8 x 1.142857 V
+    assert patterns.OVERRANGE_INNER_SWING == pytest.approx(1.390476, abs=1e-6)
 
 
 def test_slot_levels_hold_the_overrange_window():
     levels = patterns.slot_levels(PATTERN, WINDOW)
-    assert levels[WINDOW * 8:WINDOW * 8 + 8] == [patterns.OVERRANGE_SWING] * 8
+    inner = patterns.OVERRANGE_INNER_SWING
+    assert levels[WINDOW * 8:WINDOW * 8 + 8] == [0.4, inner, inner, inner, inner, inner, inner, 0.4]
+    assert sum(levels[WINDOW * 8:WINDOW * 8 + 8]) == pytest.approx(8 * patterns.OVERRANGE_SWING)
     assert levels[2 * 8:3 * 8] == [-0.4, 0.4, 0.4, -0.4, 0.4, -0.4, 0.4, 0.4]
     with pytest.raises(ValueError):
         patterns.slot_levels(PATTERN, len(PATTERN))
@@ -41,8 +45,8 @@ def area(points):
 def test_overrange_window_timing_and_area():
     period = patterns.BIT_PERIOD
     points = patterns.level_points(patterns.slot_levels(PATTERN, WINDOW), first_edge=10e-9, t_w=0.5e-9)
-    rise = [time for time, volts in points if volts == patterns.OVERRANGE_SWING][0]
-    assert rise == pytest.approx(10e-9 + 0.5e-9 + WINDOW * 8 * period + patterns.EDGE / 2)
+    rise = [time for time, volts in points if volts == patterns.OVERRANGE_INNER_SWING][0]
+    assert rise == pytest.approx(10e-9 + 0.5e-9 + (WINDOW * 8 + 1) * period + patterns.EDGE / 2)
     # against the same slots at the normal level, the window adds its extra swing for 8 slots
     normal = patterns.level_points(patterns.slot_levels(PATTERN), first_edge=10e-9, t_w=0.5e-9)
     extra = area(points + [(1e-6, -patterns.PIN_SWING)]) - area(normal + [(1e-6, -patterns.PIN_SWING)])
@@ -59,7 +63,7 @@ def test_overrange_sources_are_antiphase():
     p_line, n_line = text.strip().split("\n")
     p_values = [float(word) for word in p_line.split("pwl(")[1].rstrip(")").split()[1::2]]
     n_values = [float(word) for word in n_line.split("pwl(")[1].rstrip(")").split()[1::2]]
-    assert max(p_values) == pytest.approx(patterns.COMMON_MODE + patterns.OVERRANGE_SWING, abs=1e-6)
+    assert max(p_values) == pytest.approx(patterns.COMMON_MODE + patterns.OVERRANGE_INNER_SWING, abs=1e-6)
     assert all(p + n == pytest.approx(2 * patterns.COMMON_MODE) for p, n in zip(p_values, n_values))
 
 
