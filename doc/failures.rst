@@ -119,3 +119,20 @@ Reference followers at power-up, closed
    1.10 V at cold and 1.14 V at fast (schematic), and 1.11, 1.08 and 1.31 V at the crossings ff 85 C
    2.375 V bcs, ss -20 C 2.625 V bcs and ff 85 C 2.375 V wcs (the same deck with those models, run by
    hand, schematic). The start-up pull-up on the vrefp base is no longer needed and was removed.
+
+Whole-circuit operating point lost at fast with the new bias core
+   The first overrange run at fast (schematic) found no operating point: the first Newton step drove
+   an npn13G2's self-heating to NaN, gmin and source stepping failed, and ngspice fell back to a
+   transient operating point. The start file holds the references and the old core's nodes, but the
+   new core's nodes started at zero, with pbias already set near its working level. The buffer now
+   carries .nodeset lines for its four bias core nodes, which ngspice expands in every instance, and
+   the same operating point converges at once.
+
+Next window shifted by the overrange at fast
+   With all eight slots of the overrange window at 1.14 V, B's window after it came out 2 codes above
+   the same window before it at fast (overrange bench, schematic), while A's codes matched and tt gave
+   0 on both. The bench keeps the typical 1.0 ns clock-to-window delay at every corner, so at fast a
+   part of the overrange window's last slot falls into B's window, and at that level the part is worth
+   about 2 codes. This measures the window alignment, which count_step already covers, and not the
+   circuit's recovery. The overrange window's first and last slot now stay at the impulse level and
+   the six inner slots carry 1.39 V, so the window still integrates to twice full scale.
