@@ -132,7 +132,9 @@ Next window shifted by the overrange at fast
    With all eight slots of the overrange window at 1.14 V, B's window after it came out 2 codes above
    the same window before it at fast (overrange bench, schematic), while A's codes matched and tt gave
    0 on both. The bench keeps the typical 1.0 ns clock-to-window delay at every corner, so at fast a
-   part of the overrange window's last slot falls into B's window, and at that level the part is worth
-   about 2 codes. This measures the window alignment, which count_step already covers, and not the
-   circuit's recovery. The overrange window's first and last slot now stay at the impulse level and
-   the six inner slots carry 1.39 V, so the window still integrates to twice full scale.
+   part of the overrange window's last slot falls into B's window, and at 1.14 V that part moves B's
+   code more than the same part of a normal impulse did before. This measures the window alignment,
+   which count_step already covers, rather than the circuit's recovery. The overrange window's first
+   and last slot now stay at the impulse level and the six inner slots carry 1.39 V, so the window
+   still integrates to twice full scale, and the figure is 0 codes at fast and 1 code at tt (B one
+   code lower after the overrange window, overrange bench, schematic).
