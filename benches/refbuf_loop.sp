@@ -223,6 +223,8 @@ let es3 = abs(v(vocm_s) - v(vocm_s)[n]) / 13e-3
 let es4 = abs(i(via_s) - i(via_s)[n]) / 1e-6
 let es5 = abs(i(vic_s) - i(vic_s)[n]) / 1e-6
 let es6 = abs(v(vrefp_s) + v(vrefn_s) - v(vrefp_s)[n] - v(vrefn_s)[n]) / 20e-3
+
+* worst of the six at each point, then the last point outside its band
 let esmax = (es1 + es2 + abs(es1 - es2)) / 2
 let esmax = (esmax + es3 + abs(esmax - es3)) / 2
 let esmax = (esmax + es4 + abs(esmax - es4)) / 2
