@@ -160,7 +160,7 @@ xmce cmd cmd vss vss sg13_hv_nmos w=5u l=1u ng=1   $ dummy diode, equal drain vo
 * collector rides one PMOS V_GS above the emitter instead: xmcs feeds more than the follower
 * takes and xmclp returns the rest to vss. V_CE stays near 1 V whether the follower conducts or not.
 xqfp colp base_p vrefp vss npn13G2 Nx=1
-xmcs colp pbias vdda vdda sg13_hv_pmos w=182u l=1u ng=28      $ about 0.7 mA, short to keep pbias light
+xmcs colp pbias vdda vdda sg13_hv_pmos w=182u l=1u ng=28      $ 0.77 mA at tt, 0.24 mA of it through xmclp; short to keep pbias light
 xmclp vss vrefp colp colp sg13_hv_pmos w=60u l=0.5u ng=12     $ source on its own well, so V_GS has no body effect
 xccolp colp vss cap_cmim w=25.8u l=25.8u                      $ 1 pF, carries the collector through DAC steps
 
