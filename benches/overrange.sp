@@ -3,7 +3,7 @@ joist-tally overrange: one window at twice full scale, then the same counts agai
 .include "$ROOT/cells/digitizer.sp"
 
 .include "$ROOT/benches/drive.sp"
-.include "$ROOT/benches/start_hand.sp"
+.include "$ROOT/benches/start_cold.sp"
 .include "$ROOT/build/patterns/overrange.sp"
 
 .save v(xdig.xref.colp) v(xdig.vrefp) v(xdig.xref.coln) v(xdig.vrefn)
