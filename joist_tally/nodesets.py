@@ -9,8 +9,8 @@ class StartError(ValueError):
     """The operating point can't be read."""
 
 
-def node_voltages(text, prefix):
-    """(node, volts) of every node under prefix; branch currents and other vectors are left out."""
+def node_voltages(text, prefix, skip=()):
+    """(node, volts) of every node under prefix but those in skip; branch currents and other vectors are left out."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) != 2:
         raise StartError(f"an operating point has a line of names and a line of values, not {len(lines)} lines")
@@ -19,7 +19,7 @@ def node_voltages(text, prefix):
         raise StartError(f"{len(names)} names but {len(values)} values")
     voltages = []
     for name, value in zip(names, values):
-        if "#" in name or not name.startswith(prefix):
+        if "#" in name or not name.startswith(prefix) or name in skip:
             continue
         try:
             volts = float(value)
@@ -42,10 +42,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write .nodeset lines from an operating point")
     parser.add_argument("operating_point", type=Path)
     parser.add_argument("--prefix", default="xdig.")
+    parser.add_argument("--skip", action="append", default=[], metavar="NODE",
+                        help="leave this node free, for one that follows the supply")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:
-        voltages = node_voltages(arguments.operating_point.read_text(), arguments.prefix)
+        voltages = node_voltages(arguments.operating_point.read_text(), arguments.prefix, set(arguments.skip))
     except (OSError, StartError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

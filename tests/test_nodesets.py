@@ -12,6 +12,11 @@ def test_node_voltages_keep_only_the_circuit_nodes():
     assert voltages == [("xdig.vocm", 1.35), ("xdig.xref.vrefp", 0.8044), ("xdig.xint.xa.xop.ep", 0.6)]
 
 
+def test_a_skipped_node_is_left_free():
+    voltages = nodesets.node_voltages(OPERATING_POINT, "xdig.", {"xdig.xref.vrefp"})
+    assert voltages == [("xdig.vocm", 1.35), ("xdig.xint.xa.xop.ep", 0.6)]
+
+
 def test_nodeset_lines_carry_name_and_level():
     lines = nodesets.nodeset_lines([("xdig.vocm", 1.35), ("xdig.vrefn", 0.2615)], per_line=1)
     assert lines == [".nodeset v(xdig.vocm)=1.35", ".nodeset v(xdig.vrefn)=0.2615"]
