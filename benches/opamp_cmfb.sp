@@ -1,16 +1,19 @@
 opamp_cmfb: common-mode loop gain of the integrator slice, integrating and reset
 
+.include "$ROOT/cells/refbuf.sp"
+
 * One copy of the input network and both slices for each configuration, so that a single
 * operating point serves all four AC runs and no switch changes state between them.
 .subckt cm_pair cmc_out cmc_in vdda vddd ena_a=0 rst_a_n=0 ena_b=0 rst_b_n=0
 
-* references from refbuf
-vocm_source vocm_ideal 0 1.35
-rvocm vocm_ideal vocm 500   $ refbuf output impedance
-vcas_source vcas_ideal 0 2.25
-rvcas vcas_ideal vcas 500   $ refbuf output impedance
-ibias_a vdda ibias_a dc 50u
-ibias_b vdda ibias_b dc 50u
+* references and bias from the buffer, as in the whole circuit
+vbandgap bg 0 1.2
+rbandgap bg vbg 1k
+xref vbg vrefp vrefn vocm vcas bias_a bias_b ibias_ef ibias_cmp cmc_ref cmc_ref vrefp vrefn vdda vddd 0 refbuf
+vmeter_a bias_a ibias_a 0
+vmeter_b bias_b ibias_b 0
+xmload_ef ibias_ef ibias_ef 0 0 sg13_hv_nmos w=2u l=1u ng=1   $ follower bias diode
+xmload_cmp ibias_cmp ibias_cmp 0 0 sg13_hv_nmos w=4u l=1u ng=2   $ comparator bias diode
 
 * input source, 50 ohm a side, quiet at the common mode
 vin_p source_p 0 1.35
@@ -56,26 +59,6 @@ iinject_rst 0 rst_cmc_out dc 0 ac 0
 * operating point start, as in the differential loop bench
 .option itl1=1000
 .include "$ROOT/benches/start_cmfb_tt.sp"
-.nodeset v(xint.out_p)=1.35 v(xint.out_n)=1.35 v(xint.xa.ip)=1.35 v(xint.xa.in)=1.35 v(xint.xa.xop.ep)=0.6 v(xint.xa.xop.en)=0.6
-.nodeset v(xint.xa.xop.cp)=1.2 v(xint.xa.xop.cn)=1.2 v(xint.xa.xop.d1p)=1.55 v(xint.xa.xop.d1n)=1.55 v(xint.xa.xop.cm1)=1.55
-.nodeset v(xint.xa.xop.cm2)=1.35 v(xint.xa.xop.cmx)=1.3 v(xint.xa.xop.cmy)=1.3 v(xint.xa.xop.tcm)=0.35 v(int_cmc_out)=1.0 v(int_cmc_in)=1.0
-.nodeset v(xint.xa.ens)={vdd} v(xint.xa.ensb)=0 v(xint.xa.enx)=0 v(xint.xa.eny)={vdd} v(xint.xa.enab)=0
-.nodeset v(xint.xa.rss)={vdd} v(xint.xa.rssb)=0 v(xint.xa.rsx)=0 v(xint.xa.rsy)={vdd} v(xint.xa.rstb)=0
-.nodeset v(xint.outb_p)=1.35 v(xint.outb_n)=1.35 v(xint.xb.ip)=1.35 v(xint.xb.in)=1.35 v(xint.xb.xop.ep)=0.6 v(xint.xb.xop.en)=0.6
-.nodeset v(xint.xb.xop.cp)=1.2 v(xint.xb.xop.cn)=1.2 v(xint.xb.xop.d1p)=1.55 v(xint.xb.xop.d1n)=1.55 v(xint.xb.xop.cm1)=1.55
-.nodeset v(xint.xb.xop.cm2)=1.35 v(xint.xb.xop.cmx)=1.3 v(xint.xb.xop.cmy)=1.3 v(xint.xb.xop.tcm)=0.35 v(xint.cmc_b)=1.0
-.nodeset v(xint.xb.ens)=0 v(xint.xb.ensb)={vdd} v(xint.xb.enx)={vdd} v(xint.xb.eny)=0 v(xint.xb.enab)={vddd}
-.nodeset v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd} v(xint.xb.rsx)={vdd} v(xint.xb.rsy)=0 v(xint.xb.rstb)={vddd}
-.nodeset v(xrst.out_p)=1.35 v(xrst.out_n)=1.35 v(xrst.xa.ip)=1.35 v(xrst.xa.in)=1.35 v(xrst.xa.xop.ep)=0.6 v(xrst.xa.xop.en)=0.6
-.nodeset v(xrst.xa.xop.cp)=1.2 v(xrst.xa.xop.cn)=1.2 v(xrst.xa.xop.d1p)=1.55 v(xrst.xa.xop.d1n)=1.55 v(xrst.xa.xop.cm1)=1.55
-.nodeset v(xrst.xa.xop.cm2)=1.35 v(xrst.xa.xop.cmx)=1.3 v(xrst.xa.xop.cmy)=1.3 v(xrst.xa.xop.tcm)=0.35 v(rst_cmc_out)=1.0 v(rst_cmc_in)=1.0
-.nodeset v(xrst.xa.ens)=0 v(xrst.xa.ensb)={vdd} v(xrst.xa.enx)={vdd} v(xrst.xa.eny)=0 v(xrst.xa.enab)={vddd}
-.nodeset v(xrst.xa.rss)=0 v(xrst.xa.rssb)={vdd} v(xrst.xa.rsx)={vdd} v(xrst.xa.rsy)=0 v(xrst.xa.rstb)={vddd}
-.nodeset v(xrst.outb_p)=1.35 v(xrst.outb_n)=1.35 v(xrst.xb.ip)=1.35 v(xrst.xb.in)=1.35 v(xrst.xb.xop.ep)=0.6 v(xrst.xb.xop.en)=0.6
-.nodeset v(xrst.xb.xop.cp)=1.2 v(xrst.xb.xop.cn)=1.2 v(xrst.xb.xop.d1p)=1.55 v(xrst.xb.xop.d1n)=1.55 v(xrst.xb.xop.cm1)=1.55
-.nodeset v(xrst.xb.xop.cm2)=1.35 v(xrst.xb.xop.cmx)=1.3 v(xrst.xb.xop.cmy)=1.3 v(xrst.xb.xop.tcm)=0.35 v(xrst.cmc_b)=1.0
-.nodeset v(xrst.xb.ens)={vdd} v(xrst.xb.ensb)=0 v(xrst.xb.enx)=0 v(xrst.xb.eny)={vdd} v(xrst.xb.enab)=0
-.nodeset v(xrst.xb.rss)={vdd} v(xrst.xb.rssb)=0 v(xrst.xb.rsx)=0 v(xrst.xb.rsy)={vdd} v(xrst.xb.rstb)=0
 
 .control
 set num_threads=1
@@ -88,7 +71,8 @@ wrdata operating_point.txt all
 let out_cm_v = (v(xint.out_p) + v(xint.out_n)) / 2
 let reset_out_cm_v = (v(xrst.out_p) + v(xrst.out_n)) / 2
 let cmc_v = v(int_cmc_out)
-print out_cm_v reset_out_cm_v cmc_v
+let bias_current_ua = i(v.xint.vmeter_a) * 1e6
+print out_cm_v reset_out_cm_v cmc_v bias_current_ua
 
 * integrating, voltage then current injection
 ac dec 40 1k 10G

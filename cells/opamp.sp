@@ -4,9 +4,9 @@
 * bias diode, 50 uA from the pin
 xmb0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2   $ unit mirror device, long for matching
 
-* input pair tails, 150 uA a side
-xmtp ep ibias vss vss sg13_hv_nmos w=30u l=2u ng=6   $ three units
-xmtn en ibias vss vss sg13_hv_nmos w=30u l=2u ng=6
+* input pair tails, 200 uA a side
+xmtp ep ibias vss vss sg13_hv_nmos w=40u l=2u ng=8   $ four units
+xmtn en ibias vss vss sg13_hv_nmos w=40u l=2u ng=8
 
 * Degenerate the pair to about 2.3 mS. The bare npn13G2 pair gives 5.8 mS, more than the
 * second stage, and no Miller capacitor of sensible size then holds the phase margin.
@@ -47,12 +47,12 @@ xqn15 cn inn en vss npn13G2 Nx=1
 xqn16 cn inn en vss npn13G2 Nx=1
 
 * collector cascodes on vcas
-xmcp d1p vcas cp vss sg13_hv_nmos w=40u l=0.5u ng=8   $ wide, so the collectors sit high
-xmcn d1n vcas cn vss sg13_hv_nmos w=40u l=0.5u ng=8
+xmcp d1p vcas cp vss sg13_hv_nmos w=50u l=0.5u ng=10   $ wide, so the collectors sit high
+xmcn d1n vcas cn vss sg13_hv_nmos w=50u l=0.5u ng=10
 
 * first-stage loads; their gates take the first-stage common mode
-xmlp d1p cm1 vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8
-xmln d1n cm1 vdda vdda sg13_hv_pmos w=40u l=0.5u ng=8
+xmlp d1p cm1 vdda vdda sg13_hv_pmos w=50u l=0.5u ng=10
+xmln d1n cm1 vdda vdda sg13_hv_pmos w=50u l=0.5u ng=10
 xrs1p d1p cm1 vss rppd w=0.5u l=195u   $ 100 kohm
 xrs1n d1n cm1 vss rppd w=0.5u l=195u
 
@@ -62,14 +62,14 @@ xmbp d1p ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 xmbn d1n ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * second stages
-xm2p outp d1p vdda vdda sg13_hv_pmos w=88u l=0.5u ng=16   $ 2.2 times the load, 350 uA
-xm2n outn d1n vdda vdda sg13_hv_pmos w=88u l=0.5u ng=16
-xmkp outp cmc_in vss vss sg13_hv_nmos w=35u l=1u ng=7   $ seven times the CM amplifier output
-xmkn outn cmc_in vss vss sg13_hv_nmos w=35u l=1u ng=7
+xm2p outp d1p vdda vdda sg13_hv_pmos w=110u l=0.5u ng=20   $ 2.2 times the load, 460 uA
+xm2n outn d1n vdda vdda sg13_hv_pmos w=110u l=0.5u ng=20
+xmkp outp cmc_in vss vss sg13_hv_nmos w=22.5u l=0.5u ng=9   $ nine times the CM amplifier output; short, so cmc_in carries little gate
+xmkn outn cmc_in vss vss sg13_hv_nmos w=22.5u l=0.5u ng=9
 
 * Miller compensation
-xrzp d1p zp vss rppd w=1u l=3u   $ 810 ohm
-xrzn d1n zn vss rppd w=1u l=3u
+xrzp d1p zp vss rppd w=1u l=3.35u   $ 900 ohm
+xrzn d1n zn vss rppd w=1u l=3.35u
 xccp zp outp cap_cmim w=22u l=22u   $ 0.73 pF
 xccn zn outn cap_cmim w=22u l=22u
 
@@ -84,7 +84,7 @@ xmc2 cmy vocm tcm vss sg13_hv_nmos w=10u l=1u ng=2
 xmpx cmx cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xmpy cmy cmy vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
-xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=5u l=1u ng=1
+xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=2.5u l=0.5u ng=1
 
 * estimated wire loads
 cwire_d1p d1p vss 10f   $ estimated wire load
