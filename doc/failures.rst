@@ -84,3 +84,40 @@ Reference follower cut off at power-up
    at tt, 1.25 V at slow and 1.48 V at cold. At fast it is still 1.75 V: after start-up the follower
    cuts off again while its emitter sink discharges the decoupling, and the vrefn cascode and the bias
    core transistor reach 1.64 and 1.61 V. That case stays open.
+
+Window edge late at the slow corner
+   The steering gates crossed 1.12 ns after the clock at tt and 1.57 ns at slow (digitizer bench,
+   schematic), and the least count step at slow fell to 6 codes. The level shifters pulled their hv
+   latches down with hv NMOS driven from VDDD, which at 1.14 V and 85 C is barely above threshold, and
+   a 1 um hv PMOS then lifted the other latch node through the big output buffers. The slice timing
+   bench reproduced it at 1.14 ns (tt) and 1.60 ns (slow). Each gate driver now pulls its latch down
+   through lv NMOS inverters and hv cascodes whose gates sit one hv threshold above VDDD, so the legs
+   see about 1.8 V of gate drive, and both outputs are buffered from small latch nodes. The crossing
+   is now 0.71 ns at tt, 0.83 ns at slow, 0.76 ns at cold and 0.63 ns at fast (slice_timing bench,
+   schematic). The 0.1 ns that the window_edge row allows from tt is still missed at slow by 16 ps.
+   Three sizings were tried: legs of 4 um lv and 6 um hv with a 2 um latch PMOS (0.132 ns from tt to
+   slow), legs of 8 and 16 um with 6 um latch PMOS (0.116 ns), and 8 um latch PMOS with a larger
+   pre-driver (0.118 ns). What remains is the latch node's rise and the two hv inverters behind it,
+   each about a third slower at the slow corner.
+
+Start file that stops Newton at the cold corner
+   With the reference buffer in the slice benches, the operating point at cold failed from the tt
+   start file and fell back to a transient one (slice_timing bench, cold, schematic). The vcas
+   regulator's gate follows VDDA, and holding it at its 2.5 V level of 1.72 V while the supply is
+   2.375 V sent the first Newton step astray. The start files now leave the regulator's gate nodes
+   free, and the operating point converges directly at every corner.
+
+Op-amp unity gain at slow
+   The op-amp loop crossed at 223 MHz at slow (opamp_loop bench, schematic), because the degenerated
+   pair gives 2.03 mS there against 2.31 mS at tt. The pair now runs at 200 uA a side, the loads and
+   cascodes are 50 um, and the second stage is 110 um at 460 uA, so its pole moves with the first
+   stage. The nulling resistor went back to 900 ohm, which places the zero just above the fast
+   corner's crossover. With the reference buffer's own bias the loop crosses at 351 MHz (tt), 291 MHz
+   (slow), 323 MHz (cold, 39.8 uA) and 418 MHz (fast), with at least 73.8 deg of phase margin. With an
+   ideal 40 uA at slow it is 250.2 MHz, so that case has no margin left.
+
+Common-mode loop margin after the second stage grew
+   Scaling the second-stage sinks to nine times the common-mode amplifier's diode left 54.8 deg in the
+   reset configuration at fast (opamp_cmfb bench, schematic). The 1 um long sinks put 230 fF of gate
+   on cmc_in and a pole near the 34 MHz crossover. The sinks and the diode are now 0.5 um long, and
+   the margin is 61.6 deg at fast and 64.7 deg at tt.
