@@ -21,9 +21,9 @@ FIRST_WINDOW_EDGE = CLOCK_START + RELEASE_EDGES * BIT_PERIOD
 
 # Clock edge to integration window at the typical corner. It is set where the first and the last
 # slot of a window weigh the same in a least-squares fit of the digitizer codes at tt (schematic);
-# the steering gates cross later, at about 1.1 ns. The benches keep it at every corner, so a
+# the steering gates cross later, at about 0.68 ns. The benches keep it at every corner, so a
 # corner's own shift shows up in the first- and last-slot patterns.
-TYPICAL_T_W = 1.0e-9
+TYPICAL_T_W = 0.6e-9
 
 
 def slots(text):
