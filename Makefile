@@ -47,6 +47,10 @@ pattern: all
 	$(SIGNOFF) sim $(CONFIG) digitizer --corner tt | tee build/pattern.log
 	grep -h "^window\|min_step\|lowest_code\|highest_code" build/signoff/joist_tally.sim.digitizer/spec/digitizer/tt/post.log
 
+# The vcas regulator's gate follows VDDA, and held at its tt level it stops Newton at the cold corner.
+REGULATOR_NODES := rgate rz xccr.1 rdiode
+FREE_NODES := $(foreach top,xref xint.xref xrst.xref,$(foreach node,$(REGULATOR_NODES),--skip $(top).$(node)))
+
 # Start files from the whole circuit's operating point at the cold corner (ss, -20 C, low supplies),
 # whose Newton basin is the narrowest: from its nodes every other corner converges directly. After a
 # cell change the first pass may need ngspice's transient fallback; the second starts from the first
@@ -54,7 +58,6 @@ pattern: all
 START_RUN = build/start/pass2/spec/operating_point/cold
 BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
 REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
-
 start: all
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass1
 	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --out benches/start_cold.sp
@@ -63,9 +66,11 @@ start: all
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --out benches/start_blocks_cold.sp
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --out benches/start_refbuf_cold.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
-	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" --out benches/start_loop_tt.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --out benches/start_loop_tt.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb
-	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" --out benches/start_cmfb_tt.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --out benches/start_cmfb_tt.sp
+	$(SIGNOFF) sim $(CONFIG) slice_timing --corner tt --out build/start_timing
+	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --out benches/start_timing_tt.sp
 
 # Every bench's shortest run and the whole circuit once at each crossing of the specification's
 # ranges, outside CI. It fails where a run faults or its operating point needed the transient fallback.

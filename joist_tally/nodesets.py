@@ -9,8 +9,8 @@ class StartError(ValueError):
     """The operating point can't be read."""
 
 
-def node_voltages(text, prefix):
-    """(node, volts) of every node under prefix (one or several); branch currents and other vectors are left out."""
+def node_voltages(text, prefix, skip=()):
+    """(node, volts) of every node under prefix (one or several) but those in skip; branch currents and other vectors are left out."""
     prefixes = (prefix,) if isinstance(prefix, str) else tuple(prefix)
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) != 2:
@@ -20,7 +20,7 @@ def node_voltages(text, prefix):
         raise StartError(f"{len(names)} names but {len(values)} values")
     voltages = []
     for name, value in zip(names, values):
-        if "#" in name or not name.startswith(prefixes):
+        if "#" in name or not name.startswith(prefixes) or name in skip:
             continue
         try:
             volts = float(value)
@@ -56,6 +56,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write .nodeset lines from an operating point")
     parser.add_argument("operating_point", type=Path)
     parser.add_argument("--prefix", action="append", help="keep nodes under this path (repeatable; default xdig.)")
+    parser.add_argument("--skip", action="append", default=[], metavar="NODE",
+                        help="leave this node free, for one that follows the supply")
     parser.add_argument("--strip", default="", help="drop this leading path from the names written")
     parser.add_argument("--log", type=Path, help="the run's ngspice log, which must show a true operating point")
     parser.add_argument("--corner", default="tt")
@@ -64,7 +66,7 @@ def main(argv=None):
     try:
         if arguments.log:
             true_operating_point(arguments.log.read_text(errors="replace"))
-        voltages = node_voltages(arguments.operating_point.read_text(), arguments.prefix or ["xdig."])
+        voltages = node_voltages(arguments.operating_point.read_text(), arguments.prefix or ["xdig."], set(arguments.skip))
     except (OSError, StartError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
