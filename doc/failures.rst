@@ -121,3 +121,11 @@ Common-mode loop margin after the second stage grew
    reset configuration at fast (opamp_cmfb bench, schematic). The 1 um long sinks put 230 fF of gate
    on cmc_in and a pole near the 34 MHz crossover. The sinks and the diode are now 0.5 um long, and
    the margin is 61.6 deg at fast and 64.7 deg at tt.
+
+Typical t_w left at the old gate drivers' value
+   With the new gate drivers the first digitizer run at tt (schematic) gave a least count step of 7
+   codes instead of 11. The bench still placed its slots 1.0 ns after the clock, while the window
+   now opened about 0.4 ns earlier, so the last slot of a window weighed 0.79 and 0.18 of it reached
+   the next window in a least-squares fit of the codes. The typical t_w is now 0.6 ns, and the runs
+   give 11 codes at tt and 8 at slow, with the steering crossing at 0.68 and 0.79 ns (digitizer
+   bench, schematic).
