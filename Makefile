@@ -1,14 +1,22 @@
 # joist-tally build, tests and runs
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG := signoff/joist_tally.toml
 
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patterns/overrange.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset start crossings
+.PHONY: all test pattern signoff clean logic-bench logic-reset start crossings layout
 
-all: build/rtl/sar_control.vvp $(PATTERNS)
+all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds
+
+# the drawn slice, from its KLayout script and the kit's PCells
+layout: build/gds/int_slice.gds
+
+build/gds/int_slice.gds: layout/int_slice.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "error: PYTHON_EXE (Python with the klayout module) is not set" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/int_slice.py $@
 
 build/rtl/sar_control.vvp: $(RTL)
 	mkdir -p $(dir $@)
@@ -60,17 +68,17 @@ BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm v
 REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
 start: all
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass1
-	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --out benches/start_cold.sp
+	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --drawn xa --drawn xb --out benches/start_cold.sp
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass2
-	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --out benches/start_cold.sp
-	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --out benches/start_blocks_cold.sp
-	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --out benches/start_refbuf_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --drawn xa --drawn xb --out benches/start_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --drawn xa --drawn xb --out benches/start_blocks_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --drawn xa --drawn xb --out benches/start_refbuf_cold.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
-	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --out benches/start_loop_tt.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_loop_tt.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb
-	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --out benches/start_cmfb_tt.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_cmfb_tt.sp
 	$(SIGNOFF) sim $(CONFIG) slice_timing --corner tt --out build/start_timing
-	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --out benches/start_timing_tt.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_timing_tt.sp
 
 # Every bench's shortest run and the whole circuit once at each crossing of the specification's
 # ranges, outside CI. It fails where a run faults or its operating point needed the transient fallback.

@@ -86,10 +86,10 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 * Newton starts from the whole circuit's operating point at the cold corner; the lines below
 * then set this bench's own switch states
 .include "$ROOT/benches/start_blocks_cold.sp"
-.nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)={vdd} v(xint.xa.enx)={vdd} v(xint.xa.eny)=0 v(xint.xa.enab)={vddd}
-.nodeset v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd} v(xint.xa.rsx)={vdd} v(xint.xa.rsy)=0 v(xint.xa.rstb)={vddd}
-.nodeset v(xint.xb.ens)={vdd} v(xint.xb.ensb)=0 v(xint.xb.enx)=0 v(xint.xb.eny)={vdd} v(xint.xb.enab)=0
-.nodeset v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd} v(xint.xb.rsx)={vdd} v(xint.xb.rsy)=0 v(xint.xb.rstb)={vddd}
+.nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)={vdd} v(xint.xa.xen.x)={vdd} v(xint.xa.xen.y)=0
+.nodeset v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd} v(xint.xa.xrs.x)={vdd} v(xint.xa.xrs.y)=0
+.nodeset v(xint.xb.ens)={vdd} v(xint.xb.ensb)=0 v(xint.xb.xen.x)=0 v(xint.xb.xen.y)={vdd}
+.nodeset v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd} v(xint.xb.xrs.x)={vdd} v(xint.xb.xrs.y)=0
 
 * The thermal nodes of every npn13G2 start at no temperature rise. Without them the operating
 * point at the slow corner still goes to NaN, even from the quiet input.

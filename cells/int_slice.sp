@@ -51,9 +51,15 @@ xmspp sum_p ensb ip vdda sg13_hv_pmos w=32u l=0.45u ng=8   $ carries most of the
 xmsnn sum_n ens in vss sg13_hv_nmos w=16u l=0.45u ng=4
 xmspn sum_n ensb in vdda sg13_hv_pmos w=32u l=0.45u ng=8
 
-* integrating capacitors
-xcip ip fb_n cap_cmim w=36.45u l=36.45u   $ 2.0 pF with the edge term
-xcin in fb_p cap_cmim w=36.45u l=36.45u
+* integrating capacitors, four 0.5 pF units a side, drawn in one common-centroid line
+xcip1 ip fb_n cap_cmim w=18.225u l=18.225u   $ 2.0 pF a side with the edge term
+xcip2 ip fb_n cap_cmim w=18.225u l=18.225u
+xcip3 ip fb_n cap_cmim w=18.225u l=18.225u
+xcip4 ip fb_n cap_cmim w=18.225u l=18.225u
+xcin1 in fb_p cap_cmim w=18.225u l=18.225u
+xcin2 in fb_p cap_cmim w=18.225u l=18.225u
+xcin3 in fb_p cap_cmim w=18.225u l=18.225u
+xcin4 in fb_p cap_cmim w=18.225u l=18.225u
 
 * reset switches
 * About 360 ohm, so ron C_int = 0.7 ns and the four reset phases leave no trace of the last window
@@ -64,13 +70,4 @@ xmrpn in rss fb_p vdda sg13_hv_pmos w=32u l=0.45u ng=8
 
 xop ip in out_p out_n vocm vcas ibias cmc_out cmc_in vdda vss opamp
 
-* estimated wire loads
-cwire_ip ip vss 15f   $ estimated wire load
-cwire_in in vss 15f   $ estimated wire load
-cwire_fbp fb_p vss 15f   $ estimated wire load
-cwire_fbn fb_n vss 15f   $ estimated wire load
-cwire_ens ens vss 5f   $ estimated wire load
-cwire_ensb ensb vss 5f   $ estimated wire load
-cwire_rss rss vss 5f   $ estimated wire load
-cwire_rssb rssb vss 5f   $ estimated wire load
 .ends int_slice

@@ -86,9 +86,4 @@ xmpy cmy cmy vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=2.5u l=0.5u ng=1
 
-* estimated wire loads
-cwire_d1p d1p vss 10f   $ estimated wire load
-cwire_d1n d1n vss 10f   $ estimated wire load
-cwire_outp outp vss 15f   $ estimated wire load
-cwire_outn outn vss 15f   $ estimated wire load
 .ends opamp

@@ -39,6 +39,22 @@ def stripped(voltages, head):
     return [(name[len(head):] if head and name.startswith(head) else name, volts) for name, volts in voltages]
 
 
+def with_drawn_names(voltages, instances):
+    """Adds, for each node inside a drawn block's instance, the name that its flat extracted netlist gives it.
+
+    The extraction flattens the block and joins its inner path with underscores (xop.d1p becomes
+    xop_d1p), so a start file that carries both names serves the schematic and the extracted block.
+    """
+    named = list(voltages)
+    for name, volts in voltages:
+        parts = name.split(".")
+        for index, part in enumerate(parts[:-2]):
+            if part in instances:
+                named.append((".".join(parts[:index + 1] + ["_".join(parts[index + 1:])]), volts))
+                break
+    return named
+
+
 def true_operating_point(log):
     """Fails unless the ngspice log shows an operating point that Newton reached without the transient fallback."""
     if "Transient op finished" in log or "Transient op started" in log:
@@ -60,6 +76,8 @@ def main(argv=None):
                         help="leave this node free, for one that follows the supply")
     parser.add_argument("--strip", default="", help="drop this leading path from the names written")
     parser.add_argument("--log", type=Path, help="the run's ngspice log, which must show a true operating point")
+    parser.add_argument("--drawn", action="append", default=[], metavar="INSTANCE",
+                        help="instance name of a drawn block, whose inner nodes also get their extracted names")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
@@ -67,6 +85,7 @@ def main(argv=None):
         if arguments.log:
             true_operating_point(arguments.log.read_text(errors="replace"))
         voltages = node_voltages(arguments.operating_point.read_text(), arguments.prefix or ["xdig."], set(arguments.skip))
+        voltages = with_drawn_names(voltages, set(arguments.drawn))
     except (OSError, StartError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -64,3 +64,12 @@ def test_a_fallback_log_writes_no_start_file(tmp_path):
     out = tmp_path / "start.sp"
     assert nodesets.main([str(tmp_path / "op.txt"), "--log", str(tmp_path / "run.log"), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_drawn_block_nodes_also_get_their_extracted_names():
+    voltages = [("xdig.xint.xa.xop.d1p", 1.5), ("xdig.xint.xa.ip", 1.35), ("xdig.xint.xb.xen.x", 2.5), ("xdig.xref.d1", 0.7)]
+    named = dict(nodesets.with_drawn_names(voltages, {"xa", "xb"}))
+    assert named["xdig.xint.xa.xop_d1p"] == 1.5
+    assert named["xdig.xint.xb.xen_x"] == 2.5
+    assert named["xdig.xint.xa.xop.d1p"] == 1.5
+    assert len(named) == 6

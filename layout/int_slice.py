@@ -1,0 +1,368 @@
+# int_slice layout: rows of kit PCells with a routing channel between each pair of rows
+#
+# Run with $PYTHON_EXE layout/int_slice.py [out.gds]; writes build/gds/int_slice.gds by default.
+# Every device terminal leaves its row as a metal2 drop (downwards) or a metal4 drop (upwards) and
+# lands on its net's own metal3 track in the channel. A net that reaches more than one channel, and
+# every port, also gets a metal4 spine to the right of the rows, where the port label sits.
+import os
+import sys
+
+KIT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCell library
+
+OUT = sys.argv[-1] if sys.argv[-1].endswith(".gds") else "build/gds/int_slice.gds"
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("int_slice")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+PIN_LAYERS = {"m4": (50, 2)}
+TEXT_LAYERS = {"m4": (50, 25)}
+
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.7
+DEVICE_GAP = 1.6
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pcell(name, params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+def shapes_of(cell, layer):
+    found = []
+    iterator = cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))
+    while not iterator.at_end():
+        if not iterator.shape().is_text():
+            found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+        iterator.next()
+    return found
+
+
+def via(cell, lower, x, y):
+    """one via between metal lower and lower + 1, with its landing pads"""
+    name = {1: "via1", 2: "via2", 3: "via3", 4: "via4"}[lower]
+    box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in (lower, lower + 1):
+        half = 0.15 if metal == 1 else 0.25  # 0.15 um2, the least metal2 to metal4 area
+        box(cell, f"m{metal}", x - half, y - 0.15, x + half, y + 0.15)
+
+
+def stack(cell, low, high, x, y):
+    for metal in range(low, high):
+        via(cell, metal, x, y)
+
+
+class Row:
+    """a row of devices, drawn in its own cell from x = 0 and y = 0 upwards"""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.x = 0.0
+        self.pins = []  # (net, x, y, "down" or "up")
+        self.height = 0.0
+        self.wells = []
+
+    def pin(self, net, x, y, direction):
+        self.pins.append((net, x, y, direction))
+
+    def place(self, child, x, y, rotation=0, mirror=False):
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, x, y)))
+
+    def advance(self, width):
+        self.x += width + DEVICE_GAP
+
+    def tap(self, net, well):
+        """substrate or well tap beside the next device"""
+        x = self.x
+        self.place(pcell("ntap1" if well else "ptap1", {"w": "0.6u", "l": "2u"}), x, 0.5)
+        via(self.cell, 1, x + 0.3, 0.8)
+        self.pin(net, x + 0.3, 0.8, "down")
+        self.x += 0.6 + 1.0
+
+    def mos(self, kind, w, l, ng, drain, gate, source, bulk=None):
+        """sources strapped on metal2 below, drains above, gates tied by poly and metal1 over the top"""
+        if bulk:
+            self.tap(bulk, kind.startswith("pmos"))
+        device = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+        x0, y0 = self.x, 0.6
+        self.place(device, x0, y0)
+        finger = w / ng
+        strips = sorted(s.center().x for s in shapes_of(device, "m1") if s.height() > finger - 0.01)
+        strips = sorted(set(round(s, 3) for s in strips))
+        gates = sorted(shapes_of(device, "poly"), key=lambda s: s.left)
+        gates = [g for g in gates if g.height() > finger]
+        gates = [g for index, g in enumerate(gates) if index == 0 or abs(g.left - gates[index - 1].left) > 0.01]
+        top_y = y0 + finger
+        bar = top_y + 0.32
+        gate_left, gate_right = x0 + gates[0].left, x0 + gates[-1].right
+        right = x0 + strips[-1] + 0.9
+        box(self.cell, "poly", gate_left - 0.1, top_y + 0.18, gate_right + 0.1, bar + 0.34)
+        for finger_poly in gates:
+            centre = x0 + finger_poly.center().x
+            box(self.cell, "cont", centre - 0.08, bar + 0.09, centre + 0.08, bar + 0.25)
+        box(self.cell, "m1", gate_left - 0.1, bar, right + 0.15, bar + 0.34)
+        stack(self.cell, 1, 4, right, bar + 0.17)
+        self.pin(gate, right, bar + 0.17, "up")
+        source_strips = [x0 + s for s in strips[0::2]]
+        drain_strips = [x0 + s for s in strips[1::2]]
+        low, high = y0 + 0.2, top_y - 0.2
+        for x in source_strips:
+            via(self.cell, 1, x, low)
+        for x in drain_strips:
+            via(self.cell, 1, x, high)
+        box(self.cell, "m2", source_strips[0] - 0.15, low - 0.15, source_strips[-1] + 0.15, low + 0.15)
+        box(self.cell, "m2", drain_strips[0] - 0.15, high - 0.15, drain_strips[-1] + 0.15, high + 0.15)
+        self.pin(source, source_strips[0], low, "down")
+        stack(self.cell, 2, 4, drain_strips[0], high)
+        self.pin(drain, drain_strips[0], high, "up")
+        self.height = max(self.height, bar + 0.6)
+        if kind.startswith("pmos"):
+            self.wells.append((x0 - 2.2, y0 - 0.8, right + 0.6, top_y + 0.8))
+        self.advance(right + 0.3 - x0)
+
+    def npn(self, collector, base, emitter):
+        device = pcell("npn13G2", {"Nx": 1})
+        x, y = self.x + 3.35, 3.4
+        self.place(device, x, y)
+        via(self.cell, 1, x + 0.55, y - 1.19)
+        self.pin(base, x + 0.55, y - 1.19, "down")
+        stack(self.cell, 1, 4, x + 0.55, y + 1.13)
+        self.pin(collector, x + 0.55, y + 1.13, "up")
+        stack(self.cell, 2, 4, x - 0.55, y)
+        self.pin(emitter, x - 0.55, y, "up")
+        self.height = max(self.height, 7.2)
+        self.x += 5.0
+
+    def resistor(self, kind, w, segments, length, first, last):
+        """a chain of straight segments joined alternately at top and bottom"""
+        pitch = w + 1.2
+        y0 = 0.9
+        for index in range(segments):
+            x = self.x + index * pitch
+            self.place(pcell(kind, {"w": f"{w}u", "l": f"{length}u"}), x, y0)
+            if index + 1 < segments:
+                y = y0 + length + 0.28 if index % 2 == 0 else y0 - 0.28
+                box(self.cell, "m1", x + 0.02, y - 0.15, x + pitch + w - 0.02, y + 0.15)
+        centre = self.x + w / 2
+        via(self.cell, 1, centre, y0 - 0.28)
+        self.pin(first, centre, y0 - 0.28, "down")
+        end = self.x + (segments - 1) * pitch + w / 2
+        if segments % 2:
+            stack(self.cell, 1, 4, end, y0 + length + 0.28)
+            self.pin(last, end, y0 + length + 0.28, "up")
+        else:
+            via(self.cell, 1, end, y0 - 0.28)
+            self.pin(last, end, y0 - 0.28, "down")
+        self.height = max(self.height, y0 + length + 0.8)
+        self.advance(segments * pitch)
+
+    def capacitor(self, side, top_plate, bottom_plate):
+        """MIM with its bottom plate (metal5) tapped below and its top plate (TopMetal1) above"""
+        x, y = self.x + 0.6, 2.0
+        capacitor = pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
+        self.place(capacitor, x, y)
+        box(self.cell, "m5", x + 0.5, y - 1.6, x + 1.5, y)
+        stack(self.cell, 2, 5, x + 1.0, y - 1.2)
+        self.pin(bottom_plate, x + 1.0, y - 1.2, "down")
+        plate = shapes_of(capacitor, "tm1")[0]
+        tab = x + plate.right - 1.94
+        box(self.cell, "tm1", tab, y + plate.top - 0.8, tab + 1.64, y + side + 2.6)
+        box(self.cell, "topvia1", tab + 0.61, y + side + 1.6, tab + 1.03, y + side + 2.02)
+        box(self.cell, "m5", tab + 0.42, y + side + 1.2, tab + 1.22, y + side + 2.42)
+        stack(self.cell, 4, 5, tab + 0.82, y + side + 1.81)
+        self.pin(top_plate, tab + 0.82, y + side + 1.81, "up")
+        self.height = max(self.height, y + side + 2.8)
+        self.advance(side + 3.0)
+
+    def finish(self):
+        if self.wells:
+            box(self.cell, "nwell", min(w[0] for w in self.wells), min(w[1] for w in self.wells),
+                max(w[2] for w in self.wells), max(w[3] for w in self.wells))
+
+
+def switch_driver(rows, prefix, control, on, on_b):
+    lv_n, lv_p, hv_n, hv_p = rows
+    names = {name: f"{prefix}_{name}" for name in ("in_b", "leg_x", "leg_y", "x", "y", "y_b", "x_b")}
+    lv_p.mos("pmos", 4, 0.13, 2, names["in_b"], control, "vddd", "vddd")
+    lv_n.mos("nmos", 2, 0.13, 1, names["in_b"], control, "vss", "vss")
+    lv_p.mos("pmos", 2, 0.13, 1, names["leg_x"], control, "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.13, 4, names["leg_x"], control, "vss", "vss")
+    lv_p.mos("pmos", 2, 0.13, 1, names["leg_y"], names["in_b"], "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.13, 4, names["leg_y"], names["in_b"], "vss", "vss")
+    hv_n.mos("nmosHV", 16, 0.45, 4, names["x"], "vbias", names["leg_x"], "vss")
+    hv_n.mos("nmosHV", 16, 0.45, 4, names["y"], "vbias", names["leg_y"], "vss")
+    hv_p.mos("pmosHV", 6, 0.45, 2, names["x"], names["y"], "vdda", "vdda")
+    hv_p.mos("pmosHV", 6, 0.45, 2, names["y"], names["x"], "vdda", "vdda")
+    hv_p.mos("pmosHV", 6, 0.45, 1, names["y_b"], names["y"], "vdda", "vdda")
+    hv_n.mos("nmosHV", 4, 0.45, 1, names["y_b"], names["y"], "vss", "vss")
+    hv_p.mos("pmosHV", 20, 0.45, 4, on, names["y_b"], "vdda", "vdda")
+    hv_n.mos("nmosHV", 10, 0.45, 2, on, names["y_b"], "vss", "vss")
+    hv_p.mos("pmosHV", 8, 0.45, 2, names["x_b"], names["x"], "vdda", "vdda")
+    hv_n.mos("nmosHV", 3, 0.45, 1, names["x_b"], names["x"], "vss", "vss")
+    hv_p.mos("pmosHV", 28, 0.45, 4, on_b, names["x_b"], "vdda", "vdda")
+    hv_n.mos("nmosHV", 14, 0.45, 2, on_b, names["x_b"], "vss", "vss")
+
+
+# rows, bottom to top
+caps = Row("caps")
+resistors = Row("resistors")
+tails = Row("tails")
+pair_low = Row("pair_low")
+pair_high = Row("pair_high")
+cascodes = Row("cascodes")
+loads = Row("loads")
+switches_n = Row("switches_n")
+switches_p = Row("switches_p")
+driver_hv_n = Row("driver_hv_n")
+driver_hv_p = Row("driver_hv_p")
+driver_lv_n = Row("driver_lv_n")
+driver_lv_p = Row("driver_lv_p")
+rows = [caps, resistors, tails, pair_low, pair_high, cascodes, loads,
+        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p]
+
+# integrating capacitors, four units a side in a common-centroid line
+for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip", "fb_n"),
+                            ("in", "fb_p"), ("ip", "fb_n"), ("ip", "fb_n"), ("in", "fb_p")]:
+    caps.capacitor(18.225, net_top, net_bottom)
+caps.capacitor(22, "zp", "out_p")
+caps.capacitor(22, "zn", "out_n")
+caps.capacitor(8.2, "out_p", "cm2")
+caps.capacitor(8.2, "out_n", "cm2")
+caps.capacitor(18, "vbias", "vss")
+
+# resistors; the long ones are folded into equal straight segments
+resistors.tap("vss", False)
+resistors.resistor("rppd", 2, 1, 3.8, "ep", "en")
+resistors.resistor("rppd", 1, 1, 3.35, "d1p", "zp")
+resistors.resistor("rppd", 1, 1, 3.35, "d1n", "zn")
+resistors.resistor("rppd", 0.5, 13, 15, "d1p", "cm1")
+resistors.resistor("rppd", 0.5, 13, 15, "d1n", "cm1")
+resistors.resistor("rppd", 0.5, 13, 15, "out_p", "cm2")
+resistors.resistor("rppd", 0.5, 13, 15, "out_n", "cm2")
+resistors.resistor("rhigh", 0.5, 10, 11, "vbias", "vdda")
+
+# tails, bias and common-mode amplifier
+tails.mos("nmosHV", 10, 2, 2, "ibias", "ibias", "vss", "vss")
+tails.mos("nmosHV", 40, 2, 8, "ep", "ibias", "vss", "vss")
+tails.mos("nmosHV", 40, 2, 8, "en", "ibias", "vss", "vss")
+tails.mos("nmosHV", 20, 2, 4, "tcm", "ibias", "vss", "vss")
+tails.mos("nmosHV", 2, 2, 1, "d1p", "ibias", "vss", "vss")
+tails.mos("nmosHV", 2, 2, 1, "d1n", "ibias", "vss", "vss")
+tails.mos("nmosHV", 10, 1, 2, "cmx", "cm2", "tcm", "vss")
+tails.mos("nmosHV", 10, 1, 2, "cmy", "vocm", "tcm", "vss")
+tails.mos("nmosHV", 2.5, 0.5, 1, "cmc_out", "cmc_out", "vss", "vss")
+tails.mos("nmosHV", 22.5, 0.5, 9, "out_p", "cmc_in", "vss", "vss")
+tails.mos("nmosHV", 22.5, 0.5, 9, "out_n", "cmc_in", "vss", "vss")
+
+# input pair, 16 npn13G2 a side, the halves interleaved in two rows
+pair_low.tap("vss", False)
+pair_high.tap("vss", False)
+for index in range(16):
+    first, second = ("p", "n") if index % 2 == 0 else ("n", "p")
+    pair_low.npn(f"c{first}", f"i{first}", f"e{first}")
+    pair_high.npn(f"c{second}", f"i{second}", f"e{second}")
+
+# collector cascodes and first-stage loads, second stages
+cascodes.mos("nmosHV", 50, 0.5, 10, "d1p", "vcas", "cp", "vss")
+cascodes.mos("nmosHV", 50, 0.5, 10, "d1n", "vcas", "cn", "vss")
+loads.mos("pmosHV", 50, 0.5, 10, "d1p", "cm1", "vdda", "vdda")
+loads.mos("pmosHV", 50, 0.5, 10, "d1n", "cm1", "vdda", "vdda")
+loads.mos("pmosHV", 110, 0.5, 20, "out_p", "d1p", "vdda", "vdda")
+loads.mos("pmosHV", 110, 0.5, 20, "out_n", "d1n", "vdda", "vdda")
+loads.mos("pmosHV", 10, 1, 2, "cmx", "cmx", "vdda", "vdda")
+loads.mos("pmosHV", 10, 1, 2, "cmy", "cmy", "vdda", "vdda")
+loads.mos("pmosHV", 10, 1, 2, "cmc_out", "cmx", "vdda", "vdda")
+
+# steering and reset switches, mirrored about the middle
+switches_n.mos("nmosHV", 16, 0.45, 4, "sum_p", "ens", "ip", "vss")
+switches_n.mos("nmosHV", 16, 0.45, 4, "fb_n", "rssb", "ip", "vss")
+switches_n.mos("nmosHV", 16, 0.45, 4, "fb_p", "rssb", "in", "vss")
+switches_n.mos("nmosHV", 16, 0.45, 4, "sum_n", "ens", "in", "vss")
+switches_p.mos("pmosHV", 32, 0.45, 8, "sum_p", "ensb", "ip", "vdda")
+switches_p.mos("pmosHV", 32, 0.45, 8, "fb_n", "rss", "ip", "vdda")
+switches_p.mos("pmosHV", 32, 0.45, 8, "fb_p", "rss", "in", "vdda")
+switches_p.mos("pmosHV", 32, 0.45, 8, "sum_n", "ensb", "in", "vdda")
+
+# gate drivers and their cascode bias
+driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p)
+switch_driver(driver_rows, "en", "ena", "ens", "ensb")
+switch_driver(driver_rows, "rs", "rst_n", "rss", "rssb")
+driver_hv_n.mos("nmosHV", 1, 0.45, 1, "vbias", "vbias", "vddd", "vss")
+
+PORTS = ["sum_p", "sum_n", "out_p", "out_n", "fb_p", "fb_n", "cmc_out", "cmc_in", "ena", "rst_n",
+         "vocm", "vcas", "ibias", "vdda", "vddd", "vss"]
+
+for row in rows:
+    row.finish()
+
+# channels: channel k lies below row k; the last one lies above the top row
+channels = [dict() for _ in range(len(rows) + 1)]
+for index, row in enumerate(rows):
+    for net, x, y, direction in row.pins:
+        channel = index if direction == "down" else index + 1
+        channels[channel].setdefault(net, []).append((index, x, y, direction))
+
+spine_nets = sorted({net for channel in channels for net in channel
+                     if sum(net in other for other in channels) > 1} | set(PORTS))
+width = max(row.x for row in rows) + 2.0
+spine_x = {net: width + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+
+# stack rows and channels
+y = 0.0
+row_y = []
+track_y = []
+for index in range(len(rows) + 1):
+    nets = sorted(channels[index])
+    tracks = {net: y + 0.6 + order * TRACK_PITCH for order, net in enumerate(nets)}
+    track_y.append(tracks)
+    y += 1.2 + len(nets) * TRACK_PITCH
+    if index < len(rows):
+        row_y.append(y)
+        top.insert(pya.DCellInstArray(rows[index].cell.cell_index(), pya.DTrans(0, False, 0, y)))
+        y += rows[index].height + 0.6
+height = y
+
+# drops and tracks
+for index, channel in enumerate(channels):
+    for net, pins in channel.items():
+        track = track_y[index][net]
+        xs = []
+        for row_index, x, pin_y, direction in pins:
+            pin_y += row_y[row_index]
+            if direction == "down":
+                box(top, "m2", x - 0.15, track, x + 0.15, pin_y)
+                via(top, 2, x, track)
+            else:
+                box(top, "m4", x - 0.15, pin_y, x + 0.15, track)
+                via(top, 3, x, track)
+            xs.append(x)
+        if net in spine_x:
+            xs.append(spine_x[net])
+            via(top, 3, spine_x[net], track)
+        box(top, "m3", min(xs) - 0.15, track - 0.15, max(xs) + 0.15, track + 0.15)
+
+# spines and port labels
+for net, x in spine_x.items():
+    ys = [track_y[index][net] for index in range(len(channels)) if net in track_y[index]]
+    if net in PORTS:
+        ys.append(height)
+        top.shapes(layout.layer(*PIN_LAYERS["m4"])).insert(pya.DBox(x - 0.15, height - 0.6, x + 0.15, height))
+        top.shapes(layout.layer(*TEXT_LAYERS["m4"])).insert(pya.DText(net, x, height - 0.3))
+    box(top, "m4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
+print(f"int_slice: {width + len(spine_x) * SPINE_PITCH:.1f} x {height:.1f} um, {len(spine_x)} spines, wrote {OUT}")
