@@ -7,7 +7,7 @@ CONFIG := signoff/joist_tally.toml
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patterns/overrange.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset start crossings layout
+.PHONY: all test pattern signoff clean logic-bench logic-reset start crossings layout layout-picture
 
 all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds
 
@@ -102,3 +102,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# picture of the drawn slice for the documents
+layout-picture: build/gds/int_slice.gds
+	$(KLAYOUT_PYTHON) layout/picture.py $< doc/int_slice_layout.png

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the plan,
 each working concrete cases through it by hand. Nothing was simulated for the review itself. The
 table keeps each finding with the run or test that now covers it. A second reading of the plan added
-cases R1 to R5 below.
+cases R1 to R5 below, and a reading of the first whole-circuit schematic added R6 to R13.
 
 .. list-table::
    :header-rows: 1
@@ -98,13 +98,73 @@ cases R1 to R5 below.
      - A small bleed current at every cascoded follower collector keeps the cascode conducting,
        and 200 kohm keepers hold the follower bases at vocm while neither integrator is selected.
        The power-up run showed a second case: the vrefp follower of the reference buffer, whose
-       collector hangs from a 1 kohm resistor, reaches 2.2 V while its bias is still off. That one
-       is not fixed yet.
+       collector hung from a 1 kohm resistor, reached 2.2 V while its bias was still off. R9 fixes
+       it.
      - max_vce_v of the digitizer run over every npn13G2 (row npn_vce) and of the powerup run
-       (the project's row npn_vce_powerup, pending); an overrange input is not run yet (pending)
+       (the project's row npn_vce_powerup); the overrange bench (rows overrange_vce, overrange_recovery)
    * - R5
      - power_mw leaves out the control logic, about 1.2 mW from VDDD.
      - moderate
      - power_mw adds a logic power estimate of 1.2 mW, printed apart as logic_estimate_mw, until
        the routed logic gives its own figure.
      - digitizer bench (power_mw)
+   * - R6
+     - The steering gates crossed 1.12 ns after the clock at tt and 1.57 ns at slow. A late window
+       gives away part of its first slot and takes part of the next window's, so the least count
+       step at slow was 6 codes.
+     - serious
+     - Each slice's steering and reset gates come from a driver whose hv latch is pulled down by
+       thin-oxide inverters through hv cascodes held one threshold above VDDD. The crossing is
+       0.71 ns at tt and 0.83 ns at slow, 16 ps past the 0.1 ns that the project allows.
+     - slice_timing bench (the project's row window_edge, pending); count_step at every corner
+   * - R7
+     - The op-amp, comparator and linearity benches biased their blocks with an ideal 50 uA, but
+       the loop-free bias core gave 39.8 uA at cold.
+     - serious
+     - The bias core holds vbg across an rppd in a loop, so the current drifts 1.8 % over
+       temperature and supply. Those benches now take their bias, vocm and vcas from the
+       reference buffer itself.
+     - refbuf_loop (rows bias_drift, bias_phase_margin); opamp_loop, opamp_cmfb, comparator and
+       integrator_linearity at every corner
+   * - R8
+     - The op-amp loop crossed at 223 MHz at slow, because the degenerated input pair loses
+       transconductance there.
+     - serious
+     - 200 uA a side in the input pair, a second stage scaled with it, 900 ohm nulling resistors
+       and 0.5 um common-mode sinks.
+     - opamp_loop and opamp_cmfb at every corner (rows opamp_unity_gain, opamp_phase_margin,
+       opamp_cmfb_phase_margin)
+   * - R9
+     - Three npn13G2 in the reference buffer had no working cascode and reached 1.61, 1.75 and
+       1.64 V during power-up at fast.
+     - serious
+     - The bias core has no npn13G2 any more. The vrefp follower's collector is fed by a PMOS
+       source and clamped one PMOS V_GS above its emitter, and the vrefn cascode takes a string
+       tap and a 20 uA bleed.
+     - powerup (npn_vce_powerup), overrange (overrange_vce) and digitizer (npn_vce) at every corner
+   * - R10
+     - The whole circuit reached its operating point at cold only by ngspice's transient fallback,
+       and at ff, 85 C and low supplies it found none.
+     - serious
+     - make start writes the start files from the operating point at the cold corner in two
+       passes and refuses a fallback, and they carry the extracted slice's node names too.
+     - digitizer, overrange and operating_point runs; make crossings
+   * - R11
+     - Whole-code differences could not tell 0.2 LSB from 1.9 LSB between the interleaved
+       integrators.
+     - moderate
+     - The interleave bench also prints the analog difference of the held top-plate samples in
+       LSB, over counts with first- and last-slot impulses.
+     - interleave bench, 10 fixed-seed samples (the project's row interleave_held_match)
+   * - R12
+     - The vcas regulator's loop had no stability bench, and its margin was 51.6 deg at tt.
+     - serious
+     - A 2 pF lead capacitor from vcas to the divider tap.
+     - refbuf_loop (the project's row vcas_phase_margin) at every corner
+   * - R13
+     - The hv PMOS mux switch was barely on with an integrator side at 1.10 V, so the follower base
+       sat 12 to 14 mV high at fast and cold.
+     - serious
+     - Each mux switch is a transmission gate of equal hv NMOS and PMOS devices. The linearity
+       bench also prints the nonlinearity at the DAC top plates.
+     - integrator_linearity (mux_drop_max_mv, top_plate_inl_pct) at every corner

@@ -204,3 +204,25 @@ Typical t_w left at the old gate drivers' value
    the next window in a least-squares fit of the codes. The typical t_w is now 0.6 ns, and the runs
    give 11 codes at tt and 8 at slow, with the steering crossing at 0.68 and 0.79 ns (digitizer
    bench, schematic).
+
+Slice layout rule faults on the first draw
+   The first draw of the slice (layout/int_slice.py, KLayout DRC through signoff) failed on five
+   kinds of fault. The npn13G2 base via sat 0.205 um under the emitter's metal2, against 0.21 um, so
+   the base via now sits 50 nm lower. The top-plate tabs of the MIM units left a notch in TopMetal1,
+   because the kit's PCell draws the top plate inset from the MIM edge, so each tab is now placed
+   from the drawn plate and lies inside it. The 0.3 um square landing pads on metal2 to metal4 were
+   under the 0.144 um2 least area, and are now 0.5 by 0.3 um. The gate contacts of single-finger
+   thin-oxide devices stood outside their 0.13 um poly, so the poly and metal1 gate bars now reach
+   0.1 um past the outer fingers. A diode-connected device had its drain and gate drops 0.2 um apart
+   on metal4, so the gate tap moved 0.2 um further out. The same check then passed, and LVS matched
+   on the first extraction.
+
+Operating point of the op-amp loop benches
+   With the new reference buffer in the op-amp loop and common-mode benches, every run's operating
+   point goes through dynamic gmin, true gmin and source stepping, each ending with the npn13G2
+   temperature limiter receiving NaN, and is reached only by ngspice's transient fallback
+   (opamp_loop at tt, schematic and extracted slice). A start file taken from a converged run,
+   with every node set, did not change it, nor did leaving out the buffer's own bias-core nodesets.
+   The slice timing bench, which holds the same slices and buffer, converges directly. The figures
+   of these benches come from the transient operating point, which takes about 7 minutes a run.
+   The cause is not found yet, and the case stays open.

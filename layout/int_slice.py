@@ -218,6 +218,8 @@ def switch_driver(rows, prefix, control, on, on_b):
 
 # rows, bottom to top
 caps = Row("caps")
+integrating_low = Row("integrating_low")
+integrating_high = Row("integrating_high")
 resistors = Row("resistors")
 tails = Row("tails")
 pair_low = Row("pair_low")
@@ -230,13 +232,14 @@ driver_hv_n = Row("driver_hv_n")
 driver_hv_p = Row("driver_hv_p")
 driver_lv_n = Row("driver_lv_n")
 driver_lv_p = Row("driver_lv_p")
-rows = [caps, resistors, tails, pair_low, pair_high, cascodes, loads,
+rows = [caps, integrating_low, integrating_high, resistors, tails, pair_low, pair_high, cascodes, loads,
         switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p]
 
-# integrating capacitors, four units a side in a common-centroid line
-for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip", "fb_n"),
-                            ("in", "fb_p"), ("ip", "fb_n"), ("ip", "fb_n"), ("in", "fb_p")]:
-    caps.capacitor(18.225, net_top, net_bottom)
+# integrating capacitors, four units a side in a common-centroid two-by-four array
+for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip", "fb_n")]:
+    integrating_low.capacitor(18.225, net_top, net_bottom)
+for net_top, net_bottom in [("in", "fb_p"), ("ip", "fb_n"), ("ip", "fb_n"), ("in", "fb_p")]:
+    integrating_high.capacitor(18.225, net_top, net_bottom)
 caps.capacitor(22, "zp", "out_p")
 caps.capacitor(22, "zn", "out_n")
 caps.capacitor(8.2, "out_p", "cm2")
