@@ -60,6 +60,12 @@ iinject_rst 0 rst_cmc_out dc 0 ac 0
 .option itl1=1000
 .include "$ROOT/benches/start_cmfb_tt.sp"
 
+* A 1 Gohm shunt at every node. With the 1 Tohm of the configuration some node of these benches
+* is left without a usable DC path, Newton ends with a NaN in an npn13G2 temperature limiter and
+* only the transient fallback converges. 1 Gohm is far above the op-amp's node impedances, which
+* its 100 kohm common-mode sense resistors hold under 100 kohm.
+.option rshunt=1e9
+
 .control
 set num_threads=1
 

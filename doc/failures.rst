@@ -219,10 +219,13 @@ Slice layout rule faults on the first draw
 
 Operating point of the op-amp loop benches
    With the new reference buffer in the op-amp loop and common-mode benches, every run's operating
-   point goes through dynamic gmin, true gmin and source stepping, each ending with the npn13G2
-   temperature limiter receiving NaN, and is reached only by ngspice's transient fallback
-   (opamp_loop at tt, schematic and extracted slice). A start file taken from a converged run,
-   with every node set, did not change it, nor did leaving out the buffer's own bias-core nodesets.
-   The slice timing bench, which holds the same slices and buffer, converges directly. The figures
-   of these benches come from the transient operating point, which takes about 7 minutes a run.
-   The cause is not found yet, and the case stays open.
+   point went through dynamic gmin, true gmin and source stepping, each ending with the npn13G2
+   temperature limiter receiving NaN, and was reached only by ngspice's transient fallback
+   (opamp_loop at tt, schematic and extracted slice). That took about 7 minutes a run on the
+   schematic and more than 20 on the extracted slice. A start file with every node set did not
+   change it, nor did leaving out the buffer's own bias-core nodesets or fewer Newton iterations.
+   A 1 Gohm shunt at every node in place of the configuration's 1 Tohm lets Newton converge
+   directly, so some node of these benches has no usable DC path at 1 Tohm; which one was not
+   found. The two loop benches now set rshunt to 1 Gohm, and the extracted opamp_loop at tt
+   converges directly in about a minute with 73.9 deg of phase margin (signoff sim of the slice
+   configuration).
