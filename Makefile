@@ -75,6 +75,8 @@ start: all
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --drawn xa --drawn xb --out benches/start_refbuf_cold.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
 	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_loop_tt.sp
+	$(SIGNOFF) sim signoff/int_slice.toml opamp_loop --corner cold --out build/start_loop_drawn
+	$(PYTHON) -m joist_tally.nodesets build/start_loop_drawn/spec/opamp_loop/cold/operating_point.txt --prefix xint.xa. --prefix xint.xb. --prefix xrst.xa. --prefix xrst.xb. --corner cold --out benches/start_loop_drawn_cold.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb
 	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_cmfb_tt.sp
 	$(SIGNOFF) sim $(CONFIG) slice_timing --corner tt --out build/start_timing

@@ -64,6 +64,7 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 * the npn13G2 self-heating goes to NaN at every corner but tt, and gmin and source stepping fail.
 .option itl1=1000
 .include "$ROOT/benches/start_loop_tt.sp"
+.include "$ROOT/benches/start_loop_drawn_cold.sp"
 
 * A 1 Gohm shunt at every node. With the 1 Tohm of the configuration some node of these benches
 * is left without a usable DC path, Newton ends with a NaN in an npn13G2 temperature limiter and
@@ -79,17 +80,12 @@ op
 set wr_vecnames
 set wr_singlescale
 wrdata operating_point.txt all
-let vce_p = v(xint.xa.xop_cp) - v(xint.xa.xop_ep)
-let vce_n = v(xint.xa.xop_cn) - v(xint.xa.xop_ep)
 let out_cm_v = (v(int_out_p) + v(int_out_n)) / 2
 let out_diff_v = v(int_out_p) - v(int_out_n)
 let reset_out_cm_v = (v(rst_out_p) + v(rst_out_n)) / 2
-let collector_v = v(xint.xa.xop_cp)
-let emitter_v = v(xint.xa.xop_ep)
-let first_stage_v = v(xint.xa.xop_d1p)
 let vdda_current_ma = -i(vdda) * 1000
 let bias_current_ua = i(v.xint.vmeter_a) * 1e6
-print out_cm_v out_diff_v reset_out_cm_v vce_p vce_n collector_v emitter_v first_stage_v vdda_current_ma bias_current_ua
+print out_cm_v out_diff_v reset_out_cm_v vdda_current_ma bias_current_ua
 
 * integrating, voltage then current injection
 alter vbreak_int_p acmag = 0.5

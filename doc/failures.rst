@@ -229,3 +229,15 @@ Operating point of the op-amp loop benches
    found. The two loop benches now set rshunt to 1 Gohm, and the extracted opamp_loop at tt
    converges directly in about a minute with 73.9 deg of phase margin (signoff sim of the slice
    configuration).
+
+Op-amp loop of the first drawn slice
+   On the extracted netlist of the first drawn cut the op-amp loop crosses at 176 MHz at tt with
+   73.9 deg of phase margin (opamp_loop in the slice configuration, extracted), against 377 MHz and
+   82 deg on the schematic. The extraction puts 480 fF of wiring on each summing node (ip, in),
+   365 and 284 fF on the first-stage outputs and about 300 fF on each output, where the schematic
+   estimated 10 to 15 fF. The cause is the floorplan of the script: every net runs on its own
+   metal3 track from its pins to a metal4 spine beside the rows, so those nets cross the whole
+   slice two to five times next to other tracks 0.3 um away. The whole-circuit configuration
+   therefore still simulates the slice's schematic, and the drawn slice is judged in its own
+   configuration. A floorplan with the op-amp's devices in adjacent rows and local wiring for
+   its high-impedance nodes is the next step.

@@ -68,32 +68,47 @@ control, the drawn slice and the datasheet are not built yet.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
-Icarus Verilog 13, GNU make and Python 3 with pytest. `signoff run` ends with one verdict line, and
-only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+Icarus Verilog 13, GNU make, Python 3 with pytest, KLayout with the kit's PCells (a Python with the
+klayout module, named by `PYTHON_EXE`), and Magic and netgen, which signoff runs for extraction and
+LVS. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand
+in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Use
 
     make pattern    # the built-in pattern through the whole circuit at tt; prints the code of every window
-    make test       # builds the logic and patterns, runs the tests and signoff run on every configuration
+    make test       # builds the logic, patterns and slice layout, runs the tests and signoff run on every configuration
+
+`make layout` draws the slice into `build/gds/int_slice.gds` from `layout/int_slice.py`, and
+`make layout-picture` renews `doc/int_slice_layout.png` from it. The script places the kit's PCells
+row by row. Every device terminal leaves its row on metal2 (downwards) or metal4 (upwards) and lands
+on its net's own metal3 track in the channel between two rows; nets that reach several channels, and
+every port, run on metal4 spines to the right of the rows, where the port labels sit. The input pair
+is drawn as two rows of 16 npn13G2 with the halves alternating, C_int as a two-by-four
+common-centroid array of 0.5 pF units, and the steering and reset switches mirrored about the middle
+of their rows. `signoff/int_slice.toml` judges the drawn slice alone (DRC, LVS, extraction and its op-amp
+loop), and `signoff/joist_tally.toml` simulates its extracted netlist in every row that uses it.
 
 `make start` rewrites the start files (`benches/start_*.sp`) and must be run after a cell changes.
 The whole-circuit files come from the operating point at the cold corner, where Newton's basin is
 narrowest, and from their nodes every other corner converges directly. The command runs that
 operating point twice: the first pass may need ngspice's transient fallback after a large change, and
-the second, started from the first, must converge on its own or the target fails. The op-amp loop and
-common-mode files still come from tt. `make crossings` runs every bench's shortest run and the whole
-circuit once at each crossing of the specification's ranges (`benches/crossings.toml`), outside CI,
-and fails where an operating point needed the transient fallback. `make clean` removes `build/`.
+the second, started from the first, must converge on its own or the target fails. The op-amp loop,
+common-mode and slice timing files come from tt. Each node inside a slice is written twice, with its
+schematic name (`xop.d1p`) and the name that the flat extracted netlist gives it (`xop_d1p`).
+`make crossings` runs every bench's shortest run and the whole circuit once at each crossing of the
+specification's ranges (`benches/crossings.toml`), outside CI, and fails where an operating point
+needed the transient fallback. `make clean` removes `build/`.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `integrator.sp` and `digitizer.sp` join the leaf cells |
 | `benches/` | ngspice decks of every row, the bench surroundings and the generated start files |
+| `layout/` | the KLayout script of the drawn slice and the one that pictures it |
 | `rtl/` | the conversion control in SystemVerilog and its d_cosim wrapper |
-| `joist_tally/` | pattern source, code reader, count figures and the start-file writer |
+| `joist_tally/` | pattern source, code reader, count figures, held-sample reader and the start-file writer |
 | `tests/` | Python tests, the logic bench and reset test, planted faults |
-| `signoff/` | the configuration, the locked limits it includes, and the pending list |
-| `doc/` | the design review table and the design failures met on the way |
+| `signoff/` | the two configurations, the locked limits they include, and the pending list |
+| `doc/` | the design review table, the design failures met on the way, the corner crossings and the layout picture |
 
 ## Run times
 
