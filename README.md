@@ -27,43 +27,41 @@ node and reaches the next integrator.
 
 ## Results
 
-Every figure below comes from the transistor-level schematic in ngspice 45 with the kit's models;
-no layout is drawn or extracted yet. Each names the bench and corner of the `signoff sim` run that
-made it (2026-12-22). Rows that `signoff run` judges at the other corners, and everything not met
-yet, are in `signoff/pending`, which CI prints.
+The whole-circuit rows below come from the transistor-level schematic in ngspice 45 with the kit's
+models, in `signoff sim` runs of 2026-12-22 and 2026-12-23 after the repairs of the bias, the op-amp,
+the gate drivers, the mux and the reference buffer were joined. The digitizer runs were made just
+before C_int was split into units and the slice lost its estimated wire loads. The drawn slice is
+judged in its own configuration (DRC, LVS and its op-amp loop on the extracted netlist); the
+whole-circuit configuration still simulates the slice's schematic, because the extracted loop
+misses the unity-gain row (see `signoff/pending`). CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical | at least 6 codes | 10 codes | digitizer, tt |
-| count_step | at least 6 codes | 10 at tt, 6 at slow, 8 at cold, 10 at fast | digitizer |
-| count_lowest_code, count_highest_code | 1 to 126 | 17 to 110 at tt, 25 to 102 at cold, 8 to 118 at fast | digitizer |
-| npn_vce | at most 1.5 V | 1.25 V at tt, 1.39 V at fast | digitizer |
-| power | at most 28 mW | 14.3 mW (13.1 mW simulated, 1.2 mW logic estimate) | digitizer, tt |
-| integrator_inl | at most 2 % | 0.008 % at tt, 0.025 % at slow, 0.020 % at cold, 0.006 % at fast | integrator_linearity |
-| opamp_phase_margin | at least 55 deg | 65.9 deg at tt, 59.1 deg at fast | opamp_loop |
-| opamp_unity_gain | at least 250 MHz | 272 MHz at tt, 223 MHz at slow (not met) | opamp_loop |
-| opamp_cmfb_phase_margin | at least 55 deg | 67.1 deg at tt, 63.4 deg at fast | opamp_cmfb |
-| interleave_match | at most 1 LSB | 0 to 1 LSB over 10 samples | interleave, tt mismatch |
-| interleave_held_match (own row) | at most 1 LSB | 0.17 and 0.60 LSB over 2 samples | interleave, tt mismatch |
-| comparator_resolve | at most 0.7 ns | 0.39 ns at slow, 0.41 ns at cold | comparator |
-| refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.3 and 61.8 deg at tt, 63.0 and 58.6 deg at fast | refbuf_loop |
-| powerup | at most 2 us | 0.62 us at tt, 1.04 us at slow | powerup |
-| npn_vce_powerup (own row) | at most 1.5 V | 1.47 V at tt, 1.75 V at fast (not met) | powerup |
+| count_step_typical, count_step | at least 6 codes | 11 at tt, 8 at slow, 9 at cold, 13 at fast | digitizer, schematic |
+| count_lowest_code, count_highest_code | 1 to 126 | 17 to 110 at tt, 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
+| npn_vce | at most 1.5 V | 0.98 V at tt, 0.99 V at slow, 1.05 V at cold, 1.13 V at fast | digitizer, schematic |
+| power | at most 28 mW | 17.0 mW at tt (1.2 mW of it the logic estimate) | digitizer, schematic |
+| integrator_inl | at most 2 % | 0.0014 % at tt; 0.025 % at slow before the last driver change | integrator_linearity, schematic |
+| opamp_phase_margin | at least 55 deg | 82.0 deg at tt, 84.0 deg at slow | opamp_loop, schematic |
+| opamp_unity_gain | at least 250 MHz | 377 MHz at tt, 287 MHz at slow | opamp_loop, schematic |
+| slice_phase_margin | at least 55 deg | 73.9 deg at tt, 88.4 deg at cold, 70.8 deg at fast | opamp_loop, extracted slice |
+| unity gain of the drawn slice | at least 250 MHz | 176 MHz at tt (not met) | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 64.7 deg at tt, 61.6 deg at fast | opamp_cmfb, schematic |
+| comparator_resolve | at most 0.7 ns | 0.39 ns at slow, 0.41 ns at cold | comparator, schematic |
+| refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
+| powerup | at most 2 us | 0.77 us at tt, 1.41 us at cold | powerup, schematic |
+| npn_vce_powerup (own row) | at most 1.5 V | 1.07 V at tt, 1.14 V at fast | powerup, schematic |
+| vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.6 deg at worst | refbuf_loop, schematic |
+| bias_drift (own row) | at most 5 % | 1.8 % at every corner | refbuf_loop, schematic |
+| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.20 V at slow, 1 code | overrange, schematic |
+| window_edge (own row) | 0.61 to 0.81 ns | 0.71 ns at tt, 0.83 ns at slow (not met) | slice_timing, schematic |
+| interleave_held_match (own row) | at most 1 LSB | 0.17 and 0.60 LSB over 2 samples | interleave, schematic |
 
-The linearity and comparator benches take their bias and references from the reference buffer at
-each corner (49.4 uA at slow and 39.8 uA at cold into the comparator). The linearity bench also
-judges the held top-plate samples, mux, followers and sampling switches included, against their own
-end-point line: `top_plate_inl_pct` is 0.077 % at tt, 0.089 % at slow, 0.029 % at cold and 0.093 %
-at fast, with the ends near -0.49 and +0.49 V. The mux drops at most 2.9 mV from an integrator side
-to its follower base at either end of the swing (`mux_drop_max_mv`, slow). In the interleave bench
-`held_difference_lsb` is the largest difference of A's and B's held samples for one pattern, over a
-count of 5 and a count of 2 with impulses in the first and the last slot.
-
-The count_step figures at slow and fast, npn_vce at fast and the code range at fast come from runs
-before the mux became a transmission gate. The logic power in `power_mw` is an estimate for the routed conversion control at typical, added
-to the simulated supply currents because d_cosim draws none. It is printed apart as
-`logic_estimate_mw`. The Python model, the ENOB and model-agreement rows, the flow of the conversion
-control, the drawn slice and the datasheet are not built yet.
+The drawn slice is 166 by 272 um, with no DRC error in the kit's KLayout deck and an LVS match
+(signoff run of the slice configuration). The layout is pictured in `doc/int_slice_layout.png`.
+The logic power in `power_mw` is an estimate for the routed conversion control at typical, added to
+the simulated supply currents because d_cosim draws none. The Python model, the ENOB and
+model-agreement rows, the flow of the conversion control and the datasheet are not built yet.
 
 ## Tools
 
@@ -112,7 +110,11 @@ needed the transient fallback. `make clean` removes `build/`.
 
 ## Run times
 
-Seconds of each ngspice run in one whole `signoff run` on this machine (8 cores, every run with one
+These times were read before the repairs joined and the slice was drawn; the digitizer runs of the
+joined circuit took 1030 to 1320 s a corner with four corners and other work sharing the machine,
+and the loop bench on the extracted slice takes about a minute where its operating point converges
+directly and much longer at the slow corner, where it does not. Seconds of each ngspice run in one
+whole `signoff run` on this machine (8 cores, every run with one
 thread, runs side by side), read from the run logs. Most decks end with `rusage totalcputime`,
 which ngspice 45 prints as the elapsed time; the op-amp and linearity decks print the analysis time
 (`rusage time`). The whole `signoff run` took about 10 minutes, and the bench limits are counts:
