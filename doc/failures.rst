@@ -241,3 +241,11 @@ Op-amp loop of the first drawn slice
    therefore still simulates the slice's schematic, and the drawn slice is judged in its own
    configuration. A floorplan with the op-amp's devices in adjacent rows and local wiring for
    its high-impedance nodes is the next step.
+
+Linearity bench start after the gate drivers changed
+   The linearity bench set start values on the latch nodes of the new gate drivers but left their
+   inverters and legs to the whole-circuit start file, which holds the drivers in another state.
+   The operating point then needed the transient fallback at slow, cold and fast, and at slow the
+   pilot run gave no full-scale ends, so no inl_pct was printed (signoff run, schematic). Every node
+   of each driver now starts in the state that its control level sets, and the slow run converges
+   directly with 0.0235 % (signoff sim, slow, schematic).
