@@ -62,7 +62,8 @@ FREE_NODES := $(foreach top,xref xint.xref xrst.xref,$(foreach node,$(REGULATOR_
 # Start files from the whole circuit's operating point at the cold corner (ss, -20 C, low supplies),
 # whose Newton basin is the narrowest: from its nodes every other corner converges directly. After a
 # cell change the first pass may need ngspice's transient fallback; the second starts from the first
-# and must reach a true operating point. Then the op-amp loop and common-mode pairs at tt.
+# and must reach a true operating point. Then the op-amp loop, common-mode and timing pairs at tt,
+# and the drawn slice's loop bench at cold, whose nodes carry the extracted names.
 START_RUN = build/start/pass2/spec/operating_point/cold
 BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
 REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
