@@ -62,26 +62,28 @@ FREE_NODES := $(foreach top,xref xint.xref xrst.xref,$(foreach node,$(REGULATOR_
 # Start files from the whole circuit's operating point at the cold corner (ss, -20 C, low supplies),
 # whose Newton basin is the narrowest: from its nodes every other corner converges directly. After a
 # cell change the first pass may need ngspice's transient fallback; the second starts from the first
-# and must reach a true operating point. Then the op-amp loop, common-mode and timing pairs at tt,
-# and the drawn slice's loop bench at cold, whose nodes carry the extracted names.
+# and must reach a true operating point. Then the op-amp loop, common-mode and timing pairs at tt.
+# The slices' nodes are written under their schematic and their extracted names, and the drawn
+# slice's npn13G2 thermal nodes, which the extraction renumbers, under the names of the netlist that
+# signoff extract writes: rebuild the start files after every layout change.
 START_RUN = build/start/pass2/spec/operating_point/cold
 BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
 REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
+EXTRACTED = --extracted build/extracted/int_slice.spice
 start: all
+	$(SIGNOFF) extract signoff/int_slice.toml int_slice
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass1
-	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --drawn xa --drawn xb --out benches/start_cold.sp
+	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cold.sp
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass2
-	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --drawn xa --drawn xb --out benches/start_cold.sp
-	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --drawn xa --drawn xb --out benches/start_blocks_cold.sp
-	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --drawn xa --drawn xb --out benches/start_refbuf_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --drawn xa --drawn xb $(EXTRACTED) --out benches/start_blocks_cold.sp
+	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --out benches/start_refbuf_cold.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
-	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_loop_tt.sp
-	$(SIGNOFF) sim signoff/int_slice.toml opamp_loop --corner cold --out build/start_loop_drawn
-	$(PYTHON) -m joist_tally.nodesets build/start_loop_drawn/spec/opamp_loop/cold/operating_point.txt --prefix xint.xa. --prefix xint.xb. --prefix xrst.xa. --prefix xrst.xb. --corner cold --out benches/start_loop_drawn_cold.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_loop_tt.sp
 	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb
-	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_cmfb_tt.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cmfb_tt.sp
 	$(SIGNOFF) sim $(CONFIG) slice_timing --corner tt --out build/start_timing
-	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb --out benches/start_timing_tt.sp
+	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_timing_tt.sp
 
 # Every bench's shortest run and the whole circuit once at each crossing of the specification's
 # ranges, outside CI. It fails where a run faults or its operating point needed the transient fallback.

@@ -64,13 +64,12 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 * the npn13G2 self-heating goes to NaN at every corner but tt, and gmin and source stepping fail.
 .option itl1=1000
 .include "$ROOT/benches/start_loop_tt.sp"
-.include "$ROOT/benches/start_loop_drawn_cold.sp"
 
-* A 1 Gohm shunt at every node. With the 1 Tohm of the configuration some node of these benches
-* is left without a usable DC path, Newton ends with a NaN in an npn13G2 temperature limiter and
-* only the transient fallback converges. 1 Gohm is far above the op-amp's node impedances, which
-* its 100 kohm common-mode sense resistors hold under 100 kohm.
-.option rshunt=1e9
+* A 100 Mohm shunt at every node. With the 1 Tohm of the configuration, and still with 1 Gohm on
+* the extracted slice, Newton ends with a NaN in an npn13G2 temperature limiter and only the
+* transient fallback converges. 100 Mohm is a thousand times the op-amp's highest node impedance,
+* the 100 kohm common-mode sense resistors, so it moves the loop gain by about 0.1 %.
+.option rshunt=1e8 gmin=1e-10
 
 .control
 set num_threads=1

@@ -249,3 +249,30 @@ Linearity bench start after the gate drivers changed
    pilot run gave no full-scale ends, so no inl_pct was printed (signoff run, schematic). Every node
    of each driver now starts in the state that its control level sets, and the slow run converges
    directly with 0.0235 % (signoff sim, slow, schematic).
+
+Operating point of the extracted slice at 85 C
+   With the 1 Gohm shunt the extracted slice's loop bench still found no operating point at tt and
+   slow (the whole CI run of the slice configuration spent 26 minutes in ngspice's transient
+   fallback), while the schematic converged. Hand runs of the slow deck isolated it: at 27 C the
+   extracted netlist converges, from 56 C up it does not, with the schematic's node voltages of the
+   slow corner as starts; with self-heating off in the slice's npn13G2 it converges. The cause is
+   the npn13G2 thermal nodes: the schematic's start files set them (x...xqp1.t, about 0.08 K), but
+   the extraction renumbers the devices, so on the extracted slice they began at zero rise and
+   Newton ended in the temperature limiter's NaN. The start files now also set the thermal node of
+   every npn13G2 of the extracted netlist, named from signoff extract, to the mean rise of the
+   schematic's devices in the same slice. With that, a 100 Mohm shunt and a device gmin of
+   0.1 nS, opamp_loop converges directly at all four corners on the schematic and on the
+   extracted slice, in under two minutes a run (signoff sim, one corner a run).
+
+Wiring coupling of the first drawn slice
+   The loop's lost unity gain came from the wiring: with every wire capacitance taken out of the
+   extracted netlist the loop crossed at 384 MHz at tt, with it at 166 MHz (hand runs of the
+   extracted deck). Half of each summing node's 279 fF, and of each first-stage output's, was
+   coupling to its differential partner on the next track, 0.3 um away, which counts twice in the
+   differential loop. The op-amp's signal nets now keep a free track pitch on either side of every
+   track and spine: the summing nodes fell to 130 fF, the first-stage outputs to 75 fF and the
+   outputs to 100 fF, and the loop crosses at 248 MHz at tt, 195 at slow, 243 at cold and 311 at
+   fast (signoff sim of the slice configuration, extracted). That is still under 250 MHz; a
+   smaller degeneration resistor (260 ohm) reached 336 MHz at tt but left 53.7 deg at fast on the
+   extracted slice and 29.6 deg at tt on the schematic, and a larger nulling resistor (1.3 kohm)
+   raised slow to 329 MHz but left 37.6 deg at fast. Both were taken back.

@@ -55,6 +55,42 @@ def with_drawn_names(voltages, instances):
     return named
 
 
+def extracted_npn(netlist):
+    """Instance names of the npn13G2 in a drawn block's flat extracted netlist (one subcircuit)."""
+    lines = [line.split() for line in netlist.splitlines()]
+    subcircuits = [line for line in lines if line and line[0].lower() == ".subckt"]
+    if len(subcircuits) != 1:
+        raise StartError(f"an extracted block is one subcircuit, not {len(subcircuits)}")
+    names = [line[0].lower() for line in lines
+             if line and line[0][:1].lower() == "x" and any(word.lower() == "npn13g2" for word in line)]
+    if not names:
+        raise StartError("the extracted netlist holds no npn13G2")
+    return names
+
+
+def with_extracted_thermal_nodes(voltages, instances, npn):
+    """Adds a start for the thermal node of every npn13G2 of a drawn block's extracted netlist.
+
+    The extraction renumbers the devices, so their thermal nodes (x123.t) have no schematic name. Each
+    starts at the mean thermal rise of the schematic's npn13G2 in the same instance. Without these
+    starts the extracted slice finds no operating point at 85 C: the thermal nodes begin at zero rise
+    and Newton ends in the temperature limiter's NaN.
+    """
+    rises = {}
+    for name, volts in voltages:
+        parts = name.split(".")
+        if parts[-1] != "t":
+            continue
+        for index, part in enumerate(parts[:-2]):
+            if part in instances:
+                rises.setdefault(".".join(parts[:index + 1]), []).append(volts)
+                break
+    if instances and not rises:
+        raise StartError("no npn13G2 thermal node under a drawn instance")
+    added = [(f"{path}.{device}.t", sum(values) / len(values)) for path, values in sorted(rises.items()) for device in npn]
+    return list(voltages) + added
+
+
 def true_operating_point(log):
     """Fails unless the ngspice log shows an operating point that Newton reached without the transient fallback."""
     if "Transient op finished" in log or "Transient op started" in log:
@@ -78,6 +114,8 @@ def main(argv=None):
     parser.add_argument("--log", type=Path, help="the run's ngspice log, which must show a true operating point")
     parser.add_argument("--drawn", action="append", default=[], metavar="INSTANCE",
                         help="instance name of a drawn block, whose inner nodes also get their extracted names")
+    parser.add_argument("--extracted", type=Path,
+                        help="the drawn block's extracted netlist, whose npn13G2 thermal nodes get starts too")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
@@ -85,7 +123,11 @@ def main(argv=None):
         if arguments.log:
             true_operating_point(arguments.log.read_text(errors="replace"))
         voltages = node_voltages(arguments.operating_point.read_text(), arguments.prefix or ["xdig."], set(arguments.skip))
-        voltages = with_drawn_names(voltages, set(arguments.drawn))
+        drawn_voltages = with_drawn_names(voltages, set(arguments.drawn))
+        if arguments.extracted:
+            npn = extracted_npn(arguments.extracted.read_text())
+            drawn_voltages = with_extracted_thermal_nodes(drawn_voltages, set(arguments.drawn), npn)
+        voltages = drawn_voltages
     except (OSError, StartError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

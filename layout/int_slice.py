@@ -30,6 +30,26 @@ TEXT_LAYERS = {"m4": (50, 25)}
 
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.7
+# The op-amp's signal nets: each track and spine of these keeps a free pitch on either side, so
+# that a long parallel run couples little into its neighbour (a p-n pair at the least spacing
+# counts twice in the differential loop: the first drawn cut lost half its unity gain that way).
+SIGNAL_NETS = {"ip", "in", "out_p", "out_n", "fb_p", "fb_n", "d1p", "d1n", "zp", "zn", "cp", "cn",
+               "ep", "en", "sum_p", "sum_n"}
+SPACE = 1
+
+
+def slots(net):
+    """pitches that a track or spine of this net takes"""
+    return 1 + 2 * SPACE if net in SIGNAL_NETS else 1
+
+
+def place_in_line(nets, start, pitch):
+    """centre of each net's track, in order, with the free pitches of the signal nets"""
+    places, position = {}, start
+    for net in nets:
+        places[net] = position + (slots(net) - 1) / 2 * pitch
+        position += slots(net) * pitch
+    return places, position - start
 DEVICE_GAP = 1.6
 
 
@@ -321,7 +341,7 @@ for index, row in enumerate(rows):
 spine_nets = sorted({net for channel in channels for net in channel
                      if sum(net in other for other in channels) > 1} | set(PORTS))
 width = max(row.x for row in rows) + 2.0
-spine_x = {net: width + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+spine_x, spines_width = place_in_line(spine_nets, width, SPINE_PITCH)
 
 # stack rows and channels
 y = 0.0
@@ -329,9 +349,9 @@ row_y = []
 track_y = []
 for index in range(len(rows) + 1):
     nets = sorted(channels[index])
-    tracks = {net: y + 0.6 + order * TRACK_PITCH for order, net in enumerate(nets)}
+    tracks, tracks_height = place_in_line(nets, y + 0.6, TRACK_PITCH)
     track_y.append(tracks)
-    y += 1.2 + len(nets) * TRACK_PITCH
+    y += 1.2 + tracks_height
     if index < len(rows):
         row_y.append(y)
         top.insert(pya.DCellInstArray(rows[index].cell.cell_index(), pya.DTrans(0, False, 0, y)))
@@ -368,4 +388,4 @@ for net, x in spine_x.items():
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
-print(f"int_slice: {width + len(spine_x) * SPINE_PITCH:.1f} x {height:.1f} um, {len(spine_x)} spines, wrote {OUT}")
+print(f"int_slice: {width + spines_width:.1f} x {height:.1f} um, {len(spine_x)} spines, wrote {OUT}")

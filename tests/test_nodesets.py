@@ -73,3 +73,38 @@ def test_drawn_block_nodes_also_get_their_extracted_names():
     assert named["xdig.xint.xb.xen_x"] == 2.5
     assert named["xdig.xint.xa.xop.d1p"] == 1.5
     assert len(named) == 6
+
+
+EXTRACTED = """* extracted
+.subckt int_slice ip in vss
+X12 cp ip ep vss npn13g2 nx=1
+X7 cn in en vss npn13G2 nx=1
+X3 d1p vcas cp vss sg13_hv_nmos w=5u l=0.5u
+.ends
+"""
+
+
+def test_extracted_npn_are_found_by_model_name():
+    assert nodesets.extracted_npn(EXTRACTED) == ["x12", "x7"]
+
+
+@pytest.mark.parametrize("text", ["", "X12 cp ip ep vss npn13g2\n", ".subckt a\n.ends\n", EXTRACTED + EXTRACTED])
+def test_a_garbled_extracted_netlist_fails(text):
+    with pytest.raises(nodesets.StartError):
+        nodesets.extracted_npn(text)
+
+
+def test_thermal_nodes_start_at_the_mean_rise_of_their_instance():
+    voltages = [("xint.xa.xop.xqp1.t", 0.08), ("xint.xa.xop.xqn1.t", 0.10), ("xint.xb.xop.xqp1.t", 0.30),
+                ("xint.xa.ip", 1.35), ("xref.xq1.t", 5.0)]
+    named = dict(nodesets.with_extracted_thermal_nodes(voltages, {"xa", "xb"}, ["x12", "x7"]))
+    assert named["xint.xa.x12.t"] == pytest.approx(0.09)
+    assert named["xint.xa.x7.t"] == pytest.approx(0.09)
+    assert named["xint.xb.x12.t"] == pytest.approx(0.30)
+    assert "xref.x12.t" not in named
+    assert len(named) == 5 + 4
+
+
+def test_no_thermal_node_under_a_drawn_instance_fails():
+    with pytest.raises(nodesets.StartError):
+        nodesets.with_extracted_thermal_nodes([("xint.xa.ip", 1.35)], {"xa"}, ["x12"])
