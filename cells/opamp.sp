@@ -8,9 +8,10 @@ xmb0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2   $ unit mirror device, lo
 xmtp ep ibias vss vss sg13_hv_nmos w=40u l=2u ng=8   $ four units
 xmtn en ibias vss vss sg13_hv_nmos w=40u l=2u ng=8
 
-* Degenerate the pair to about 2.3 mS. The bare npn13G2 pair gives 5.8 mS, more than the
-* second stage, and no Miller capacitor of sensible size then holds the phase margin.
-xre ep en vss rppd w=2u l=3.8u   $ 520 ohm
+* Degenerate the pair to about 3.8 mS. The bare npn13G2 pair gives 7.7 mS, more than the second
+* stage holds with a sensible Miller capacitor. 520 ohm (2.6 mS) left the drawn slice's loop at
+* 195 MHz at slow once its wiring was extracted.
+xre ep en vss rppd w=4u l=3.8u   $ 260 ohm
 
 * input pair, 16 npn13G2 a side; one instance a line so each draws its own mismatch
 xqp1 cp inp ep vss npn13G2 Nx=1
@@ -62,16 +63,16 @@ xmbp d1p ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 xmbn d1n ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * second stages
-xm2p outp d1p vdda vdda sg13_hv_pmos w=110u l=0.5u ng=20   $ 2.2 times the load, 460 uA
-xm2n outn d1n vdda vdda sg13_hv_pmos w=110u l=0.5u ng=20
-xmkp outp cmc_in vss vss sg13_hv_nmos w=22.5u l=0.5u ng=9   $ nine times the CM amplifier output; short, so cmc_in carries little gate
-xmkn outn cmc_in vss vss sg13_hv_nmos w=22.5u l=0.5u ng=9
+xm2p outp d1p vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30   $ 3.3 times the load, 690 uA: its g_m sets the second pole
+xm2n outn d1n vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30
+xmkp outp cmc_in vss vss sg13_hv_nmos w=33.75u l=0.5u ng=9   $ 13.5 times the CM amplifier output; short, so cmc_in carries little gate
+xmkn outn cmc_in vss vss sg13_hv_nmos w=33.75u l=0.5u ng=9
 
 * Miller compensation
-xrzp d1p zp vss rppd w=1u l=3.35u   $ 900 ohm
-xrzn d1n zn vss rppd w=1u l=3.35u
-xccp zp outp cap_cmim w=22u l=22u   $ 0.73 pF
-xccn zn outn cap_cmim w=22u l=22u
+xrzp d1p zp vss rppd w=1u l=2.25u   $ 600 ohm: the zero sits near the unity gain of the reset loop
+xrzn d1n zn vss rppd w=1u l=2.25u
+xccp zp outp cap_cmim w=23u l=23u   $ 0.80 pF
+xccn zn outn cap_cmim w=23u l=23u
 
 * common-mode amplifier
 xrs2p outp cm2 vss rppd w=0.5u l=195u   $ 100 kohm

@@ -131,7 +131,10 @@ cases R1 to R5 below, and a reading of the first whole-circuit schematic added R
        transconductance there.
      - serious
      - 200 uA a side in the input pair, a second stage scaled with it, 900 ohm nulling resistors
-       and 0.5 um common-mode sinks.
+       and 0.5 um common-mode sinks. On the drawn slice the loop then crossed at 195 MHz at slow
+       (extracted), so the degeneration went to 260 ohm, the second stage to 690 uA, the nulling
+       resistors to 600 ohm and the Miller capacitors to 0.80 pF: 264 MHz at slow and 60.3 deg at
+       fast on the extracted slice.
      - opamp_loop and opamp_cmfb at every corner (rows opamp_unity_gain, opamp_phase_margin,
        opamp_cmfb_phase_margin)
    * - R9
@@ -147,7 +150,9 @@ cases R1 to R5 below, and a reading of the first whole-circuit schematic added R
        and at ff, 85 C and low supplies it found none.
      - serious
      - make start writes the start files from the operating point at the cold corner in two
-       passes and refuses a fallback, and they carry the extracted slice's node names too.
+       passes and refuses a fallback, and they carry the extracted slice's node names too, its
+       npn13G2 thermal nodes included. The loop benches use a 100 Mohm shunt and a 10 pS device
+       gmin; some corners still reach their true operating point through gmin stepping.
      - digitizer, overrange and operating_point runs; make crossings
    * - R11
      - Whole-code differences could not tell 0.2 LSB from 1.9 LSB between the interleaved

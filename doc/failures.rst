@@ -261,8 +261,13 @@ Operating point of the extracted slice at 85 C
    Newton ended in the temperature limiter's NaN. The start files now also set the thermal node of
    every npn13G2 of the extracted netlist, named from signoff extract, to the mean rise of the
    schematic's devices in the same slice. With that, a 100 Mohm shunt and a device gmin of
-   0.1 nS, opamp_loop converges directly at all four corners on the schematic and on the
-   extracted slice, in under two minutes a run (signoff sim, one corner a run).
+   0.1 nS, opamp_loop converged directly at all four corners on the schematic and on the
+   extracted slice, in under two minutes a run (signoff sim, one corner a run). After the op-amp
+   resizing below, the same start files left the schematic at slow, cold and fast on gmin
+   stepping and the common-mode bench at fast on the transient fallback; hand runs of those decks
+   (operating point only) converged directly with a 10 pS device gmin at fast and cold, and the
+   slow schematic still needs gmin stepping, which ends in a true operating point. Newton's basin
+   in these benches stays narrow.
 
 Wiring coupling of the first drawn slice
    The loop's lost unity gain came from the wiring: with every wire capacitance taken out of the
@@ -272,7 +277,13 @@ Wiring coupling of the first drawn slice
    differential loop. The op-amp's signal nets now keep a free track pitch on either side of every
    track and spine: the summing nodes fell to 130 fF, the first-stage outputs to 75 fF and the
    outputs to 100 fF, and the loop crosses at 248 MHz at tt, 195 at slow, 243 at cold and 311 at
-   fast (signoff sim of the slice configuration, extracted). That is still under 250 MHz; a
-   smaller degeneration resistor (260 ohm) reached 336 MHz at tt but left 53.7 deg at fast on the
-   extracted slice and 29.6 deg at tt on the schematic, and a larger nulling resistor (1.3 kohm)
-   raised slow to 329 MHz but left 37.6 deg at fast. Both were taken back.
+   fast (signoff sim of the slice configuration, extracted). That was still under 250 MHz at slow.
+   Hand-placed wire capacitance is not the whole story: with every wire capacitance taken out, the
+   slow corner crossed at 290 MHz, only 14 % over the limit, so the op-amp itself needed more
+   bandwidth at the same phase margin. A smaller degeneration resistor alone (260 ohm) reached
+   256 MHz at slow but left 53.7 deg at fast on the extracted slice; a larger nulling resistor
+   (1.3 kohm) reached 329 MHz at slow but left 37.6 deg at fast. The op-amp now has the 260 ohm
+   degeneration (3.8 mS), a second stage of 690 uA (165 um, half again as wide) for a higher second
+   pole, a 600 ohm nulling resistor and a 0.80 pF Miller capacitor. Four sizings were run at slow
+   and fast, schematic and extracted (hand iterations with signoff sim); this one gave 264 MHz at
+   slow and 60.3 deg at fast on the extracted slice, and at least 62.7 deg on the schematic.
