@@ -86,19 +86,19 @@ start: all
 	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_timing_tt.sp
 
 # Every bench's shortest run and the whole circuit once at each crossing of the specification's
-# ranges, outside CI. It fails where a run faults or its operating point needed the transient fallback.
+# ranges, outside CI, CROSSING_JOBS runs side by side, each in its own folder on one core, the
+# longest first, without mismatch (the sign-off corners hold the mismatch samples).
+# It fails where a run faults or its operating point needed the transient fallback.
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
-CROSSING_BENCHES := operating_point integrator_linearity comparator opamp_loop opamp_cmfb refbuf_loop powerup interleave digitizer
+CROSSING_BENCHES := digitizer interleave integrator_linearity powerup refbuf_loop opamp_loop opamp_cmfb comparator operating_point
 
+CROSSING_JOBS ?= 4
 crossings: all
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
-				> build/crossings/$$corner.$$bench.txt 2>&1; \
-			cat build/crossings/$$corner.$$bench.txt; \
-		done; \
-	done
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$corner $$bench; done; done | \
+		xargs -n 2 -P $(CROSSING_JOBS) sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 -j 1 --samples 0 --out build/crossings/$$0/$$1 \
+			> build/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 done"'
+	cat build/crossings/*.txt
 	! grep -l "transient fallback\|ngspice:\|error\|fault" build/crossings/*.txt
 	! grep -l "Transient op" build/crossings/*/*/spec/*/*/run.log
 

@@ -27,37 +27,38 @@ node and reaches the next integrator.
 
 ## Results
 
-The whole-circuit rows below come from the transistor-level schematic in ngspice 45 with the kit's
-models, in `signoff sim` runs of 2026-12-22 and 2026-12-23 after the repairs of the bias, the op-amp,
-the gate drivers, the mux and the reference buffer were joined. The digitizer runs were made just
-before C_int was split into units and the slice lost its estimated wire loads. The drawn slice is
-judged in its own configuration (DRC, LVS and its op-amp loop on the extracted netlist); the
-whole-circuit configuration still simulates the slice's schematic, because the extracted loop
-misses the unity-gain row (see `signoff/pending`). CI prints the pending list.
+The rows below come from the transistor-level schematic in ngspice 45 with the kit's models, unless
+a row says "extracted slice", in `signoff sim` runs of 2026-12-22 and 2026-12-23 (one bench at one
+corner a run). On 2026-12-23 the op-amp was resized for the drawn slice (see the design failures);
+the rows marked "before the op-amp resizing" were not rerun after it, and the CI run's table
+(`build/signoff/*/spec/table.md`) has the current figures. The drawn slice is judged in its own
+configuration (DRC, LVS and its op-amp loop on the extracted netlist); the whole-circuit
+configuration still simulates the slice's schematic (see `signoff/pending`). CI prints the pending
+list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical, count_step | at least 6 codes | 11 at tt, 8 at slow, 9 at cold, 13 at fast | digitizer, schematic |
-| count_lowest_code, count_highest_code | 1 to 126 | 17 to 110 at tt, 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
-| npn_vce | at most 1.5 V | 0.98 V at tt, 0.99 V at slow, 1.05 V at cold, 1.13 V at fast | digitizer, schematic |
-| power | at most 28 mW | 17.0 mW at tt (1.2 mW of it the logic estimate) | digitizer, schematic |
-| integrator_inl | at most 2 % | 0.0014 % at tt; 0.025 % at slow before the last driver change | integrator_linearity, schematic |
-| opamp_phase_margin | at least 55 deg | 82.0 deg at tt, 84.0 deg at slow | opamp_loop, schematic |
-| opamp_unity_gain | at least 250 MHz | 377 MHz at tt, 287 MHz at slow | opamp_loop, schematic |
-| slice_phase_margin | at least 55 deg | 73.9 deg at tt, 88.4 deg at cold, 70.8 deg at fast | opamp_loop, extracted slice |
-| unity gain of the drawn slice | at least 250 MHz | 176 MHz at tt (not met) | opamp_loop, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 64.7 deg at tt, 61.6 deg at fast | opamp_cmfb, schematic |
+| count_step_typical, count_step | at least 6 codes | 11 at tt; before the op-amp resizing 8 at slow, 9 at cold, 13 at fast | digitizer, schematic |
+| count_lowest_code, count_highest_code | 1 to 126 | 16 to 110 at tt; before the resizing 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
+| npn_vce | at most 1.5 V | 0.98 V at tt; before the resizing 1.13 V at fast | digitizer, schematic |
+| power | at most 28 mW | 19.4 mW at tt (1.2 mW of it the logic estimate) | digitizer, schematic |
+| integrator_inl | at most 2 % | 0.0037 % at cold, 0.0037 % at fast, 0.0235 % at slow, before the resizing | integrator_linearity, schematic |
+| opamp_phase_margin | at least 55 deg | 72.8 deg at tt, 77.6 at slow, 77.3 at cold, 62.7 at fast | opamp_loop, schematic |
+| opamp_unity_gain | at least 250 MHz | 502 MHz at tt, 370 at slow, 524 at cold, 665 at fast | opamp_loop, schematic |
+| slice_phase_margin | at least 55 deg | 68.8 deg at tt, 72.5 at slow, 79.9 at cold, 60.3 at fast | opamp_loop, extracted slice |
+| unity gain of the drawn slice | at least 250 MHz | 345 MHz at tt, 264 at slow, 346 at cold, 446 at fast | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 62.2 deg at tt, 59.0 at fast | opamp_cmfb, schematic |
 | comparator_resolve | at most 0.7 ns | 0.39 ns at slow, 0.41 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
 | powerup | at most 2 us | 0.77 us at tt, 1.41 us at cold | powerup, schematic |
 | npn_vce_powerup (own row) | at most 1.5 V | 1.07 V at tt, 1.14 V at fast | powerup, schematic |
 | vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.6 deg at worst | refbuf_loop, schematic |
 | bias_drift (own row) | at most 5 % | 1.8 % at every corner | refbuf_loop, schematic |
-| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.20 V at slow, 1 code | overrange, schematic |
+| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.20 V at slow, 1 code, before the resizing | overrange, schematic |
 | window_edge (own row) | 0.61 to 0.81 ns | 0.71 ns at tt, 0.83 ns at slow (not met) | slice_timing, schematic |
-| interleave_held_match (own row) | at most 1 LSB | 0.17 and 0.60 LSB over 2 samples | interleave, schematic |
+| interleave_held_match (own row) | at most 1 LSB | 0.17 and 0.60 LSB over 2 samples, before the resizing | interleave, schematic |
 
-The drawn slice is 166 by 272 um, with no DRC error in the kit's KLayout deck and an LVS match
+The drawn slice is 189 by 342 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration). The layout is pictured in `doc/int_slice_layout.png`.
 The logic power in `power_mw` is an estimate for the routed conversion control at typical, added to
 the simulated supply currents because d_cosim draws none. The Python model, the ENOB and
@@ -80,22 +81,27 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
 `make layout-picture` renews `doc/int_slice_layout.png` from it. The script places the kit's PCells
 row by row. Every device terminal leaves its row on metal2 (downwards) or metal4 (upwards) and lands
 on its net's own metal3 track in the channel between two rows; nets that reach several channels, and
-every port, run on metal4 spines to the right of the rows, where the port labels sit. The input pair
+every port, run on metal4 spines to the right of the rows, where the port labels sit; the op-amp's
+signal nets keep a free pitch on either side of their tracks and spines. The input pair
 is drawn as two rows of 16 npn13G2 with the halves alternating, C_int as a two-by-four
 common-centroid array of 0.5 pF units, and the steering and reset switches mirrored about the middle
-of their rows. `signoff/int_slice.toml` judges the drawn slice alone (DRC, LVS, extraction and its op-amp
-loop), and `signoff/joist_tally.toml` simulates its extracted netlist in every row that uses it.
+of their rows. `signoff/int_slice.toml` judges the drawn slice alone (DRC, LVS, extraction and its
+op-amp loop); `signoff/joist_tally.toml` does not give the slice its layout yet, so its rows
+simulate the slice's schematic.
 
 `make start` rewrites the start files (`benches/start_*.sp`) and must be run after a cell changes.
 The whole-circuit files come from the operating point at the cold corner, where Newton's basin is
-narrowest, and from their nodes every other corner converges directly. The command runs that
+narrowest, and from their nodes every other corner reaches a true operating point, a few of the
+loop benches through gmin stepping. The command runs that
 operating point twice: the first pass may need ngspice's transient fallback after a large change, and
 the second, started from the first, must converge on its own or the target fails. The op-amp loop,
 common-mode and slice timing files come from tt. Each node inside a slice is written twice, with its
-schematic name (`xop.d1p`) and the name that the flat extracted netlist gives it (`xop_d1p`).
+schematic name (`xop.d1p`) and the name that the flat extracted netlist gives it (`xop_d1p`), and
+the thermal node of every npn13G2 of the extracted slice gets a start under the name that
+`signoff extract` gives the device, so the start files must be rewritten after a layout change.
 `make crossings` runs every bench's shortest run and the whole circuit once at each crossing of the
-specification's ranges (`benches/crossings.toml`), outside CI, and fails where an operating point
-needed the transient fallback. `make clean` removes `build/`.
+specification's ranges (`benches/crossings.toml`), outside CI, `CROSSING_JOBS` runs (default 4)
+side by side, and fails where an operating point needed the transient fallback. `make clean` removes `build/`.
 
 | Folder | Contents |
 |---|---|
