@@ -34,11 +34,12 @@ shortest bench and the whole circuit once at each of them. CI does not run it.
 Figures
 -------
 
-Every figure below is from the schematic, with the slice as it was before it was drawn, in runs of
-``signoff sim`` on ``benches/crossings.toml`` or of the same decks with the crossing's model corners.
-They were made while the blocks were repaired, so each names the state of the circuit it ran on.
-``make crossings`` has not been run whole on the merged circuit, and the drawn slice has not been
-run at any crossing. That is why the item ``corner_crossings`` stays in ``signoff/pending``.
+Every figure below is from the schematic, with the slice's op-amp as resized for the drawn slice,
+in one ``make crossings CROSSING_JOBS=6`` of 2026-12-23 (each run ``signoff sim`` of
+``benches/crossings.toml`` at one crossing, on one core, with no mismatch). The interleave runs
+were killed in that pass, because each started its ten mismatch samples at once, and were run again
+nominally (``signoff sim ... interleave -j 1 --samples 0``), as the target now does. The drawn slice
+has not been run at any crossing, and slice_timing and overrange are not in the target.
 
 .. list-table::
    :header-rows: 1
@@ -47,36 +48,50 @@ run at any crossing. That is why the item ``corner_crossings`` stays in ``signof
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
-   * - operating_point (whole circuit, new mux, old reference buffer and slice)
+   * - digitizer: least count step, codes, V_CE, power
+     - 12 codes, 9 to 118, 0.956 V, 20.3 mW
+     - 13 codes, 7 to 119, 1.103 V, 22.3 mW
+     - 9 codes, 23 to 104, 1.120 V, 17.0 mW
+   * - digitizer: steering crossing after the clock
+     - 0.692 ns
+     - 0.671 ns
+     - 0.692 ns
+   * - interleave (nominal): code difference, held-sample difference
+     - 1 LSB, 0.61 LSB
+     - 0 LSB, 0.11 LSB
+     - 0 LSB, 0.57 LSB
+   * - integrator_linearity: inl, top plates, mux drop
+     - 0.0036 %, 0.063 %, 1.57 mV (transient fallback)
+     - 0.0018 %, 0.055 %, 1.50 mV
+     - 0.0016 %, 0.077 %, 1.79 mV
+   * - opamp_loop: phase margin, unity gain
+     - 62.5 deg, 482 MHz
+     - 63.9 deg, 652 MHz
+     - 78.7 deg, 376 MHz
+   * - opamp_cmfb: phase margin
+     - 59.8 deg
+     - 60.0 deg
+     - 64.5 deg
+   * - comparator: resolve time
+     - 0.253 ns
+     - 0.310 ns
+     - 0.251 ns
+   * - powerup: settling, worst V_CE
+     - 0.63 us, 0.94 V
+     - 0.70 us, 1.08 V
+     - 1.03 us, 1.14 V
+   * - refbuf_loop: differential / common-mode / vcas / bias margin, bias drift
+     - 67.7 / 60.6 / 72.9 / 82.7 deg, 1.78 %
+     - 63.6 / 61.9 / 70.6 / 82.6 deg, 1.77 %
+     - 79.5 / 63.9 / 72.7 / 83.3 deg, 1.79 %
+   * - operating_point (whole circuit)
      - true operating point
      - true operating point
      - true operating point
-   * - digitizer (new mux, old reference buffer and slice)
-     - least step 12 codes, codes 9 to 118, V_CE 1.035 V, 16.8 mW
-     - not run
-     - not run
-   * - integrator_linearity (new mux)
-     - inl 0.0088 %, top plates 0.070 %
-     - not run
-     - not run
-   * - comparator (bias from the reference buffer)
-     - 0.250 ns
-     - not run
-     - not run
-   * - powerup (new reference buffer)
-     - 0.41 us, V_CE 1.11 V
-     - 0.70 us, V_CE 1.08 V
-     - 0.73 us, V_CE 1.31 V
-   * - refbuf_loop (new reference buffer), differential / common-mode / vcas / bias margin
-     - 67.6 / 60.5 / 70.1 / 82.7 deg
-     - 63.5 / 61.9 / 70.6 / 82.6 deg
-     - 79.5 / 63.9 / 70.8 / 83.3 deg
-   * - overrange (new reference buffer), V_CE / recovery
-     - 1.11 V / 0 codes
-     - 1.09 V / 0 codes
-     - 1.39 V / 0 codes
 
-The highest V_CE at any crossing is 1.39 V, on the sampling follower under the overrange input at
-fast_slow_passives, against the 1.5 V that the npn13G2 allows. No bench failed a row at a crossing
-where it ran. The op-amp loop, common-mode loop, slice timing and interleave benches have not been
-run at any crossing.
+No locked row failed at a crossing. Every operating point was a true one (direct Newton or gmin
+stepping) except integrator_linearity at fast_hot_low, which reached its operating point only by
+ngspice's transient fallback; its figures are printed but the operating point is not trusted, and
+that keeps the item ``corner_crossings`` in ``signoff/pending``. The overrange figures of the
+reference buffer's repair (1.39 V at fast_slow_passives before the op-amp resizing, hand runs) were
+not repeated.
