@@ -287,3 +287,9 @@ Wiring coupling of the first drawn slice
    pole, a 600 ohm nulling resistor and a 0.80 pF Miller capacitor. Four sizings were run at slow
    and fast, schematic and extracted (hand iterations with signoff sim); this one gave 264 MHz at
    slow and 60.3 deg at fast on the extracted slice, and at least 62.7 deg on the schematic.
+
+Interleave held-sample match after the op-amp resizing
+   In the clean-clone CI run after the op-amp was resized for the drawn slice, two of the ten
+   fixed-seed mismatch samples held 1.01 and 1.02 LSB between the two integrators' top plates,
+   against the project's 1 LSB (interleave, tt, schematic); the other eight held 0.29 to 0.54 LSB.
+   The cause is not analysed yet; the row stands in the pending list.

@@ -27,36 +27,34 @@ node and reaches the next integrator.
 
 ## Results
 
-The rows below come from the transistor-level schematic in ngspice 45 with the kit's models, unless
-a row says "extracted slice", in `signoff sim` runs of 2026-12-22 and 2026-12-23 (one bench at one
-corner a run). On 2026-12-23 the op-amp was resized for the drawn slice (see the design failures);
-the rows marked "before the op-amp resizing" were not rerun after it, and the CI run's table
-(`build/signoff/*/spec/table.md`) has the current figures. The drawn slice is judged in its own
-configuration (DRC, LVS and its op-amp loop on the extracted netlist); the whole-circuit
-configuration still simulates the slice's schematic (see `signoff/pending`). CI prints the pending
-list.
+The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-23,
+with the op-amp as resized for the drawn slice: `signoff run` of both configurations, transistor
+level in ngspice 45 with the kit's models. The whole-circuit configuration simulates the slice's
+schematic (see `signoff/pending`); the rows marked "extracted slice" come from the slice's own
+configuration, whose bench holds the extracted slice with the reference buffer and input network as
+schematics. CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical, count_step | at least 6 codes | 11 at tt; before the op-amp resizing 8 at slow, 9 at cold, 13 at fast | digitizer, schematic |
-| count_lowest_code, count_highest_code | 1 to 126 | 16 to 110 at tt; before the resizing 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
-| npn_vce | at most 1.5 V | 0.98 V at tt; before the resizing 1.13 V at fast | digitizer, schematic |
+| count_step_typical, count_step | at least 6 codes | 11 at tt, 8 at slow, 9 at cold, 12 at fast | digitizer, schematic |
+| count_lowest_code, count_highest_code | 1 to 126 | 16 to 110 at tt, 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
+| npn_vce | at most 1.5 V | 0.98 V at tt, 0.99 at slow, 1.06 at cold and fast | digitizer, schematic |
 | power | at most 28 mW | 19.4 mW at tt (1.2 mW of it the logic estimate) | digitizer, schematic |
-| integrator_inl | at most 2 % | 0.0037 % at cold, 0.0037 % at fast, 0.0235 % at slow, before the resizing | integrator_linearity, schematic |
+| integrator_inl | at most 2 % | 0.0024 % at tt, 0.0061 at slow, 0.0126 at cold, 0.0030 at fast | integrator_linearity, schematic |
 | opamp_phase_margin | at least 55 deg | 72.8 deg at tt, 77.6 at slow, 77.3 at cold, 62.7 at fast | opamp_loop, schematic |
 | opamp_unity_gain | at least 250 MHz | 502 MHz at tt, 370 at slow, 524 at cold, 665 at fast | opamp_loop, schematic |
 | slice_phase_margin | at least 55 deg | 68.8 deg at tt, 72.5 at slow, 79.9 at cold, 60.3 at fast | opamp_loop, extracted slice |
-| unity gain of the drawn slice | at least 250 MHz | 345 MHz at tt, 264 at slow, 346 at cold, 446 at fast | opamp_loop, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 62.2 deg at tt, 59.0 at fast | opamp_cmfb, schematic |
-| comparator_resolve | at most 0.7 ns | 0.39 ns at slow, 0.41 ns at cold | comparator, schematic |
-| refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
-| powerup | at most 2 us | 0.77 us at tt, 1.41 us at cold | powerup, schematic |
+| unity gain of the drawn slice | at least 250 MHz | 345 MHz at tt, 264 at slow, 346 at cold, 446 at fast (signoff sim runs of the same day) | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 62.2 deg at tt, 65.8 at slow, 64.9 at cold, 59.0 at fast | opamp_cmfb, schematic |
+| comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
+| refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.3 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
+| powerup | at most 2 us | 0.77 us at tt, 1.22 at slow, 1.42 at cold, 0.50 at fast | powerup, schematic |
 | npn_vce_powerup (own row) | at most 1.5 V | 1.07 V at tt, 1.14 V at fast | powerup, schematic |
-| vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.6 deg at worst | refbuf_loop, schematic |
-| bias_drift (own row) | at most 5 % | 1.8 % at every corner | refbuf_loop, schematic |
-| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.20 V at slow, 1 code, before the resizing | overrange, schematic |
-| window_edge (own row) | 0.61 to 0.81 ns | 0.71 ns at tt, 0.83 ns at slow (not met) | slice_timing, schematic |
-| interleave_held_match (own row) | at most 1 LSB | 0.17 and 0.60 LSB over 2 samples, before the resizing | interleave, schematic |
+| vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.7 deg at worst | refbuf_loop, schematic |
+| bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
+| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.41 V at fast, 1 code | overrange, schematic |
+| window_edge (own row) | 0.61 to 0.81 ns | 0.71 ns at tt, 0.82 ns at slow (not met) | slice_timing, schematic |
+| interleave_held_match (own row) | at most 1 LSB | 0.29 to 1.02 LSB over 10 samples (not met in 2) | interleave, schematic |
 
 The drawn slice is 189 by 342 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration). The layout is pictured in `doc/int_slice_layout.png`.
@@ -116,25 +114,23 @@ side by side, and fails where an operating point needed the transient fallback. 
 
 ## Run times
 
-These times were read before the repairs joined and the slice was drawn; the digitizer runs of the
-joined circuit took 1030 to 1320 s a corner with four corners and other work sharing the machine,
-and the loop bench on the extracted slice takes about a minute where its operating point converges
-directly and much longer at the slow corner, where it does not. Seconds of each ngspice run in one
-whole `signoff run` on this machine (8 cores, every run with one
-thread, runs side by side), read from the run logs. Most decks end with `rusage totalcputime`,
-which ngspice 45 prints as the elapsed time; the op-amp and linearity decks print the analysis time
-(`rusage time`). The whole `signoff run` took about 10 minutes, and the bench limits are counts:
-21 windows, 10 mismatch samples of 7 windows, nine linearity points. The linearity, comparator and
-the newer interleave times come from single `signoff sim` runs made after those benches took the
-reference buffer in and the interleave run grew to 117 ns, with other runs sharing the machine.
+Elapsed seconds of each ngspice run in the clean-clone `.ci/run` of 2026-12-23 (8 cores, one thread
+a run, runs side by side), from the run folders' file times. The whole `.ci/run` took 48.5 minutes:
+the slice configuration's spec 730 s, the whole-circuit configuration's spec 2007 s and its planted
+fault 162 s. That is well past the 30 minutes that CI aims at; the digitizer runs set it. Where a
+loop bench needed gmin stepping at a corner, its time is several times the others'. The bench
+limits are counts: 21 windows, 10 mismatch samples of the interleave run, nine linearity points.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
-| digitizer | 511 | 567 | 551 | 537 |
-| interleave (each of 10 samples, tt) | 130 to 167 (103 ns run); 244 (2 samples, 117 ns run) | | | |
-| integrator_linearity | 150 | 141 | 154 | 150 |
-| opamp_loop | 7 | 6 | 3 | 2 |
-| opamp_cmfb | 4 | 6 | 3 | 3 |
-| comparator | | 14 | 15 | |
-| refbuf_loop | 45 | 46 | 53 | 50 |
-| powerup | 15 | 12 | 17 | 13 |
+| digitizer | 1412 | 1267 | 1401 | 1439 |
+| overrange | 426 | 426 | 447 | 455 |
+| interleave (each of 10 samples, tt) | 366 to 472 | | | |
+| integrator_linearity | 339 | 332 | 360 | 348 |
+| opamp_loop, schematic | 29 | 523 | 30 | 28 |
+| opamp_loop, extracted slice | 76 | 167 | 112 | 727 |
+| opamp_cmfb | 232 | 41 | 333 | 39 |
+| slice_timing | 54 | 43 | 45 | 46 |
+| comparator | | 17 | 24 | |
+| refbuf_loop | 64 | 78 | 58 | 94 |
+| powerup | 27 | 31 | 35 | 37 |
