@@ -60,7 +60,8 @@ REGULATOR_NODES := rgate rz xccr.1 rdiode
 FREE_NODES := $(foreach top,xref xint.xref xrst.xref,$(foreach node,$(REGULATOR_NODES),--skip $(top).$(node)))
 
 # Start files from the whole circuit's operating point at the cold corner (ss, -20 C, low supplies),
-# whose Newton basin is the narrowest: from its nodes every other corner converges directly. After a
+# whose Newton basin is the narrowest: from its nodes every other corner reaches a true operating
+# point, a few loop benches through gmin stepping. After a
 # cell change the first pass may need ngspice's transient fallback; the second starts from the first
 # and must reach a true operating point. Then the op-amp loop, common-mode and timing pairs at tt.
 # The slices' nodes are written under their schematic and their extracted names, and the drawn

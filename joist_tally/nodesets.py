@@ -39,6 +39,14 @@ def stripped(voltages, head):
     return [(name[len(head):] if head and name.startswith(head) else name, volts) for name, volts in voltages]
 
 
+def drawn_instance(parts, instances):
+    """Index of the first drawn instance in a dotted node path that has a node below it, or None."""
+    for index, part in enumerate(parts[:-2]):
+        if part in instances:
+            return index
+    return None
+
+
 def with_drawn_names(voltages, instances):
     """Adds, for each node inside a drawn block's instance, the name that its flat extracted netlist gives it.
 
@@ -48,10 +56,9 @@ def with_drawn_names(voltages, instances):
     named = list(voltages)
     for name, volts in voltages:
         parts = name.split(".")
-        for index, part in enumerate(parts[:-2]):
-            if part in instances:
-                named.append((".".join(parts[:index + 1] + ["_".join(parts[index + 1:])]), volts))
-                break
+        index = drawn_instance(parts, instances)
+        if index is not None:
+            named.append((".".join(parts[:index + 1] + ["_".join(parts[index + 1:])]), volts))
     return named
 
 
@@ -79,12 +86,9 @@ def with_extracted_thermal_nodes(voltages, instances, npn):
     rises = {}
     for name, volts in voltages:
         parts = name.split(".")
-        if parts[-1] != "t":
-            continue
-        for index, part in enumerate(parts[:-2]):
-            if part in instances:
-                rises.setdefault(".".join(parts[:index + 1]), []).append(volts)
-                break
+        index = drawn_instance(parts, instances)
+        if parts[-1] == "t" and index is not None:
+            rises.setdefault(".".join(parts[:index + 1]), []).append(volts)
     if instances and not rises:
         raise StartError("no npn13G2 thermal node under a drawn instance")
     added = [(f"{path}.{device}.t", sum(values) / len(values)) for path, values in sorted(rises.items()) for device in npn]
@@ -123,11 +127,10 @@ def main(argv=None):
         if arguments.log:
             true_operating_point(arguments.log.read_text(errors="replace"))
         voltages = node_voltages(arguments.operating_point.read_text(), arguments.prefix or ["xdig."], set(arguments.skip))
-        drawn_voltages = with_drawn_names(voltages, set(arguments.drawn))
+        voltages = with_drawn_names(voltages, set(arguments.drawn))
         if arguments.extracted:
             npn = extracted_npn(arguments.extracted.read_text())
-            drawn_voltages = with_extracted_thermal_nodes(drawn_voltages, set(arguments.drawn), npn)
-        voltages = drawn_voltages
+            voltages = with_extracted_thermal_nodes(voltages, set(arguments.drawn), npn)
     except (OSError, StartError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -30,6 +30,7 @@ TEXT_LAYERS = {"m4": (50, 25)}
 
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.7
+DEVICE_GAP = 1.6
 # The op-amp's signal nets: each track and spine of these keeps a free pitch on either side, so
 # that a long parallel run couples little into its neighbour (a p-n pair at the least spacing
 # counts twice in the differential loop: the first drawn cut lost half its unity gain that way).
@@ -50,7 +51,6 @@ def place_in_line(nets, start, pitch):
         places[net] = position + (slots(net) - 1) / 2 * pitch
         position += slots(net) * pitch
     return places, position - start
-DEVICE_GAP = 1.6
 
 
 def box(cell, layer, x1, y1, x2, y2):
