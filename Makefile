@@ -3,6 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG := signoff/joist_tally.toml
+SIGNOFF_JOBS ?= $(shell nproc)
 
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patterns/overrange.sp
@@ -40,15 +41,18 @@ logic-bench: build/logic/bench.vvp
 logic-reset: build/logic/reset.vvp
 	vvp -n $<
 
-# the project's own tests, then the whole sign-off on every configuration
+# The project's own tests, then the whole sign-off on every configuration. The configurations run
+# side by side: the slice's own on two cores beside the whole circuit's long transients.
+CONFIGS := $(filter-out %.limits.toml signoff/scratch%,$(wildcard signoff/*.toml))
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|*/scratch*.toml) continue;; esac; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+	mkdir -p build/logs
+	pids=""; for config in $(CONFIGS); do \
+		case $$config in */int_slice.toml) jobs=2;; *) jobs=$(SIGNOFF_JOBS);; esac; \
+		$(SIGNOFF) run $$config -j $$jobs > build/logs/$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/logs/*.txt; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # one pattern through the whole circuit at the typical corner, codes per window
 pattern: all
@@ -79,11 +83,11 @@ start: all
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cold.sp
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --drawn xa --drawn xb $(EXTRACTED) --out benches/start_blocks_cold.sp
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --out benches/start_refbuf_cold.sp
-	$(SIGNOFF) sim $(CONFIG) opamp_loop --corner tt --out build/start_loop
+	$(SIGNOFF) sim benches/operating_point.toml opamp_loop --corner tt --out build/start_loop
 	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_loop_tt.sp
-	$(SIGNOFF) sim $(CONFIG) opamp_cmfb --corner tt --out build/start_cmfb
+	$(SIGNOFF) sim benches/operating_point.toml opamp_cmfb --corner tt --out build/start_cmfb
 	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cmfb_tt.sp
-	$(SIGNOFF) sim $(CONFIG) slice_timing --corner tt --out build/start_timing
+	$(SIGNOFF) sim benches/operating_point.toml slice_timing --corner tt --out build/start_timing
 	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_timing_tt.sp
 
 # Every bench's shortest run and the whole circuit once at each crossing of the specification's

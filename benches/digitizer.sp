@@ -11,6 +11,10 @@ joist-tally digitizer: impulse counts 0 to 8 through the whole circuit
 .save v(xdig.xint.xa.xop.cp) v(xdig.xint.xa.xop.ep) v(xdig.xint.xa.xop.cn) v(xdig.xint.xa.xop.en)
 .save v(xdig.xint.xb.xop.cp) v(xdig.xint.xb.xop.ep) v(xdig.xint.xb.xop.cn) v(xdig.xint.xb.xop.en) v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
 
+* The whole-circuit transients run at reltol 1e-3. Against 1e-4 they gave the same 20 codes and
+* held samples within 0.04 mV at tt, in about half the time.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 * window 0 starts at 17.05 ns; the code of window 18 is read in phase 0 of window 20

@@ -7,6 +7,10 @@ joist-tally interleave: one pattern through B, A and B, codes and held samples c
 
 .save i(vvdda) v(xdig.top_p) v(xdig.top_n)
 
+* The whole-circuit transients run at reltol 1e-3. Against 1e-4 they gave the same 20 codes and
+* held samples within 0.04 mV at tt, in about half the time.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 * Window 0 starts at 17.05 ns. The code of window 3 is read in phase 0 of window 5, and window 5

@@ -3,7 +3,7 @@ opamp_cmfb: common-mode loop gain of the integrator slice, integrating and reset
 .include "$ROOT/cells/refbuf.sp"
 
 * One copy of the input network and both slices for each configuration, so that a single
-* operating point serves all four AC runs and no switch changes state between them.
+* operating point serves both AC runs and no switch changes state between them.
 .subckt cm_pair cmc_out cmc_in vdda vddd ena_a=0 rst_a_n=0 ena_b=0 rst_b_n=0
 
 * references and bias from the buffer, as in the whole circuit
@@ -82,15 +82,23 @@ let cmc_v = v(int_cmc_out)
 let bias_current_ua = i(v.xint.vmeter_a) * 1e6
 print out_cm_v reset_out_cm_v cmc_v bias_current_ua
 
-* integrating, voltage then current injection
+* Voltage, then current injection, into both loops at once. The two configurations share only the
+* ideal supplies, so each sees its own injection alone.
+alter vbreak_rst acmag = 1
 ac dec 40 1k 10G
-let tv = -v(int_cmc_out) / v(int_cmc_in)
+let tv_int = -v(int_cmc_out) / v(int_cmc_in)
+let tv_rst = -v(rst_cmc_out) / v(rst_cmc_in)
 alter vbreak_int acmag = 0
+alter vbreak_rst acmag = 0
 alter iinject_int acmag = 1
+alter iinject_rst acmag = 1
 ac dec 40 1k 10G
-let ix = -i(vbreak_int)
-let ti = -(1 - ix) / ix
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let ix_int = -i(vbreak_int)
+let ix_rst = -i(vbreak_rst)
+
+* integrating
+let ti = -(1 - ix_int) / ix_int
+let t = (ac1.tv_int * ti - 1) / (ac1.tv_int + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_int when tdb=0 fall=1
@@ -102,16 +110,8 @@ let integrating_loop_gain_db = gain_int
 print pm_integrating_deg ugf_integrating_mhz integrating_loop_gain_db
 
 * reset
-alter iinject_int acmag = 0
-alter vbreak_rst acmag = 1
-ac dec 40 1k 10G
-let tv = -v(rst_cmc_out) / v(rst_cmc_in)
-alter vbreak_rst acmag = 0
-alter iinject_rst acmag = 1
-ac dec 40 1k 10G
-let ix = -i(vbreak_rst)
-let ti = -(1 - ix) / ix
-let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let ti = -(1 - ix_rst) / ix_rst
+let t = (ac1.tv_rst * ti - 1) / (ac1.tv_rst + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_rst when tdb=0 fall=1
@@ -123,8 +123,8 @@ let reset_loop_gain_db = gain_rst
 print pm_reset_deg ugf_reset_mhz reset_loop_gain_db
 
 * worse of the two
-let phase_margin_deg = (ac2.pm_integrating_deg + pm_reset_deg - abs(ac2.pm_integrating_deg - pm_reset_deg)) / 2
-let unity_gain_mhz = (ac2.ugf_integrating_mhz + ugf_reset_mhz - abs(ac2.ugf_integrating_mhz - ugf_reset_mhz)) / 2
+let phase_margin_deg = (pm_integrating_deg + pm_reset_deg - abs(pm_integrating_deg - pm_reset_deg)) / 2
+let unity_gain_mhz = (ugf_integrating_mhz + ugf_reset_mhz - abs(ugf_integrating_mhz - ugf_reset_mhz)) / 2
 print phase_margin_deg unity_gain_mhz
 rusage time
 rusage totalcputime

@@ -3,7 +3,7 @@ opamp_loop: differential loop gain of the integrator slice, integrating and rese
 .include "$ROOT/cells/refbuf.sp"
 
 * One copy of the input network and both slices for each configuration, so that a single
-* operating point serves all four AC runs and no switch changes state between them.
+* operating point serves both AC runs and no switch changes state between them.
 .subckt loop_pair out_p out_n fb_p fb_n vdda vddd ena_a=0 rst_a_n=0 ena_b=0 rst_b_n=0
 
 * references and bias from the buffer, as in the whole circuit
@@ -88,19 +88,31 @@ let vdda_current_ma = -i(vdda) * 1000
 let bias_current_ua = i(v.xint.vmeter_a) * 1e6
 print out_cm_v out_diff_v reset_out_cm_v vdda_current_ma bias_current_ua
 
-* integrating, voltage then current injection
+* Voltage, then current injection, into both loops at once. The two configurations share only the
+* ideal supplies, so each sees its own injection alone, and two AC runs need two operating points
+* instead of four.
 alter vbreak_int_p acmag = 0.5
 alter vbreak_int_n acmag = 0.5
+alter vbreak_rst_p acmag = 0.5
+alter vbreak_rst_n acmag = 0.5
 ac dec 40 1k 10G
-let tv = -(v(int_out_p) - v(int_out_n)) / (v(int_fb_p) - v(int_fb_n))
+let tv_int = -(v(int_out_p) - v(int_out_n)) / (v(int_fb_p) - v(int_fb_n))
+let tv_rst = -(v(rst_out_p) - v(rst_out_n)) / (v(rst_fb_p) - v(rst_fb_n))
 alter vbreak_int_p acmag = 0
 alter vbreak_int_n acmag = 0
+alter vbreak_rst_p acmag = 0
+alter vbreak_rst_n acmag = 0
 alter iinject_int_p acmag = 0.5
 alter iinject_int_n acmag = 0.5
+alter iinject_rst_p acmag = 0.5
+alter iinject_rst_n acmag = 0.5
 ac dec 40 1k 10G
-let ix = -(i(vbreak_int_p) - i(vbreak_int_n))
-let ti = -(1 - ix) / ix
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let ix_int = -(i(vbreak_int_p) - i(vbreak_int_n))
+let ix_rst = -(i(vbreak_rst_p) - i(vbreak_rst_n))
+
+* integrating
+let ti = -(1 - ix_int) / ix_int
+let t = (ac1.tv_int * ti - 1) / (ac1.tv_int + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_int when tdb=0 fall=1
@@ -110,20 +122,8 @@ let ugf_integrating_mhz = ugf_int / 1e6
 print pm_integrating_deg ugf_integrating_mhz
 
 * reset
-alter iinject_int_p acmag = 0
-alter iinject_int_n acmag = 0
-alter vbreak_rst_p acmag = 0.5
-alter vbreak_rst_n acmag = 0.5
-ac dec 40 1k 10G
-let tv = -(v(rst_out_p) - v(rst_out_n)) / (v(rst_fb_p) - v(rst_fb_n))
-alter vbreak_rst_p acmag = 0
-alter vbreak_rst_n acmag = 0
-alter iinject_rst_p acmag = 0.5
-alter iinject_rst_n acmag = 0.5
-ac dec 40 1k 10G
-let ix = -(i(vbreak_rst_p) - i(vbreak_rst_n))
-let ti = -(1 - ix) / ix
-let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let ti = -(1 - ix_rst) / ix_rst
+let t = (ac1.tv_rst * ti - 1) / (ac1.tv_rst + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_rst when tdb=0 fall=1
@@ -135,8 +135,8 @@ let reset_loop_gain_db = gain_rst
 print pm_reset_deg ugf_reset_mhz reset_loop_gain_db
 
 * worse of the two
-let phase_margin_deg = (ac2.pm_integrating_deg + pm_reset_deg - abs(ac2.pm_integrating_deg - pm_reset_deg)) / 2
-let unity_gain_mhz = (ac2.ugf_integrating_mhz + ugf_reset_mhz - abs(ac2.ugf_integrating_mhz - ugf_reset_mhz)) / 2
+let phase_margin_deg = (pm_integrating_deg + pm_reset_deg - abs(pm_integrating_deg - pm_reset_deg)) / 2
+let unity_gain_mhz = (ugf_integrating_mhz + ugf_reset_mhz - abs(ugf_integrating_mhz - ugf_reset_mhz)) / 2
 print phase_margin_deg unity_gain_mhz
 rusage time
 rusage totalcputime

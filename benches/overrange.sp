@@ -12,6 +12,10 @@ joist-tally overrange: one window at twice full scale, then the same counts agai
 .save v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
 .save v(xdig.out_a_p) v(xdig.out_a_n)
 
+* The whole-circuit transients run at reltol 1e-3. Against 1e-4 they gave the same 20 codes and
+* held samples within 0.04 mV at tt, in about half the time.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 * window 0 starts at 17.05 ns; the code of window 6 is read in phase 0 of window 8

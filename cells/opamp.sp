@@ -54,8 +54,13 @@ xmcn d1n vcas cn vss sg13_hv_nmos w=50u l=0.5u ng=10
 * first-stage loads; their gates take the first-stage common mode
 xmlp d1p cm1 vdda vdda sg13_hv_pmos w=50u l=0.5u ng=10
 xmln d1n cm1 vdda vdda sg13_hv_pmos w=50u l=0.5u ng=10
-xrs1p d1p cm1 vss rppd w=0.5u l=195u   $ 100 kohm
-xrs1n d1n cm1 vss rppd w=0.5u l=195u
+* The first-stage CM loop must stay fast: the output CM loop runs through d1's common mode by way
+* of the Miller capacitors, and with 100 kohm alone a few fF of drawn wiring on cm1 left the output
+* CM loop 9 deg at fast. 50 kohm with 35 fF across each resistor keeps cm1 on d1.
+xrs1p d1p cm1 vss rppd w=0.5u l=97.5u   $ 50 kohm
+xrs1n d1n cm1 vss rppd w=0.5u l=97.5u
+xcs1p d1p cm1 cap_cmim w=4.8u l=4.8u   $ 35 fF
+xcs1n d1n cm1 cap_cmim w=4.8u l=4.8u
 
 * Bleed 10 uA through each load so the second stages still conduct with the input pair off.
 * Without it, a reset integrator whose outputs start low holds its inputs, and itself, at vss.

@@ -293,3 +293,38 @@ Interleave held-sample match after the op-amp resizing
    fixed-seed mismatch samples held 1.01 and 1.02 LSB between the two integrators' top plates,
    against the project's 1 LSB (interleave, tt, schematic); the other eight held 0.29 to 0.54 LSB.
    The cause is not analysed yet; the row stands in the pending list.
+
+Output common-mode loop on the drawn slice
+   The common-mode bench had never run on the extracted slice. Run there at fast it gave 8.8 deg
+   (opamp_cmfb, signoff sim, extracted), against 59.0 deg on the schematic. Hand runs of the same
+   deck with parts of the extracted wiring taken out found the cause. Without any wire capacitance
+   it gave 52.5 deg, with the coupling capacitances alone 11.3 deg, and taking out only the
+   couplings of the first-stage sense node cm1 gave 37.4 deg. The output CM loop runs through d1's
+   common mode by way of the Miller capacitors, so it leans on the first-stage CM loop, whose sense
+   node sat at 50 kohm and two load gates, and a few fF of coupling on cm1 was enough to make the
+   two loops ring. Holding cm1 on d1 with 50 fF across each 100 kohm sense resistor gave 68.3 deg,
+   and a large capacitor from cm1 to the supply, which slows that loop, gave none. The CM nets now
+   keep a free track pitch on each side like the signal nets, and the first-stage sense resistors
+   are 50 kohm with 35 fF across each. Hand runs of the extracted slice with these (before the
+   final drawing) gave 71.1 deg for the CM loop and 59.7 deg for the differential loop at fast;
+   with 100 kohm and 35 fF the differential loop kept only 55.2 deg, and with 50 kohm and 25 fF
+   the CM loop 66.4 deg.
+
+Gate driver nodes wired to the far side of the slice
+   The first digitizer run on the extracted slice (tt, reltol 1e-3) crossed its steering gates
+   1.30 ns after the clock instead of 0.68 ns on the schematic, and the least count step fell
+   from 11 to 6 codes. Every net that reached more than one routing channel was taken to a spine
+   at the slice's right edge, so each small internal node of the gate drivers (latch, legs,
+   inverter outputs) carried 60 to 140 fF of wire. Those nets and the switch gates now run to a
+   block of lanes between the two drivers, which cut them to 20 to 50 fF (extraction of the
+   redrawn slice).
+
+Whole-circuit transients too slow for the extracted slice
+   The digitizer bench at tt took about 850 s on the schematic alone and twice that on the
+   extracted slice, whose transistors come out finger by finger. The digitizer, overrange and
+   interleave decks now run at reltol 1e-3. Against 1e-4 at tt (schematic, signoff sim) the
+   digitizer gave the same 20 codes, the same power to 0.001 mW and a steering crossing 3 ps
+   apart, and the interleave bench held its six samples within 0.04 mV, in 454 s instead of about
+   850 s. The loop benches also excite both configurations in one AC run, because the two share
+   only ideal supplies, which saves two operating points a run (same figures to the printed digit
+   at tt and fast, extracted and schematic).

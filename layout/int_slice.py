@@ -31,11 +31,12 @@ TEXT_LAYERS = {"m4": (50, 25)}
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.7
 DEVICE_GAP = 1.6
-# The op-amp's signal nets: each track and spine of these keeps a free pitch on either side, so
-# that a long parallel run couples little into its neighbour (a p-n pair at the least spacing
-# counts twice in the differential loop: the first drawn cut lost half its unity gain that way).
+# The op-amp's signal nets and its common-mode loops' nets: each track and spine of these keeps a
+# free pitch on either side, so that a long parallel run couples little into its neighbour (a p-n
+# pair at the least spacing counts twice in the differential loop: the first drawn cut lost half
+# its unity gain that way, and side by side the CM nets cost the output CM loop 25 deg at fast).
 SIGNAL_NETS = {"ip", "in", "out_p", "out_n", "fb_p", "fb_n", "d1p", "d1n", "zp", "zn", "cp", "cn",
-               "ep", "en", "sum_p", "sum_n"}
+               "ep", "en", "sum_p", "sum_n", "cm1", "cm2", "cmx", "cmy", "tcm", "cmc_out", "cmc_in"}
 SPACE = 1
 
 
@@ -213,6 +214,20 @@ class Row:
                 max(w[2] for w in self.wells), max(w[3] for w in self.wells))
 
 
+# Nets of the gate drivers and their switch gates run to lanes beside the drivers, not to the spines:
+# a run to the far side of the slice costs the small driver nodes about 100 fF each.
+LANES = {}
+
+
+def lanes(rows, nets):
+    """a block of vertical metal4 lanes, one a net, across the given rows"""
+    x0 = max(row.x for row in rows)
+    for index, net in enumerate(nets):
+        LANES[net] = x0 + index * SPINE_PITCH
+    for row in rows:
+        row.x = x0 + len(nets) * SPINE_PITCH + DEVICE_GAP
+
+
 def switch_driver(rows, prefix, control, on, on_b):
     lv_n, lv_p, hv_n, hv_p = rows
     names = {name: f"{prefix}_{name}" for name in ("in_b", "leg_x", "leg_y", "x", "y", "y_b", "x_b")}
@@ -264,6 +279,8 @@ caps.capacitor(23, "zp", "out_p")
 caps.capacitor(23, "zn", "out_n")
 caps.capacitor(8.2, "out_p", "cm2")
 caps.capacitor(8.2, "out_n", "cm2")
+caps.capacitor(4.8, "d1p", "cm1")
+caps.capacitor(4.8, "d1n", "cm1")
 caps.capacitor(18, "vbias", "vss")
 
 # resistors; the long ones are folded into equal straight segments
@@ -271,8 +288,8 @@ resistors.tap("vss", False)
 resistors.resistor("rppd", 4, 1, 3.8, "ep", "en")
 resistors.resistor("rppd", 1, 1, 2.25, "d1p", "zp")
 resistors.resistor("rppd", 1, 1, 2.25, "d1n", "zn")
-resistors.resistor("rppd", 0.5, 13, 15, "d1p", "cm1")
-resistors.resistor("rppd", 0.5, 13, 15, "d1n", "cm1")
+resistors.resistor("rppd", 0.5, 13, 7.5, "d1p", "cm1")
+resistors.resistor("rppd", 0.5, 13, 7.5, "d1n", "cm1")
 resistors.resistor("rppd", 0.5, 13, 15, "out_p", "cm2")
 resistors.resistor("rppd", 0.5, 13, 15, "out_n", "cm2")
 resistors.resistor("rhigh", 0.5, 10, 11, "vbias", "vdda")
@@ -322,6 +339,8 @@ switches_p.mos("pmosHV", 32, 0.45, 8, "sum_n", "ensb", "in", "vdda")
 # gate drivers and their cascode bias
 driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p)
 switch_driver(driver_rows, "en", "ena", "ens", "ensb")
+driver_nets = [f"{prefix}_{name}" for prefix in ("en", "rs") for name in ("in_b", "leg_x", "leg_y", "x", "y", "x_b", "y_b")]
+lanes([switches_n, switches_p, *driver_rows], driver_nets + ["ens", "ensb", "rss", "rssb"])
 switch_driver(driver_rows, "rs", "rst_n", "rss", "rssb")
 driver_hv_n.mos("nmosHV", 1, 0.45, 1, "vbias", "vbias", "vddd", "vss")
 
@@ -341,7 +360,8 @@ for index, row in enumerate(rows):
 spine_nets = sorted({net for channel in channels for net in channel
                      if sum(net in other for other in channels) > 1} | set(PORTS))
 width = max(row.x for row in rows) + 2.0
-spine_x, spines_width = place_in_line(spine_nets, width, SPINE_PITCH)
+spine_x, spines_width = place_in_line([net for net in spine_nets if net not in LANES], width, SPINE_PITCH)
+spine_x.update({net: x for net, x in LANES.items() if net in spine_nets})
 
 # stack rows and channels
 y = 0.0

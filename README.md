@@ -30,7 +30,7 @@ node and reaches the next integrator.
 The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-23,
 with the op-amp as resized for the drawn slice: `signoff run` of both configurations, transistor
 level in ngspice 45 with the kit's models. The whole-circuit configuration simulates the slice's
-schematic (see `signoff/pending`); the rows marked "extracted slice" come from the slice's own
+schematic (see `signoff/pending`). The schematic rows were run before the first-stage common-mode sense went to 50 kohm with 35 fF across each resistor; the rows marked "extracted slice" come from the slice's own
 configuration, whose bench holds the extracted slice with the reference buffer and input network as
 schematics. CI prints the pending list.
 
@@ -43,8 +43,9 @@ schematics. CI prints the pending list.
 | integrator_inl | at most 2 % | 0.0024 % at tt, 0.0061 at slow, 0.0126 at cold, 0.0030 at fast | integrator_linearity, schematic |
 | opamp_phase_margin | at least 55 deg | 72.8 deg at tt, 77.6 at slow, 77.3 at cold, 62.7 at fast | opamp_loop, schematic |
 | opamp_unity_gain | at least 250 MHz | 502 MHz at tt, 370 at slow, 524 at cold, 665 at fast | opamp_loop, schematic |
-| slice_phase_margin | at least 55 deg | 68.8 deg at tt, 72.5 at slow, 79.9 at cold, 60.3 at fast | opamp_loop, extracted slice |
-| unity gain of the drawn slice | at least 250 MHz | 345 MHz at tt, 264 at slow, 346 at cold, 446 at fast (signoff sim runs of the same day) | opamp_loop, extracted slice |
+| slice_phase_margin | at least 55 deg | 68.7 deg at tt, 72.6 at slow, 78.6 at cold, 59.7 at fast (signoff run of the slice configuration, working copy of the commit that rewired the drivers) | opamp_loop, extracted slice |
+| unity gain of the drawn slice | at least 250 MHz | 351 MHz at tt, 267 at slow, 353 at cold, 456 at fast (same run) | opamp_loop, extracted slice |
+| output CM loop of the drawn slice | at least 55 deg | 76.3 deg at tt, 80.8 at slow, 82.7 at cold, 71.0 at fast (signoff run of the whole-circuit configuration with the slice extracted, stopped before its transients ended) | opamp_cmfb, extracted slice |
 | opamp_cmfb_phase_margin | at least 55 deg | 62.2 deg at tt, 65.8 at slow, 64.9 at cold, 59.0 at fast | opamp_cmfb, schematic |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.3 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
@@ -56,7 +57,7 @@ schematics. CI prints the pending list.
 | window_edge (own row) | 0.61 to 0.81 ns | 0.71 ns at tt, 0.82 ns at slow (not met) | slice_timing, schematic |
 | interleave_held_match (own row) | at most 1 LSB | 0.29 to 1.02 LSB over 10 samples (not met in 2) | interleave, schematic |
 
-The drawn slice is 189 by 342 um, with no DRC error in the kit's KLayout deck and an LVS match
+The drawn slice is 186 by 365 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration). The layout is pictured in `doc/int_slice_layout.png`.
 The logic power in `power_mw` is an estimate for the routed conversion control at typical, added to
 the simulated supply currents because d_cosim draws none. The Python model, the ENOB and
