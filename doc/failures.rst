@@ -292,7 +292,10 @@ Interleave held-sample match after the op-amp resizing
    In the clean-clone CI run after the op-amp was resized for the drawn slice, two of the ten
    fixed-seed mismatch samples held 1.01 and 1.02 LSB between the two integrators' top plates,
    against the project's 1 LSB (interleave, tt, schematic); the other eight held 0.29 to 0.54 LSB.
-   The cause is not analysed yet; the row stands in the pending list.
+   The cause was not analysed. After the first-stage CM sense went to 50 kohm with 35 fF across
+   each resistor (next entry), the same ten samples held 0.37 to 0.84 LSB, samples 1 and 9 0.59
+   and 0.66 LSB (clean-clone CI run, schematic), and the row left the pending list. Which part of
+   that change moved the two samples was not run apart.
 
 Output common-mode loop on the drawn slice
    The common-mode bench had never run on the extracted slice. Run there at fast it gave 8.8 deg

@@ -30,7 +30,7 @@ node and reaches the next integrator.
 The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-23,
 with the op-amp as resized for the drawn slice: `signoff run` of both configurations, transistor
 level in ngspice 45 with the kit's models. The whole-circuit configuration simulates the slice's
-schematic (see `signoff/pending`). The schematic rows were run before the first-stage common-mode sense went to 50 kohm with 35 fF across each resistor; the rows marked "extracted slice" come from the slice's own
+schematic (see `signoff/pending`). The rows whose run says schematic come from the clean-clone run of the commit that put the first-stage common-mode sense at 50 kohm with 35 fF across each resistor (count steps, codes, power and V_CE did not move); the rows marked "extracted slice" come from the slice's own
 configuration, whose bench holds the extracted slice with the reference buffer and input network as
 schematics. CI prints the pending list.
 
@@ -40,13 +40,13 @@ schematics. CI prints the pending list.
 | count_lowest_code, count_highest_code | 1 to 126 | 16 to 110 at tt, 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
 | npn_vce | at most 1.5 V | 0.98 V at tt, 0.99 at slow, 1.06 at cold and fast | digitizer, schematic |
 | power | at most 28 mW | 19.4 mW at tt (1.2 mW of it the logic estimate) | digitizer, schematic |
-| integrator_inl | at most 2 % | 0.0024 % at tt, 0.0061 at slow, 0.0126 at cold, 0.0030 at fast | integrator_linearity, schematic |
-| opamp_phase_margin | at least 55 deg | 72.8 deg at tt, 77.6 at slow, 77.3 at cold, 62.7 at fast | opamp_loop, schematic |
-| opamp_unity_gain | at least 250 MHz | 502 MHz at tt, 370 at slow, 524 at cold, 665 at fast | opamp_loop, schematic |
+| integrator_inl | at most 2 % | 0.0008 % at tt, 0.0045 at slow, 0.0062 at cold, 0.0036 at fast | integrator_linearity, schematic |
+| opamp_phase_margin | at least 55 deg | 71.1 deg at tt, 75.8 at slow, 75.3 at cold, 61.3 at fast | opamp_loop, schematic |
+| opamp_unity_gain | at least 250 MHz | 493 MHz at tt, 363 at slow, 511 at cold, 653 at fast | opamp_loop, schematic |
 | slice_phase_margin | at least 55 deg | 68.7 deg at tt, 72.6 at slow, 78.6 at cold, 59.7 at fast (signoff run of the slice configuration, working copy of the commit that rewired the drivers) | opamp_loop, extracted slice |
 | unity gain of the drawn slice | at least 250 MHz | 351 MHz at tt, 267 at slow, 353 at cold, 456 at fast (same run) | opamp_loop, extracted slice |
 | output CM loop of the drawn slice | at least 55 deg | 76.3 deg at tt, 80.8 at slow, 82.7 at cold, 71.0 at fast (signoff run of the whole-circuit configuration with the slice extracted, stopped before its transients ended) | opamp_cmfb, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 62.2 deg at tt, 65.8 at slow, 64.9 at cold, 59.0 at fast | opamp_cmfb, schematic |
+| opamp_cmfb_phase_margin | at least 55 deg | 92.7 deg at tt, 95.6 at slow, 96.6 at cold, 89.3 at fast | opamp_cmfb, schematic |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.3 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
 | powerup | at most 2 us | 0.77 us at tt, 1.22 at slow, 1.42 at cold, 0.50 at fast | powerup, schematic |
@@ -55,7 +55,7 @@ schematics. CI prints the pending list.
 | bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
 | overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.41 V at fast, 1 code | overrange, schematic |
 | window_edge (own row) | 0.61 to 0.81 ns | 0.71 ns at tt, 0.82 ns at slow (not met) | slice_timing, schematic |
-| interleave_held_match (own row) | at most 1 LSB | 0.29 to 1.02 LSB over 10 samples (not met in 2) | interleave, schematic |
+| interleave_held_match (own row) | at most 1 LSB | 0.37 to 0.84 LSB over 10 samples | interleave, schematic |
 
 The drawn slice is 186 by 365 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration). The layout is pictured in `doc/int_slice_layout.png`.
@@ -115,16 +115,18 @@ side by side, and fails where an operating point needed the transient fallback. 
 
 ## Run times
 
-Elapsed seconds of each ngspice run in the clean-clone `.ci/run` of 2026-12-23 (8 cores, one thread
-a run, runs side by side), from the run folders' file times. The whole `.ci/run` took 48.5 minutes:
-the slice configuration's spec 730 s, the whole-circuit configuration's spec 2007 s and its planted
-fault 162 s. That is well past the 30 minutes that CI aims at; the digitizer runs set it. Where a
-loop bench needed gmin stepping at a corner, its time is several times the others'. The bench
-limits are counts: 21 windows, 10 mismatch samples of the interleave run, nine linearity points.
+Elapsed seconds of each ngspice run in a clean-clone `.ci/run` (8 cores, one thread a run, runs side
+by side), from the run folders' file times. Since the whole-circuit transients run at reltol 1e-3,
+the loop benches take two AC runs and the two configurations run side by side, the whole `.ci/run`
+took 24.2 minutes (clean clone of the commit that put the CM sense at 50 kohm): the slice
+configuration's run about 5 minutes, the whole-circuit configuration's spec 1391 s. The digitizer
+row below is from that run; the other rows are from the earlier 48.5-minute run at reltol 1e-4 and
+are upper bounds. The bench limits are counts: 21 windows, 10 mismatch samples of the interleave
+run, nine linearity points.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
-| digitizer | 1412 | 1267 | 1401 | 1439 |
+| digitizer | 840 | 821 | 819 | 917 |
 | overrange | 426 | 426 | 447 | 455 |
 | interleave (each of 10 samples, tt) | 366 to 472 | | | |
 | integrator_linearity | 339 | 332 | 360 | 348 |
