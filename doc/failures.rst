@@ -323,11 +323,14 @@ Gate driver nodes wired to the far side of the slice
    redrawn slice).
 
 Whole-circuit transients too slow for the extracted slice
-   The digitizer bench at tt took about 850 s on the schematic alone and twice that on the
-   extracted slice, whose transistors come out finger by finger. The digitizer, overrange and
-   interleave decks now run at reltol 1e-3. Against 1e-4 at tt (schematic, signoff sim) the
-   digitizer gave the same 20 codes, the same power to 0.001 mW and a steering crossing 3 ps
-   apart, and the interleave bench held its six samples within 0.04 mV, in 454 s instead of about
-   850 s. The loop benches also excite both configurations in one AC run, because the two share
-   only ideal supplies, which saves two operating points a run (same figures to the printed digit
-   at tt and fast, extracted and schematic).
+   A digitizer run cut to its first 115 ns at tt took 283 s on the schematic and 600 s on the
+   extracted slice, whose transistors come out finger by finger (signoff sim, one thread each).
+   The digitizer, overrange and interleave decks now run at reltol 1e-3. Against 1e-4 at tt
+   (schematic, signoff sim) the cut digitizer run took 162 s instead of 283 s and gave the same
+   codes. The whole digitizer run at 1e-3 took 454 s and gave the same 20 codes as the clean-clone
+   CI run at 1e-4, the same power to 0.001 mW and a steering crossing 3 ps apart. The interleave
+   bench took 129 s instead of 237 s and held its six samples within 0.04 mV. The loop benches also
+   excite both configurations in one AC run, because the two share only ideal supplies, which
+   saves two operating points a run. The differential loop gave the same figures to the printed
+   digits at tt and fast on the extracted slice, and the common-mode loop at fast on the schematic
+   gave 58.96 deg against the 59.0 deg of the earlier CI run.
