@@ -88,10 +88,10 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 .include "$ROOT/benches/start_blocks_cold.sp"
 .nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)={vdd} v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd}
 .nodeset v(xint.xb.ens)={vdd} v(xint.xb.ensb)=0 v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd}
-.nodeset v(xint.xa.xen.in_b)={vddd} v(xint.xa.xen.leg_x)={vddd} v(xint.xa.xen.leg_y)=0 v(xint.xa.xen.x)={vdd} v(xint.xa.xen.y)=0 v(xint.xa.xen.y_b)={vdd} v(xint.xa.xen.x_b)=0
-.nodeset v(xint.xa.xrs.in_b)={vddd} v(xint.xa.xrs.leg_x)={vddd} v(xint.xa.xrs.leg_y)=0 v(xint.xa.xrs.x)={vdd} v(xint.xa.xrs.y)=0 v(xint.xa.xrs.y_b)={vdd} v(xint.xa.xrs.x_b)=0
-.nodeset v(xint.xb.xen.in_b)=0 v(xint.xb.xen.leg_x)=0 v(xint.xb.xen.leg_y)={vddd} v(xint.xb.xen.x)=0 v(xint.xb.xen.y)={vdd} v(xint.xb.xen.y_b)=0 v(xint.xb.xen.x_b)={vdd}
-.nodeset v(xint.xb.xrs.in_b)={vddd} v(xint.xb.xrs.leg_x)={vddd} v(xint.xb.xrs.leg_y)=0 v(xint.xb.xrs.x)={vdd} v(xint.xb.xrs.y)=0 v(xint.xb.xrs.y_b)={vdd} v(xint.xb.xrs.x_b)=0
+.nodeset v(xint.xa.xen.in_b)={vddd} v(xint.xa.xen.in_d)=0 v(xint.xa.xen.dx)={vddd} v(xint.xa.xen.gx)=0 v(xint.xa.xen.leg_x)={vddd} v(xint.xa.xen.dy)=0 v(xint.xa.xen.gy)={vddd} v(xint.xa.xen.leg_y)=0
+.nodeset v(xint.xa.xrs.in_b)={vddd} v(xint.xa.xrs.in_d)=0 v(xint.xa.xrs.dx)={vddd} v(xint.xa.xrs.gx)=0 v(xint.xa.xrs.leg_x)={vddd} v(xint.xa.xrs.dy)=0 v(xint.xa.xrs.gy)={vddd} v(xint.xa.xrs.leg_y)=0
+.nodeset v(xint.xb.xen.in_b)=0 v(xint.xb.xen.in_d)={vddd} v(xint.xb.xen.dx)=0 v(xint.xb.xen.gx)={vddd} v(xint.xb.xen.leg_x)=0 v(xint.xb.xen.dy)={vddd} v(xint.xb.xen.gy)=0 v(xint.xb.xen.leg_y)={vddd}
+.nodeset v(xint.xb.xrs.in_b)={vddd} v(xint.xb.xrs.in_d)=0 v(xint.xb.xrs.dx)={vddd} v(xint.xb.xrs.gx)=0 v(xint.xb.xrs.leg_x)={vddd} v(xint.xb.xrs.dy)=0 v(xint.xb.xrs.gy)={vddd} v(xint.xb.xrs.leg_y)=0
 
 * The thermal nodes of every npn13G2 start at no temperature rise. Without them the operating
 * point at the slow corner still goes to NaN, even from the quiet input.

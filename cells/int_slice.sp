@@ -2,41 +2,46 @@
 .include "opamp.sp"
 
 * switch gate driver, 1.2 V control to 2.5 V gates
-* The latch is pulled down by lv NMOS inverters through hv cascodes whose gates sit one hv
-* threshold above VDDD (vbias). A pulled-down leg then sees about 1.8 V of gate drive at every
-* corner instead of VDDD alone, and an idle leg's lv inverter holds the cascode source at VDDD, so
-* no lv terminal pair sees more than VDDD. The old shifter's 1.14 V hv pull-downs starved at the
-* slow corner and moved the window edge by 0.45 ns.
+* The switch gates are the latch nodes. A gate falls through an lv NMOS leg and an hv cascode whose
+* gate sits one hv threshold above VDDD (vbias), so the leg sees about 1.8 V of gate drive at every
+* corner, and an idle leg holds the cascode source at VDDD, where no lv terminal pair sees more than
+* VDDD. A gate rises through the cross-coupled PMOS as soon as its partner falls.
+* Part of the delay after the control is an rppd resistor into the gates of a threshold inverter, an
+* RC that moves by about 10 % from tt to slow, where a transistor stage moves by 30 % or more. On
+* the drawn slice the wiring slows the transistor stages enough that the RC is cut to a third: it
+* places the window edge between the fast and slow corners' limits (slice_timing, extracted).
 .subckt switch_driver in on on_b vbias vdda vddd vss
-xmpi in_b in vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
-xmni in_b in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmpx leg_x in vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xmnx leg_x in vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmpy leg_y in_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xmny leg_y in_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmpi in_b in vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
+xmni in_b in vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmpb in_d in_b vddd vddd sg13_lv_pmos w=12u l=0.13u ng=2   $ buffers the y side, so that the RC sees no drive resistance of the control
+xmnb in_d in_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 
-* latch
-xmcx x vbias leg_x vss sg13_hv_nmos w=16u l=0.45u ng=4
-xmcy y vbias leg_y vss sg13_hv_nmos w=16u l=0.45u ng=4
-xmlx x y vdda vdda sg13_hv_pmos w=6u l=0.45u ng=2
-xmly y x vdda vdda sg13_hv_pmos w=6u l=0.45u ng=2
+* delay
+xrdx in_b dx vss rppd w=0.5u l=1.7u   $ about 0.9 kohm
+xrdy in_d dy vss rppd w=0.5u l=1.55u   $ about 0.85 kohm, shorter than xrdx by the delay of xmpb and xmnb
+xmptx gx dx vddd vddd sg13_lv_pmos w=16u l=0.2u ng=3   $ its gates are the C of the RC; 0.2 um for gain on the slow edge
+xmntx gx dx vss vss sg13_lv_nmos w=8u l=0.2u ng=1
+xmpty gy dy vddd vddd sg13_lv_pmos w=16u l=0.2u ng=3
+xmnty gy dy vss vss sg13_lv_nmos w=8u l=0.2u ng=1
 
-* outputs, two inverters from each latch node: on follows y, on_b follows x
-xmpy1 y_b y vdda vdda sg13_hv_pmos w=6u l=0.45u ng=1
-xmny1 y_b y vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xmpy2 on y_b vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
-xmny2 on y_b vss vss sg13_hv_nmos w=10u l=0.45u ng=2
-xmpx1 x_b x vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2
-xmnx1 x_b x vss vss sg13_hv_nmos w=3u l=0.45u ng=1
-xmpx2 on_b x_b vdda vdda sg13_hv_pmos w=28u l=0.45u ng=4   $ the PMOS switch gates are twice the NMOS
-xmnx2 on_b x_b vss vss sg13_hv_nmos w=14u l=0.45u ng=2
+* legs
+xmpx leg_x gx vddd vddd sg13_lv_pmos w=12u l=0.13u ng=3   $ also lifts the rising gate towards VDDD through the cascode
+xmnx leg_x gx vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmpy leg_y gy vddd vddd sg13_lv_pmos w=12u l=0.13u ng=3
+xmny leg_y gy vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+
+* latch on the switch gates
+xmcx on_b vbias leg_x vss sg13_hv_nmos w=30u l=0.45u ng=6   $ wins over a fully on xmlx
+xmcy on vbias leg_y vss sg13_hv_nmos w=30u l=0.45u ng=6
+xmlx on_b on vdda vdda sg13_hv_pmos w=12u l=0.45u ng=3
+xmly on on_b vdda vdda sg13_hv_pmos w=12u l=0.45u ng=3
 .ends switch_driver
 
 .subckt int_slice sum_p sum_n out_p out_n fb_p fb_n cmc_out cmc_in ena rst_n vocm vcas ibias vdda vddd vss
 
 * cascode gate bias of the gate drivers, one hv threshold above VDDD
 xrbias vdda vbias vss rhigh w=0.5u l=110u   $ 300 kohm, about 2 uA
-xmbias vbias vbias vddd vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmbias vbias vbias vddd vss sg13_hv_nmos w=2u l=0.45u ng=2   $ an idle 30 um cascode carries 15 times its current from VDDA into VDDD
 xcbias vbias vss cap_cmim w=18u l=18u   $ 0.5 pF against the cascodes' gate kicks
 
 * steering and reset gate drivers; the reset is active low so that a slice sits in reset while the control is low
@@ -68,6 +73,6 @@ xmrpp ip rss fb_n vdda sg13_hv_pmos w=32u l=0.45u ng=8
 xmrnn in rssb fb_p vss sg13_hv_nmos w=16u l=0.45u ng=4
 xmrpn in rss fb_p vdda sg13_hv_pmos w=32u l=0.45u ng=8
 
-xop ip in out_p out_n vocm vcas ibias cmc_out cmc_in vdda vss opamp
+xop ip in out_p out_n vocm vcas ibias cmc_out cmc_in vdda vss cp cn ep en opamp
 
 .ends int_slice

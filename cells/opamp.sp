@@ -1,5 +1,7 @@
 * opamp: two-stage fully differential integrator amplifier
-.subckt opamp inp inn outp outn vocm vcas ibias cmc_out cmc_in vdda vss
+* cp, cn, ep and en (the input pair's collectors and emitters) are ports only so that the benches
+* probe the npn13G2 V_CE under the same names on the schematic and the extracted slice
+.subckt opamp inp inn outp outn vocm vcas ibias cmc_out cmc_in vdda vss cp cn ep en
 
 * bias diode, 50 uA from the pin
 xmb0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2   $ unit mirror device, long for matching

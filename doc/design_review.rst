@@ -113,10 +113,12 @@ cases R1 to R5 below, and a reading of the first whole-circuit schematic added R
        gives away part of its first slot and takes part of the next window's, so the least count
        step at slow was 6 codes.
      - serious
-     - Each slice's steering and reset gates come from a driver whose hv latch is pulled down by
-       thin-oxide inverters through hv cascodes held one threshold above VDDD. The crossing is
-       0.71 ns at tt and 0.83 ns at slow, 16 ps past the 0.1 ns that the project allows.
-     - slice_timing bench (the project's row window_edge, pending); count_step at every corner
+     - Each slice's steering and reset gates are the latch nodes of a driver that pulls them down
+       through thin-oxide inverters and hv cascodes held one threshold above VDDD. Part of the
+       delay from the control is an rppd resistor into a threshold inverter, which moves little
+       over the corners, and the driver nets are spaced in the layout. The crossing is 0.695 ns at
+       tt, 0.794 ns at slow, 0.776 ns at cold and 0.626 ns at fast (slice_timing, extracted slice).
+     - slice_timing bench (the project's row window_edge); count_step at every corner
    * - R7
      - The op-amp, comparator and linearity benches biased their blocks with an ideal 50 uA, but
        the loop-free bias core gave 39.8 uA at cold.

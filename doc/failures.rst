@@ -175,6 +175,84 @@ Window edge late at the slow corner
    pre-driver (0.118 ns). What remains is the latch node's rise and the two hv inverters behind it,
    each about a third slower at the slow corner.
 
+Window edge still late at the slow corner with the cascoded drivers
+   The cascoded drivers crossed 0.708 ns after the clock at tt, 0.822 ns at slow, 0.757 ns at cold
+   and 0.630 ns at fast (slice_timing bench, schematic), 12 ps past the window_edge row at slow.
+   Every transistor stage slows by 30 to 50 % from tt to slow, the hv stages through the
+   temperature and the thin-oxide stages through the ss process at 1.14 V. With about 0.37 ns of
+   transistor delay between the control and the gates, no sizing could keep the move under 0.1 ns,
+   and fewer stages alone would have made the window open too early at fast.
+
+   The driver now takes most of its delay from an rppd resistor into the gates of a threshold
+   inverter, an RC that moves by about 10 % from tt to slow. The transistors left in the path are a
+   thin-oxide inverter or two ahead of the resistor, the threshold inverter, one leg and the latch,
+   whose nodes are the switch gates themselves, so a falling gate is a single cascoded pull-down and
+   a rising gate a single cross-coupled PMOS. The 8 hv inverter devices of each driver are gone, and
+   each driver gained two rppd resistors and three thin-oxide inverters. The cascodes grew to 30 um,
+   so the bias diode is now 2 um wide, which keeps the current that an idle cascode returns into
+   VDDD at about 17 uA a driver (15 uA before).
+
+   The candidates were compared on a driver testbench that is not committed: two drivers with the
+   slice's switch loads and the bench's 1 kohm control, which gave the old driver's crossings within
+   2 ps. A slower or faster gate edge moves the point where the switches themselves turn, so the
+   testbench also measured the edge that the signal sees, from the charge that each slice takes from
+   an 8.7 kohm input at two DC levels. All its figures are schematic figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Driver
+        - Crossing at tt, slow, cold, fast (ns)
+        - Signal edge from tt to slow (ns)
+        - Result
+      * - Old cascoded driver
+        - 0.709, 0.823, 0.758, 0.631
+        - 0.149
+        - 12 ps late at slow
+      * - Latch on the gates, no delay
+        - 0.537, 0.587, 0.573, 0.503
+        - 0.051
+        - too early at every corner
+      * - Same, with about 6 kohm of rppd to the NMOS gates and 3 kohm to the PMOS gates
+        - 0.673, 0.726, 0.705, 0.638
+        - 0.105
+        - the crossing holds, but the slow gate edges move the signal edge
+      * - Same, with 5.3 kohm of rppd into the control inverters
+        - 0.807, 0.897, 0.908, 0.738
+        - not run
+        - the inverters' thresholds on the slow edge move it by 0.1 ns
+      * - Threshold inverters of 12 and 6 um at 0.13 um, 5.3 kohm
+        - 0.703, 0.780, 0.781, 0.649
+        - 0.095
+        - met with 10 ps to spare at slow and cold
+      * - Threshold inverters of 16 and 8 um at 0.2 um, 2.3 and 2.8 kohm, the y side's resistor
+          straight from the control
+        - 0.710, 0.769, 0.760, 0.667
+        - 0.044
+        - rejected, see below
+      * - Same, with both resistors driven from the driver's own inverters, 2.8 and 2.6 kohm
+        - 0.701, 0.779, 0.766, 0.645
+        - 0.083
+        - kept
+
+   The second last driver passed the slice_timing bench (0.710, 0.770, 0.760 and 0.667 ns, signoff
+   sim, schematic), but its y side took the control's 1 kohm as part of its RC. The digitizer bench
+   drives the controls without resistance, and there the crossing came out at 0.631 ns at tt and
+   0.694 ns at slow, where the old driver gave 0.68 and 0.79 ns in the same bench, so the typical
+   window moved 0.05 ns away from the pattern's t_w and the least count step at tt fell from 11 to
+   10 codes (8 at slow, digitizer, signoff sim, schematic). With a stiff control the testbench gives
+   the kept driver 0.675 ns at tt, as it gives the old one 0.674 ns.
+
+   The kept driver crosses at 0.702 ns at tt, 0.780 ns at slow, 0.767 ns at cold and 0.646 ns at
+   fast (slice_timing, signoff sim of each corner, schematic). In the digitizer bench its steering
+   gates cross at 0.676 ns at tt and 0.753 ns at slow, and the least count step is 11 codes at tt
+   and 9 at slow (signoff sim with no mismatch, schematic). The same slice_timing decks with added
+   probes show the legs at most 50 mV above VDDD and 23 mV below ground while they switch (cold),
+   against 122 and 88 mV with the old driver, and the kicks on vbias at most 37 mV peak to peak
+   (fast, 58 mV before). VDDA draws 87 uA less at tt, and VDDD now supplies 32 uA on average where
+   it took back 44 uA before (both slices). The drawn slice still holds the old driver, so its LVS
+   fails until layout/int_slice.py follows.
+
 Start file that stops Newton at the cold corner
    With the reference buffer in the slice benches, the operating point at cold failed from the tt
    start file and fell back to a transient one (slice_timing bench, cold, schematic). The vcas
@@ -334,3 +412,20 @@ Whole-circuit transients too slow for the extracted slice
    saves two operating points a run. The differential loop gave the same figures to the printed
    digits at tt and fast on the extracted slice, and the common-mode loop at fast on the schematic
    gave 58.96 deg against the 59.0 deg of the earlier CI run.
+
+Window edge late on the extracted slice with the rppd-delayed drivers
+   The drivers whose delay came mostly from an rppd RC (2.8 and 2.6 kohm) crossed at 0.702 ns at tt
+   and 0.780 ns at slow on the schematic, but at 0.902 ns and 1.038 ns on the extracted slice
+   (slice_timing, signoff sim, extracted). Probes on every driver node at tt showed each stage
+   40 to 100 % slower than on the schematic. The driver nets ran side by side at the least track
+   pitch, and their pairs switch in opposite senses (in_b and in_d, dx and dy, gx and gy, leg_x
+   and leg_y, ens and ensb), so 10 to 22 fF of coupling between the two of a pair counted twice.
+   The driver nets and the switch gates now keep a free pitch on either side of each track and
+   lane, as the op-amp's signal nets do: coupling within a pair fell to 3 to 7 fF, and the
+   crossing to 0.790 ns at tt and 0.897 ns at slow (0.714 at fast, 0.883 at cold). Cutting the
+   resistors in hand runs of the extracted deck moved the crossing by about 0.15 ns per unit of
+   resistance scale at every corner, and the transistor stages left 0.09 to 0.1 ns between tt and
+   slow, so the resistors are now cut to 1.7 and 1.55 um (about a third), which places the
+   crossing between the limits: 0.695 ns at tt, 0.794 ns at slow, 0.776 ns at cold and 0.626 ns at
+   fast (slice_timing, signoff sim, extracted), 15 to 16 ps inside them at slow and fast. The
+   slice grew from 374 to 437 um in height.

@@ -4,6 +4,7 @@
 # Every device terminal leaves its row as a metal2 drop (downwards) or a metal4 drop (upwards) and
 # lands on its net's own metal3 track in the channel. A net that reaches more than one channel, and
 # every port, also gets a metal4 spine to the right of the rows, where the port label sits.
+import math
 import os
 import sys
 
@@ -37,12 +38,17 @@ DEVICE_GAP = 1.6
 # its unity gain that way, and side by side the CM nets cost the output CM loop 25 deg at fast).
 SIGNAL_NETS = {"ip", "in", "out_p", "out_n", "fb_p", "fb_n", "d1p", "d1n", "zp", "zn", "cp", "cn",
                "ep", "en", "sum_p", "sum_n", "cm1", "cm2", "cmx", "cmy", "tcm", "cmc_out", "cmc_in"}
+# The gate drivers' nets and the switch gates switch in pairs of opposite sense, so a pair side by
+# side counts its coupling twice: at the least spacing that made each driver stage 40 % slower than
+# on the schematic. They keep the same free pitch.
+DRIVER_NODES = ("in_b", "in_d", "dx", "dy", "gx", "gy", "leg_x", "leg_y")
+DRIVER_NETS = [f"{prefix}_{name}" for prefix in ("en", "rs") for name in DRIVER_NODES] + ["ens", "ensb", "rss", "rssb"]
 SPACE = 1
 
 
 def slots(net):
     """pitches that a track or spine of this net takes"""
-    return 1 + 2 * SPACE if net in SIGNAL_NETS else 1
+    return 1 + 2 * SPACE if net in SIGNAL_NETS or net in DRIVER_NETS else 1
 
 
 def place_in_line(nets, start, pitch):
@@ -126,7 +132,7 @@ class Row:
         gates = sorted(shapes_of(device, "poly"), key=lambda s: s.left)
         gates = [g for g in gates if g.height() > finger]
         gates = [g for index, g in enumerate(gates) if index == 0 or abs(g.left - gates[index - 1].left) > 0.01]
-        top_y = y0 + finger
+        top_y = y0 + math.floor(finger / 0.005 + 1e-6) * 0.005  # the PCell cuts a finger of w / ng down to the grid
         bar = top_y + 0.32
         gate_left, gate_right = x0 + gates[0].left, x0 + gates[-1].right
         right = x0 + strips[-1] + 0.9
@@ -222,33 +228,34 @@ LANES = {}
 def lanes(rows, nets):
     """a block of vertical metal4 lanes, one a net, across the given rows"""
     x0 = max(row.x for row in rows)
-    for index, net in enumerate(nets):
-        LANES[net] = x0 + index * SPINE_PITCH
+    places, width = place_in_line(nets, x0, SPINE_PITCH)
+    LANES.update(places)
     for row in rows:
-        row.x = x0 + len(nets) * SPINE_PITCH + DEVICE_GAP
+        row.x = x0 + width + DEVICE_GAP
 
 
 def switch_driver(rows, prefix, control, on, on_b):
+    """the gate driver of cells/int_slice.sp: its latch nodes are the switch gates on and on_b"""
     lv_n, lv_p, hv_n, hv_p = rows
-    names = {name: f"{prefix}_{name}" for name in ("in_b", "leg_x", "leg_y", "x", "y", "y_b", "x_b")}
-    lv_p.mos("pmos", 4, 0.13, 2, names["in_b"], control, "vddd", "vddd")
-    lv_n.mos("nmos", 2, 0.13, 1, names["in_b"], control, "vss", "vss")
-    lv_p.mos("pmos", 2, 0.13, 1, names["leg_x"], control, "vddd", "vddd")
-    lv_n.mos("nmos", 8, 0.13, 4, names["leg_x"], control, "vss", "vss")
-    lv_p.mos("pmos", 2, 0.13, 1, names["leg_y"], names["in_b"], "vddd", "vddd")
-    lv_n.mos("nmos", 8, 0.13, 4, names["leg_y"], names["in_b"], "vss", "vss")
-    hv_n.mos("nmosHV", 16, 0.45, 4, names["x"], "vbias", names["leg_x"], "vss")
-    hv_n.mos("nmosHV", 16, 0.45, 4, names["y"], "vbias", names["leg_y"], "vss")
-    hv_p.mos("pmosHV", 6, 0.45, 2, names["x"], names["y"], "vdda", "vdda")
-    hv_p.mos("pmosHV", 6, 0.45, 2, names["y"], names["x"], "vdda", "vdda")
-    hv_p.mos("pmosHV", 6, 0.45, 1, names["y_b"], names["y"], "vdda", "vdda")
-    hv_n.mos("nmosHV", 4, 0.45, 1, names["y_b"], names["y"], "vss", "vss")
-    hv_p.mos("pmosHV", 20, 0.45, 4, on, names["y_b"], "vdda", "vdda")
-    hv_n.mos("nmosHV", 10, 0.45, 2, on, names["y_b"], "vss", "vss")
-    hv_p.mos("pmosHV", 8, 0.45, 2, names["x_b"], names["x"], "vdda", "vdda")
-    hv_n.mos("nmosHV", 3, 0.45, 1, names["x_b"], names["x"], "vss", "vss")
-    hv_p.mos("pmosHV", 28, 0.45, 4, on_b, names["x_b"], "vdda", "vdda")
-    hv_n.mos("nmosHV", 14, 0.45, 2, on_b, names["x_b"], "vss", "vss")
+    names = {name: f"{prefix}_{name}" for name in DRIVER_NODES}
+    lv_p.mos("pmos", 8, 0.13, 2, names["in_b"], control, "vddd", "vddd")
+    lv_n.mos("nmos", 4, 0.13, 1, names["in_b"], control, "vss", "vss")
+    lv_p.mos("pmos", 12, 0.13, 2, names["in_d"], names["in_b"], "vddd", "vddd")
+    lv_n.mos("nmos", 6, 0.13, 1, names["in_d"], names["in_b"], "vss", "vss")
+    lv_n.resistor("rppd", 0.5, 1, 1.7, names["in_b"], names["dx"])
+    lv_n.resistor("rppd", 0.5, 1, 1.55, names["in_d"], names["dy"])
+    lv_p.mos("pmos", 16, 0.2, 3, names["gx"], names["dx"], "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.2, 1, names["gx"], names["dx"], "vss", "vss")
+    lv_p.mos("pmos", 16, 0.2, 3, names["gy"], names["dy"], "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.2, 1, names["gy"], names["dy"], "vss", "vss")
+    lv_p.mos("pmos", 12, 0.13, 3, names["leg_x"], names["gx"], "vddd", "vddd")
+    lv_n.mos("nmos", 16, 0.13, 4, names["leg_x"], names["gx"], "vss", "vss")
+    lv_p.mos("pmos", 12, 0.13, 3, names["leg_y"], names["gy"], "vddd", "vddd")
+    lv_n.mos("nmos", 16, 0.13, 4, names["leg_y"], names["gy"], "vss", "vss")
+    hv_n.mos("nmosHV", 30, 0.45, 6, on_b, "vbias", names["leg_x"], "vss")
+    hv_n.mos("nmosHV", 30, 0.45, 6, on, "vbias", names["leg_y"], "vss")
+    hv_p.mos("pmosHV", 12, 0.45, 3, on_b, on, "vdda", "vdda")
+    hv_p.mos("pmosHV", 12, 0.45, 3, on, on_b, "vdda", "vdda")
 
 
 # rows, bottom to top
@@ -339,10 +346,9 @@ switches_p.mos("pmosHV", 32, 0.45, 8, "sum_n", "ensb", "in", "vdda")
 # gate drivers and their cascode bias
 driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p)
 switch_driver(driver_rows, "en", "ena", "ens", "ensb")
-driver_nets = [f"{prefix}_{name}" for prefix in ("en", "rs") for name in ("in_b", "leg_x", "leg_y", "x", "y", "x_b", "y_b")]
-lanes([switches_n, switches_p, *driver_rows], driver_nets + ["ens", "ensb", "rss", "rssb"])
+lanes([switches_n, switches_p, *driver_rows], DRIVER_NETS)
 switch_driver(driver_rows, "rs", "rst_n", "rss", "rssb")
-driver_hv_n.mos("nmosHV", 1, 0.45, 1, "vbias", "vbias", "vddd", "vss")
+driver_hv_n.mos("nmosHV", 2, 0.45, 2, "vbias", "vbias", "vddd", "vss")
 
 PORTS = ["sum_p", "sum_n", "out_p", "out_n", "fb_p", "fb_n", "cmc_out", "cmc_in", "ena", "rst_n",
          "vocm", "vcas", "ibias", "vdda", "vddd", "vss"]

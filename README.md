@@ -36,7 +36,7 @@ schematics. CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical, count_step | at least 6 codes | 11 at tt, 8 at slow, 9 at cold, 12 at fast | digitizer, schematic |
+| count_step_typical, count_step | at least 6 codes | 11 at tt, 9 at slow; 9 at cold, 12 at fast | digitizer, schematic (tt and slow: signoff sim runs after the driver change) |
 | count_lowest_code, count_highest_code | 1 to 126 | 16 to 110 at tt, 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
 | npn_vce | at most 1.5 V | 0.98 V at tt, 0.99 at slow, 1.06 at cold and fast | digitizer, schematic |
 | power | at most 28 mW | 19.4 mW at tt (1.2 mW of it the logic estimate) | digitizer, schematic |
@@ -54,7 +54,7 @@ schematics. CI prints the pending list.
 | vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.7 deg at worst | refbuf_loop, schematic |
 | bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
 | overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.41 V at fast, 1 code | overrange, schematic |
-| window_edge (own row) | 0.61 to 0.81 ns | 0.71 ns at tt, 0.82 ns at slow (not met) | slice_timing, schematic |
+| window_edge (own row) | 0.61 to 0.81 ns | 0.702 ns at tt, 0.780 at slow, 0.767 at cold, 0.646 at fast | slice_timing, schematic (signoff sim runs after the driver change) |
 | interleave_held_match (own row) | at most 1 LSB | 0.37 to 0.84 LSB over 10 samples | interleave, schematic |
 
 The drawn slice is 186 by 365 um, with no DRC error in the kit's KLayout deck and an LVS match
