@@ -86,12 +86,19 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 * Newton starts from the whole circuit's operating point at the cold corner; the lines below
 * then set this bench's own switch states
 .include "$ROOT/benches/start_blocks_cold.sp"
-.nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)={vdd} v(xint.xa.rss)=0 v(xint.xa.rssb)={vdd}
-.nodeset v(xint.xb.ens)={vdd} v(xint.xb.ensb)=0 v(xint.xb.rss)=0 v(xint.xb.rssb)={vdd}
-.nodeset v(xint.xa.xen.in_b)={vddd} v(xint.xa.xen.in_d)=0 v(xint.xa.xen.dx)={vddd} v(xint.xa.xen.gx)=0 v(xint.xa.xen.leg_x)={vddd} v(xint.xa.xen.dy)=0 v(xint.xa.xen.gy)={vddd} v(xint.xa.xen.leg_y)=0
-.nodeset v(xint.xa.xrs.in_b)={vddd} v(xint.xa.xrs.in_d)=0 v(xint.xa.xrs.dx)={vddd} v(xint.xa.xrs.gx)=0 v(xint.xa.xrs.leg_x)={vddd} v(xint.xa.xrs.dy)=0 v(xint.xa.xrs.gy)={vddd} v(xint.xa.xrs.leg_y)=0
-.nodeset v(xint.xb.xen.in_b)=0 v(xint.xb.xen.in_d)={vddd} v(xint.xb.xen.dx)=0 v(xint.xb.xen.gx)={vddd} v(xint.xb.xen.leg_x)=0 v(xint.xb.xen.dy)={vddd} v(xint.xb.xen.gy)=0 v(xint.xb.xen.leg_y)={vddd}
-.nodeset v(xint.xb.xrs.in_b)={vddd} v(xint.xb.xrs.in_d)=0 v(xint.xb.xrs.dx)={vddd} v(xint.xb.xrs.gx)=0 v(xint.xb.xrs.leg_x)={vddd} v(xint.xb.xrs.dy)=0 v(xint.xb.xrs.gy)={vddd} v(xint.xb.xrs.leg_y)=0
+* Plain numbers (VDDA 2.5 V, VDDD 1.2 V are close enough for a start): ngspice refuses a .nodeset
+* with a braced value on a node that the netlist lacks, and the drivers' inner nodes are named
+* xen.in_b on the schematic and xen_in_b on the extracted slice, so both names are set
+.nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)=2.5 v(xint.xa.rss)=0 v(xint.xa.rssb)=2.5
+.nodeset v(xint.xb.ens)=2.5 v(xint.xb.ensb)=0 v(xint.xb.rss)=0 v(xint.xb.rssb)=2.5
+.nodeset v(xint.xa.xen.in_b)=1.2 v(xint.xa.xen.in_d)=0 v(xint.xa.xen.dx)=1.2 v(xint.xa.xen.gx)=0 v(xint.xa.xen.leg_x)=1.2 v(xint.xa.xen.dy)=0 v(xint.xa.xen.gy)=1.2 v(xint.xa.xen.leg_y)=0
+.nodeset v(xint.xa.xen_in_b)=1.2 v(xint.xa.xen_in_d)=0 v(xint.xa.xen_dx)=1.2 v(xint.xa.xen_gx)=0 v(xint.xa.xen_leg_x)=1.2 v(xint.xa.xen_dy)=0 v(xint.xa.xen_gy)=1.2 v(xint.xa.xen_leg_y)=0
+.nodeset v(xint.xa.xrs.in_b)=1.2 v(xint.xa.xrs.in_d)=0 v(xint.xa.xrs.dx)=1.2 v(xint.xa.xrs.gx)=0 v(xint.xa.xrs.leg_x)=1.2 v(xint.xa.xrs.dy)=0 v(xint.xa.xrs.gy)=1.2 v(xint.xa.xrs.leg_y)=0
+.nodeset v(xint.xa.xrs_in_b)=1.2 v(xint.xa.xrs_in_d)=0 v(xint.xa.xrs_dx)=1.2 v(xint.xa.xrs_gx)=0 v(xint.xa.xrs_leg_x)=1.2 v(xint.xa.xrs_dy)=0 v(xint.xa.xrs_gy)=1.2 v(xint.xa.xrs_leg_y)=0
+.nodeset v(xint.xb.xen.in_b)=0 v(xint.xb.xen.in_d)=1.2 v(xint.xb.xen.dx)=0 v(xint.xb.xen.gx)=1.2 v(xint.xb.xen.leg_x)=0 v(xint.xb.xen.dy)=1.2 v(xint.xb.xen.gy)=0 v(xint.xb.xen.leg_y)=1.2
+.nodeset v(xint.xb.xen_in_b)=0 v(xint.xb.xen_in_d)=1.2 v(xint.xb.xen_dx)=0 v(xint.xb.xen_gx)=1.2 v(xint.xb.xen_leg_x)=0 v(xint.xb.xen_dy)=1.2 v(xint.xb.xen_gy)=0 v(xint.xb.xen_leg_y)=1.2
+.nodeset v(xint.xb.xrs.in_b)=1.2 v(xint.xb.xrs.in_d)=0 v(xint.xb.xrs.dx)=1.2 v(xint.xb.xrs.gx)=0 v(xint.xb.xrs.leg_x)=1.2 v(xint.xb.xrs.dy)=0 v(xint.xb.xrs.gy)=1.2 v(xint.xb.xrs.leg_y)=0
+.nodeset v(xint.xb.xrs_in_b)=1.2 v(xint.xb.xrs_in_d)=0 v(xint.xb.xrs_dx)=1.2 v(xint.xb.xrs_gx)=0 v(xint.xb.xrs_leg_x)=1.2 v(xint.xb.xrs_dy)=0 v(xint.xb.xrs_gy)=1.2 v(xint.xb.xrs_leg_y)=0
 
 * The thermal nodes of every npn13G2 start at no temperature rise. Without them the operating
 * point at the slow corner still goes to NaN, even from the quiet input.
