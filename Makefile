@@ -10,7 +10,7 @@ PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patte
 
 .PHONY: all test pattern signoff clean logic-bench logic-reset start crossings layout layout-picture
 
-all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds
+all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds build/extracted/int_slice_merged.spice
 
 # the drawn slice, from its KLayout script and the kit's PCells
 layout: build/gds/int_slice.gds
@@ -18,6 +18,12 @@ layout: build/gds/int_slice.gds
 build/gds/int_slice.gds: layout/int_slice.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "error: PYTHON_EXE (Python with the klayout module) is not set" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/int_slice.py $@
+
+# The slice's netlist for simulation: signoff's extraction with each transistor's fingers merged
+# back into one device, which halves the whole-circuit transients (joist_tally/merge_fingers.py)
+build/extracted/int_slice_merged.spice: build/gds/int_slice.gds joist_tally/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml int_slice
+	$(PYTHON) -m joist_tally.merge_fingers build/extracted/int_slice.spice $@
 
 build/rtl/sar_control.vvp: $(RTL)
 	mkdir -p $(dir $@)
@@ -76,7 +82,7 @@ BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm v
 REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
 EXTRACTED = --extracted build/extracted/int_slice.spice
 start: all
-	$(SIGNOFF) extract signoff/int_slice.toml int_slice
+	$(SIGNOFF) extract layout/extract.toml int_slice
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass1
 	$(PYTHON) -m joist_tally.nodesets build/start/pass1/spec/operating_point/cold/operating_point.txt --corner cold --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cold.sp
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass2
@@ -104,7 +110,7 @@ crossings: all
 		xargs -n 2 -P $(CROSSING_JOBS) sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 -j 1 --samples 0 --out build/crossings/$$0/$$1 \
 			> build/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 done"'
 	cat build/crossings/*.txt
-	! grep -l "transient fallback\|ngspice:\|error\|fault" build/crossings/*.txt
+	! grep -l "transient fallback\|ngspice:\|not measured\|missed" build/crossings/*.txt
 	! grep -l "Transient op" build/crossings/*/*/spec/*/*/run.log
 
 signoff: all

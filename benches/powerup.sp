@@ -28,8 +28,8 @@ xdig in_p in_n clk rst_n vbg vdda vddd 0 digitizer
 .save v(xdig.out_a_p) v(xdig.out_a_n) v(xdig.out_b_p) v(xdig.out_b_n)
 .save v(xdig.xref.colp) v(xdig.xref.coln)
 .save v(xdig.xef.col_p) v(xdig.xef.emit_p) v(xdig.xef.col_n) v(xdig.xef.emit_n)
-.save v(xdig.xint.xa.xop.cp) v(xdig.xint.xa.xop.ep) v(xdig.xint.xa.xop.cn) v(xdig.xint.xa.xop.en)
-.save v(xdig.xint.xb.xop.cp) v(xdig.xint.xb.xop.ep) v(xdig.xint.xb.xop.cn) v(xdig.xint.xb.xop.en)
+.save v(xdig.xint.xa.cp) v(xdig.xint.xa.ep) v(xdig.xint.xa.cn) v(xdig.xint.xa.en)
+.save v(xdig.xint.xb.cp) v(xdig.xint.xb.ep) v(xdig.xint.xb.cn) v(xdig.xint.xb.en)
 
 .control
 set num_threads=1
@@ -90,10 +90,10 @@ let vce_vrefp_buffer = v(xdig.xref.colp) - v(xdig.vrefp)
 let vce_vrefn_buffer = v(xdig.xref.coln) - v(xdig.vrefn)
 let vce_follower_p = v(xdig.xef.col_p) - v(xdig.xef.emit_p)
 let vce_follower_n = v(xdig.xef.col_n) - v(xdig.xef.emit_n)
-let vce_pair_a_p = v(xdig.xint.xa.xop.cp) - v(xdig.xint.xa.xop.ep)
-let vce_pair_a_n = v(xdig.xint.xa.xop.cn) - v(xdig.xint.xa.xop.en)
-let vce_pair_b_p = v(xdig.xint.xb.xop.cp) - v(xdig.xint.xb.xop.ep)
-let vce_pair_b_n = v(xdig.xint.xb.xop.cn) - v(xdig.xint.xb.xop.en)
+let vce_pair_a_p = v(xdig.xint.xa.cp) - v(xdig.xint.xa.ep)
+let vce_pair_a_n = v(xdig.xint.xa.cn) - v(xdig.xint.xa.en)
+let vce_pair_b_p = v(xdig.xint.xb.cp) - v(xdig.xint.xb.ep)
+let vce_pair_b_n = v(xdig.xint.xb.cn) - v(xdig.xint.xb.en)
 let max_vce_v = -1
 foreach device vrefp_buffer vrefn_buffer follower_p follower_n pair_a_p pair_a_n pair_b_p pair_b_n
   meas tran vce_{$device}_v max vce_{$device}

@@ -8,7 +8,7 @@
 * VDDD. A gate rises through the cross-coupled PMOS as soon as its partner falls.
 * Part of the delay after the control is an rppd resistor into the gates of a threshold inverter, an
 * RC that moves by about 10 % from tt to slow, where a transistor stage moves by 30 % or more. On
-* the drawn slice the wiring slows the transistor stages enough that the RC is cut to a third: it
+* the drawn slice the wiring slows the transistor stages enough that the RC is cut to about 40 %: it
 * places the window edge between the fast and slow corners' limits (slice_timing, extracted).
 .subckt switch_driver in on on_b vbias vdda vddd vss
 xmpi in_b in vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -17,8 +17,8 @@ xmpb in_d in_b vddd vddd sg13_lv_pmos w=12u l=0.13u ng=2   $ buffers the y side,
 xmnb in_d in_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 
 * delay
-xrdx in_b dx vss rppd w=0.5u l=1.7u   $ about 0.9 kohm
-xrdy in_d dy vss rppd w=0.5u l=1.55u   $ about 0.85 kohm, shorter than xrdx by the delay of xmpb and xmnb
+xrdx in_b dx vss rppd w=0.5u l=2.2u   $ about 1.2 kohm
+xrdy in_d dy vss rppd w=0.5u l=2.0u   $ about 1.1 kohm, shorter than xrdx by the delay of xmpb and xmnb
 xmptx gx dx vddd vddd sg13_lv_pmos w=16u l=0.2u ng=3   $ its gates are the C of the RC; 0.2 um for gain on the slow edge
 xmntx gx dx vss vss sg13_lv_nmos w=8u l=0.2u ng=1
 xmpty gy dy vddd vddd sg13_lv_pmos w=16u l=0.2u ng=3

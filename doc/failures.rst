@@ -429,3 +429,17 @@ Window edge late on the extracted slice with the rppd-delayed drivers
    crossing between the limits: 0.695 ns at tt, 0.794 ns at slow, 0.776 ns at cold and 0.626 ns at
    fast (slice_timing, signoff sim, extracted), 15 to 16 ps inside them at slow and fast. The
    slice grew from 374 to 437 um in height.
+
+Whole-circuit transients slow on the extracted slice
+   Magic extracts a transistor of ng gate fingers as ng devices, so the extracted slice holds 295
+   transistors where its schematic holds 61 multi-finger ones. The digitizer on the extracted
+   slice took 1263 s at tt against about 700 s on the schematic (hand run of a signoff sim run
+   folder, one thread, other runs beside it), and a run without the 20 ps step limit took as long
+   (1274 s), so the step was not the cause. The sign-off configurations now simulate
+   build/extracted/int_slice_merged.spice, which joist_tally/merge_fingers.py writes from signoff's
+   extraction: each group of fingers on the same gate, bulk, model, length and pair of nets becomes
+   one device with the summed width, ng fingers and each net's summed junction area and perimeter.
+   The same run on it took 629 s and gave the same codes in 18 of 19 windows (one window one code
+   lower, 97 against 98), the same least count step of 10 codes, power 19.304 against 19.311 mW
+   and a steering crossing 12 ps earlier (0.617 against 0.629 ns). signoff's pex accepts the
+   netlist.
