@@ -129,6 +129,11 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 
 .save v(in_p) v(in_n) v(out_a_p) v(out_a_n) v(base_p) v(base_n) v(top_p) v(top_n)
 
+* A 100 Mohm shunt on every node and 10 pS device gmin, as in the loop benches: with them Newton
+* reaches a true operating point at the fast-hot-low crossing on the extracted slice, where it
+* otherwise needed ngspice's transient fallback. 100 Mohm leaks 10 nA at 1 V, 0.16 fC a window.
+.option itl1=1000 gmin=1e-11 rshunt=1e8
+
 .control
 set num_threads=1
 

@@ -443,3 +443,12 @@ Whole-circuit transients slow on the extracted slice
    lower, 97 against 98), the same least count step of 10 codes, power 19.304 against 19.311 mW
    and a steering crossing 12 ps earlier (0.617 against 0.629 ns). signoff's pex accepts the
    netlist.
+
+Linearity bench at the fast-hot-low crossing
+   integrator_linearity reached its operating point at fast_hot_low only by ngspice's transient
+   fallback, on the schematic and on the extracted slice, and on the first extraction with split
+   fingers it found none at all (make crossings). With a 100 Mohm shunt on every node and 10 pS
+   device gmin, as the loop benches have, Newton reaches it directly (hand run of the signoff sim
+   run folder, extracted slice with merged fingers): 0.0042 % against 0.0035 % with the fallback.
+   At cold and slow the bench gives 0.0061 % and 0.0070 % with no stepping (signoff sim,
+   extracted).
