@@ -452,3 +452,11 @@ Linearity bench at the fast-hot-low crossing
    run folder, extracted slice with merged fingers): 0.0042 % against 0.0035 % with the fallback.
    At cold and slow the bench gives 0.0061 % and 0.0070 % with no stepping (signoff sim,
    extracted).
+
+Held-sample match on the extracted slice
+   With the whole circuit on the extracted slice, the held top-plate samples of the two
+   integrators differed by 1.08 LSB in mismatch sample 3 of 10, against at most 1 LSB (interleave,
+   tt, clean-clone CI run); the other nine gave 0.18 to 0.93 LSB, where the schematic gave 0.37 to
+   0.84 LSB. Both slices are the same drawn cell, so the difference comes from the mismatch draws
+   on the extracted devices and the wiring they act through; which devices set it was not run
+   apart. Not repaired yet; the row stands in the pending list with this figure.

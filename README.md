@@ -27,41 +27,42 @@ node and reaches the next integrator.
 
 ## Results
 
-The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-23,
-with the op-amp as resized for the drawn slice: `signoff run` of both configurations, transistor
-level in ngspice 45 with the kit's models. The whole-circuit configuration simulates the slice's
-schematic (see `signoff/pending`). The rows whose run says schematic come from the clean-clone run of the commit that put the first-stage common-mode sense at 50 kohm with 35 fF across each resistor (count steps, codes, power and V_CE did not move); the rows marked "extracted slice" come from the slice's own
-configuration, whose bench holds the extracted slice with the reference buffer and input network as
-schematics. CI prints the pending list.
+The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-23:
+`signoff run` of both configurations, transistor level in ngspice 45 with the kit's models. Both
+configurations simulate the integrator slice as drawn and extracted (signoff's extraction with each
+transistor's fingers merged into one device, `joist_tally/merge_fingers.py`), and the blocks around
+it (input network, mux, follower, DAC, comparator, reference buffer) as schematics. Rows marked
+schematic run no slice. signoff labels every row "on the schematic" while any block of its bench is
+undrawn. CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical, count_step | at least 6 codes | 11 at tt, 9 at slow; 9 at cold, 12 at fast | digitizer, schematic (tt and slow: signoff sim runs after the driver change) |
-| count_lowest_code, count_highest_code | 1 to 126 | 16 to 110 at tt, 25 to 102 at slow and cold, 6 to 120 at fast | digitizer, schematic |
-| npn_vce | at most 1.5 V | 0.98 V at tt, 0.99 at slow, 1.06 at cold and fast | digitizer, schematic |
-| power | at most 28 mW | 19.4 mW at tt (1.2 mW of it the logic estimate) | digitizer, schematic |
-| integrator_inl | at most 2 % | 0.0008 % at tt, 0.0045 at slow, 0.0062 at cold, 0.0036 at fast | integrator_linearity, schematic |
-| opamp_phase_margin | at least 55 deg | 71.1 deg at tt, 75.8 at slow, 75.3 at cold, 61.3 at fast | opamp_loop, schematic |
-| opamp_unity_gain | at least 250 MHz | 493 MHz at tt, 363 at slow, 511 at cold, 653 at fast | opamp_loop, schematic |
-| slice_phase_margin | at least 55 deg | 68.7 deg at tt, 72.6 at slow, 78.6 at cold, 59.7 at fast (signoff run of the slice configuration, working copy of the commit that rewired the drivers) | opamp_loop, extracted slice |
-| unity gain of the drawn slice | at least 250 MHz | 351 MHz at tt, 267 at slow, 353 at cold, 456 at fast (same run) | opamp_loop, extracted slice |
-| output CM loop of the drawn slice | at least 55 deg | 76.3 deg at tt, 80.8 at slow, 82.7 at cold, 71.0 at fast (signoff run of the whole-circuit configuration with the slice extracted, stopped before its transients ended) | opamp_cmfb, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 92.7 deg at tt, 95.6 at slow, 96.6 at cold, 89.3 at fast | opamp_cmfb, schematic |
+| count_step_typical, count_step | at least 6 codes | 10 at tt, 8 at slow, 8 at cold, 12 at fast | digitizer, extracted slice |
+| count_lowest_code, count_highest_code | 1 to 126 | 17 to 109 at tt, 25 to 101 at slow and cold, 7 to 119 at fast | digitizer, extracted slice |
+| npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.02 at fast | digitizer, extracted slice |
+| power | at most 28 mW | 19.3 mW at tt (1.2 mW of it the logic estimate) | digitizer, extracted slice |
+| integrator_inl | at most 2 % | 0.0027 % at tt, 0.0070 at slow, 0.0061 at cold, 0.0023 at fast | integrator_linearity, extracted slice |
+| opamp_phase_margin, slice_phase_margin | at least 55 deg | 72.1 deg at tt, 75.0 at slow, 81.4 at cold, 64.5 at fast | opamp_loop, extracted slice (both configurations) |
+| opamp_unity_gain | at least 250 MHz | 348 MHz at tt, 265 at slow, 351 at cold, 450 at fast | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 75.6 deg at tt, 80.1 at slow, 82.1 at cold, 70.3 at fast | opamp_cmfb, extracted slice |
+| interleave_match | at most 1 LSB | 0 or 1 LSB over 10 mismatch samples | interleave, extracted slice |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
-| refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.3 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
-| powerup | at most 2 us | 0.77 us at tt, 1.22 at slow, 1.42 at cold, 0.50 at fast | powerup, schematic |
-| npn_vce_powerup (own row) | at most 1.5 V | 1.07 V at tt, 1.14 V at fast | powerup, schematic |
-| vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.7 deg at worst | refbuf_loop, schematic |
+| refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
+| powerup | at most 2 us | 0.78 us at tt, 1.28 at slow, 1.43 at cold, 0.50 at fast | powerup, extracted slice |
+| npn_vce_powerup (own row) | at most 1.5 V | 1.07 V at tt, 1.14 V at fast | powerup, extracted slice |
+| vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.6 deg at worst (fast) | refbuf_loop, schematic |
 | bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
-| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.41 V at fast, 1 code | overrange, schematic |
-| window_edge (own row) | 0.61 to 0.81 ns | 0.702 ns at tt, 0.780 at slow, 0.767 at cold, 0.646 at fast | slice_timing, schematic (signoff sim runs after the driver change) |
-| interleave_held_match (own row) | at most 1 LSB | 0.37 to 0.84 LSB over 10 samples | interleave, schematic |
+| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.40 V at fast, 1 code at slow and cold | overrange, extracted slice |
+| window_edge (own row) | 0.61 to 0.81 ns | 0.691 ns at tt, 0.785 at slow, 0.768 at cold, 0.624 at fast | slice_timing, extracted slice |
+| interleave_held_match (own row) | at most 1 LSB | 0.18 to 1.08 LSB over 10 samples (not met in sample 3) | interleave, extracted slice |
 
-The drawn slice is 186 by 365 um, with no DRC error in the kit's KLayout deck and an LVS match
+The drawn slice is 186 by 437 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration). The layout is pictured in `doc/int_slice_layout.png`.
 The logic power in `power_mw` is an estimate for the routed conversion control at typical, added to
-the simulated supply currents because d_cosim draws none. The Python model, the ENOB and
-model-agreement rows, the flow of the conversion control and the datasheet are not built yet.
+the simulated supply currents because d_cosim draws none. The three crossings of the
+specification's ranges (`make crossings`, outside CI) are recorded in Corner crossings, section Figures. The Python model,
+the ENOB and model-agreement rows, the flow of the conversion control and the datasheet are not
+built yet.
 
 ## Tools
 
@@ -81,12 +82,15 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
 row by row. Every device terminal leaves its row on metal2 (downwards) or metal4 (upwards) and lands
 on its net's own metal3 track in the channel between two rows; nets that reach several channels, and
 every port, run on metal4 spines to the right of the rows, where the port labels sit; the op-amp's
-signal nets keep a free pitch on either side of their tracks and spines. The input pair
+signal nets and the gate drivers' nets keep a free pitch on either side of their tracks, spines
+and lanes, and the gate drivers' nets run to a block of lanes between the two drivers. The input pair
 is drawn as two rows of 16 npn13G2 with the halves alternating, C_int as a two-by-four
 common-centroid array of 0.5 pF units, and the steering and reset switches mirrored about the middle
 of their rows. `signoff/int_slice.toml` judges the drawn slice alone (DRC, LVS, extraction and its
-op-amp loop); `signoff/joist_tally.toml` does not give the slice its layout yet, so its rows
-simulate the slice's schematic.
+op-amp loop); `signoff/joist_tally.toml` gives the slice its layout, so every row whose bench
+holds a slice simulates the extracted slice. Both read `build/extracted/int_slice_merged.spice`,
+which `make all` writes from `signoff extract` (through `layout/extract.toml`) with each transistor's
+fingers merged into one multi-finger device; that halves the whole-circuit transients.
 
 `make start` rewrites the start files (`benches/start_*.sp`) and must be run after a cell changes.
 The whole-circuit files come from the operating point at the cold corner, where Newton's basin is
@@ -115,25 +119,21 @@ side by side, and fails where an operating point needed the transient fallback. 
 
 ## Run times
 
-Elapsed seconds of each ngspice run in a clean-clone `.ci/run` (8 cores, one thread a run, runs side
-by side), from the run folders' file times. Since the whole-circuit transients run at reltol 1e-3,
-the loop benches take two AC runs and the two configurations run side by side, the whole `.ci/run`
-took 24.2 minutes (clean clone of the commit that put the CM sense at 50 kohm): the slice
-configuration's run about 5 minutes, the whole-circuit configuration's spec 1391 s. The digitizer
-row below is from that run; the other rows are from the earlier 48.5-minute run at reltol 1e-4 and
-are upper bounds. The bench limits are counts: 21 windows, 10 mismatch samples of the interleave
-run, nine linearity points.
+Elapsed seconds of each ngspice run in a clean-clone `.ci/run` of 2026-12-23 (8 cores, one thread a
+run, runs side by side, the slice extracted with merged fingers), from the run folders' file times.
+The whole `.ci/run` took 23.9 minutes; the whole-circuit configuration's spec 1422 s. The bench
+limits are counts: 21 windows, 10 mismatch samples of the interleave run, nine linearity points.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
-| digitizer | 840 | 821 | 819 | 917 |
-| overrange | 426 | 426 | 447 | 455 |
-| interleave (each of 10 samples, tt) | 366 to 472 | | | |
-| integrator_linearity | 339 | 332 | 360 | 348 |
-| opamp_loop, schematic | 29 | 523 | 30 | 28 |
-| opamp_loop, extracted slice | 76 | 167 | 112 | 727 |
-| opamp_cmfb | 232 | 41 | 333 | 39 |
-| slice_timing | 54 | 43 | 45 | 46 |
-| comparator | | 17 | 24 | |
-| refbuf_loop | 64 | 78 | 58 | 94 |
-| powerup | 27 | 31 | 35 | 37 |
+| digitizer | 898 | 802 | 835 | 942 |
+| overrange | 331 | 305 | 322 | 327 |
+| interleave (each of 10 samples, tt) | 281 to 310 | | | |
+| integrator_linearity | 403 | 397 | 428 | 408 |
+| opamp_loop, whole-circuit configuration | 20 | 28 | 26 | 29 |
+| opamp_loop, slice configuration | 40 | 39 | 31 | 66 |
+| opamp_cmfb | 29 | 37 | 21 | 24 |
+| slice_timing | 62 | 73 | 69 | 65 |
+| comparator | | 23 | 31 | |
+| refbuf_loop | 71 | 84 | 54 | 89 |
+| powerup | 38 | 46 | 41 | 42 |
