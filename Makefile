@@ -110,7 +110,7 @@ crossings: all
 		xargs -n 2 -P $(CROSSING_JOBS) sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 -j 1 --samples 0 --out build/crossings/$$0/$$1 \
 			> build/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 done"'
 	cat build/crossings/*.txt
-	! grep -l "transient fallback\|ngspice:\|not measured\|missed" build/crossings/*.txt
+	! grep -l "transient fallback\|ngspice:\|not measured\|missed\|Traceback\|error:" build/crossings/*.txt
 	! grep -l "Transient op" build/crossings/*/*/spec/*/*/run.log
 
 signoff: all

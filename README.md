@@ -121,7 +121,7 @@ side by side, and fails where an operating point needed the transient fallback. 
 
 Elapsed seconds of each ngspice run in a clean-clone `.ci/run` of 2026-12-23 (8 cores, one thread a
 run, runs side by side, the slice extracted with merged fingers), from the run folders' file times.
-The whole `.ci/run` took 23.9 minutes; the whole-circuit configuration's spec 1422 s. The bench
+The whole `.ci/run` took 23.9 and 23.4 minutes in two clean-clone runs with the same figures; the whole-circuit configuration's spec 1422 and 1363 s. The bench
 limits are counts: 21 windows, 10 mismatch samples of the interleave run, nine linearity points.
 
 | Bench | tt | slow | cold | fast |
