@@ -73,7 +73,9 @@ FREE_NODES := $(foreach top,xref xint.xref xrst.xref,$(foreach node,$(REGULATOR_
 # whose Newton basin is the narrowest: from its nodes every other corner reaches a true operating
 # point, a few loop benches through gmin stepping. After a
 # cell change the first pass may need ngspice's transient fallback; the second starts from the first
-# and must reach a true operating point. Then the op-amp loop, common-mode and timing pairs at tt.
+# and must reach a true operating point. Then the op-amp loop, common-mode and timing pairs at tt,
+# and the SAR timing bench at slow, where its operating point failed from hand-set nodes. The
+# comparator's SR latch is left out there, because Newton finds it at its metastable point.
 # The slices' nodes are written under their schematic and their extracted names, and the drawn
 # slice's npn13G2 thermal nodes, which the extraction renumbers, under the names of the netlist that
 # signoff extract writes: rebuild the start files after every layout change.
@@ -81,6 +83,7 @@ START_RUN = build/start/pass2/spec/operating_point/cold
 BLOCK_NODES = $(foreach path,xint. xmux. xef. xdac. xref. out_ base_ top_ vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
 REFBUF_NODES = $(foreach path,xref. vocm vcas vref ibias cmc_ref,--prefix xdig.$(path))
 EXTRACTED = --extracted build/extracted/int_slice.spice
+SAR_RUN = build/start_sar/spec/sar_timing/slow
 start: all
 	$(SIGNOFF) extract layout/extract.toml int_slice
 	$(SIGNOFF) sim benches/operating_point.toml operating_point --corner cold --out build/start/pass1
@@ -95,6 +98,8 @@ start: all
 	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cmfb_tt.sp
 	$(SIGNOFF) sim benches/operating_point.toml slice_timing --corner tt --out build/start_timing
 	$(PYTHON) -m joist_tally.nodesets build/start_timing/spec/slice_timing/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_timing_tt.sp
+	$(SIGNOFF) sim benches/operating_point.toml sar_timing --corner slow --out build/start_sar
+	$(PYTHON) -m joist_tally.nodesets $(SAR_RUN)/operating_point.txt --log $(SAR_RUN)/run.log --corner slow --prefix "" $(FREE_NODES) --skip comp --skip comp_b --out benches/start_sar_timing.sp
 
 # Every bench's shortest run and the whole circuit once at each crossing of the specification's
 # ranges, outside CI, CROSSING_JOBS runs side by side, each in its own folder on one core, the

@@ -460,3 +460,32 @@ Held-sample match on the extracted slice
    0.84 LSB. Both slices are the same drawn cell, so the difference comes from the mismatch draws
    on the extracted devices and the wiring they act through; which devices set it was not run
    apart. Not repaired yet; the row stands in the pending list with this figure.
+
+Slave of the shared flip-flop written through late PMOS gates
+   The first flip-flop wrote one slave node through a transmission gate whose PMOS took clk_b from
+   the cell's clock inverter, and made the second node from the first. The pass NMOS alone only lifts
+   a node to VDDD less a threshold, so every rising slave node waited for clk_b: 0.21 to 0.26 ns of
+   clock to output at tt (sar_timing, schematic) and 0.31 to 0.35 ns at slow (the timing cell alone in
+   a hand run, ss, 1.14 V, 85 C). The master now drives both slave nodes from two strong inverters
+   through pass gates that the raw clock opens together, a cross-coupled pair in the slave lifts the
+   rising node once the other falls, and each output is one inverter from a slave node. A second
+   buffer stage after the slave was slower (0.15 to 0.22 ns against 0.10 to 0.20 ns in the same hand
+   run). The bench now gives 0.14 and 0.12 ns at tt, 0.19 and 0.23 ns at slow for the timing cell and
+   the register.
+
+Operating point of the SAR timing bench at slow
+   From the reference buffer's start file and a few hand-set follower nodes, sar_timing found no
+   operating point at slow: gmin stepping failed and the transient fallback stopped with "timestep
+   too small" on a reference follower. The bench now starts from every node of its own operating
+   point at slow (benches/start_sar_timing.sp, written by make start), and reaches a true operating
+   point at every corner from it. The comparator's SR latch is left out of that file and started
+   resolved, because the operating point otherwise holds comp at its metastable 0.47 V.
+
+Sampling switch still closed at the MSB evaluation at slow
+   At slow the DAC top plates were still moving in phase 1 when the comparator took the MSB, and the
+   settling margin of that cycle was 0.14 ns against at least 0.15 ns (sar_timing, schematic). The
+   timing cell lowers smp 0.19 ns after the clock edge, but the follower's level shifter turns the
+   sampling switch off 1.30 ns after smp falls, so the switch opens after the falling clock edge
+   (hand run of the slow run folder with the switch gate saved). Its hv NMOS pull-downs see only
+   VDDD at their gates and barely beat the cross-coupled PMOS at ss and 85 C. Not repaired yet; the
+   row stands in the pending list.

@@ -98,7 +98,8 @@ narrowest, and from their nodes every other corner reaches a true operating poin
 loop benches through gmin stepping. The command runs that
 operating point twice: the first pass may need ngspice's transient fallback after a large change, and
 the second, started from the first, must converge on its own or the target fails. The op-amp loop,
-common-mode and slice timing files come from tt. Each node inside a slice is written twice, with its
+common-mode and slice timing files come from tt, and the SAR timing file from slow, where that
+bench found no operating point from hand-set nodes. Each node inside a slice is written twice, with its
 schematic name (`xop.d1p`) and the name that the flat extracted netlist gives it (`xop_d1p`), and
 the thermal node of every npn13G2 of the extracted slice gets a start under the name that
 `signoff extract` gives the device, so the start files must be rewritten after a layout change.
