@@ -87,11 +87,11 @@ xrs2n outn cm2 vss rppd w=0.5u l=195u
 xcs2p outp cm2 cap_cmim w=8.2u l=8.2u   $ 0.1 pF; its zero cancels the sense pole that the CM amplifier's gate makes with 50 kohm
 xcs2n outn cm2 cap_cmim w=8.2u l=8.2u
 xmct tcm ibias vss vss sg13_hv_nmos w=20u l=2u ng=4   $ 100 uA
-xmc1 cmx cm2 tcm vss sg13_hv_nmos w=10u l=1u ng=2
-xmc2 cmy vocm tcm vss sg13_hv_nmos w=10u l=1u ng=2
+xmc1 cmx cm2 tcm vss sg13_hv_nmos w=40u l=1u ng=8
+xmc2 cmy vocm tcm vss sg13_hv_nmos w=40u l=1u ng=8
 xmpx cmx cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xmpy cmy cmy vdda vdda sg13_hv_pmos w=10u l=1u ng=2
-xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
-xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=2.5u l=0.5u ng=1
+xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=15u l=1u ng=3
+xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1
 
 .ends opamp

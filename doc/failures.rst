@@ -460,3 +460,18 @@ Held-sample match on the extracted slice
    0.84 LSB. Both slices are the same drawn cell, so the difference comes from the mismatch draws
    on the extracted devices and the wiring they act through; which devices set it was not run
    apart. Not repaired yet; the row stands in the pending list with this figure.
+
+Output common mode above vocm
+   The integrator outputs sat 47 mV above vocm at tt and 67 mV at cold (opamp_loop operating
+   point, schematic), so the shared summing nodes stepped at every hand-over. Device currents of
+   the common-mode amplifier (--schematic probes) showed the cause: the sinks copied the mirror
+   diode 12.5 times at tt and 11.6 times at cold instead of the drawn 13.5, because the diode was
+   one 2.5 um finger against 3.75 um fingers in the sinks, and the 10 um pair then needed 54 against
+   41 uA to make up the 690 uA second stage, which its low g_m turned into 44 mV. The diode is now
+   one 3.75 um finger, the mirror above it gives 1.5 times (three 5 um fingers against two), and the
+   pair is 40 um wide. The error is 1.0, 3.9, 2.3 and -1.5 mV at tt, slow, cold and fast on the
+   schematic (the 20 um pair gave 2.5 mV at tt and 7.7 mV at slow), with the loop margins unchanged.
+   Note that opamp_loop reads several mV more on the extracted slice: its 100 Mohm shunt on every
+   node draws current from the internal nodes of the folded 100 kohm sense resistors, which the
+   extraction splits into 13 segments. slice_timing's operating point, with the configuration's own
+   shunt, gives -0.3 mV at tt and 2.2 mV at slow on the extracted slice.
