@@ -72,7 +72,7 @@ xmbn d1n ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 * second stages
 xm2p outp d1p vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30   $ 3.3 times the load, 690 uA: its g_m sets the second pole
 xm2n outn d1n vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30
-xmkp outp cmc_in vss vss sg13_hv_nmos w=33.75u l=0.5u ng=9   $ 13.5 times the CM amplifier output; short, so cmc_in carries little gate
+xmkp outp cmc_in vss vss sg13_hv_nmos w=33.75u l=0.5u ng=9   $ nine fingers of the diode xmnc; short, so cmc_in carries little gate
 xmkn outn cmc_in vss vss sg13_hv_nmos w=33.75u l=0.5u ng=9
 
 * Miller compensation
@@ -87,11 +87,11 @@ xrs2n outn cm2 vss rppd w=0.5u l=195u
 xcs2p outp cm2 cap_cmim w=8.2u l=8.2u   $ 0.1 pF; its zero cancels the sense pole that the CM amplifier's gate makes with 50 kohm
 xcs2n outn cm2 cap_cmim w=8.2u l=8.2u
 xmct tcm ibias vss vss sg13_hv_nmos w=20u l=2u ng=4   $ 100 uA
-xmc1 cmx cm2 tcm vss sg13_hv_nmos w=40u l=1u ng=8
+xmc1 cmx cm2 tcm vss sg13_hv_nmos w=40u l=1u ng=8   $ wide for g_m: 10 um left the outputs 47 mV above vocm
 xmc2 cmy vocm tcm vss sg13_hv_nmos w=40u l=1u ng=8
 xmpx cmx cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xmpy cmy cmy vdda vdda sg13_hv_pmos w=10u l=1u ng=2
-xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=15u l=1u ng=3
-xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1
+xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=15u l=1u ng=3   $ 1.5 times xmpx, so the sinks take 13.5 times half the tail
+xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1   $ one finger of the sinks' own width, so the ratio holds over the corners
 
 .ends opamp
