@@ -41,10 +41,10 @@ x1 top bottom dac_units32
 .subckt dac_side top b6 b5 b4 b3 b2 b1 b0 vrefp vrefn vddd vss
 
 * bit inputs: an inverter each, then a driver that inverts again onto the bottom plates
-xi6p n6 b6 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=2
-xi6n n6 b6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xi5p n5 b5 vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xi5n n5 b5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xi6p n6 b6 vddd vddd sg13_lv_pmos w=4.8u l=0.13u ng=2   $ fanout of four into the MSB driver, which sets the settling margin at cold
+xi6n n6 b6 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+xi5p n5 b5 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=2
+xi5n n5 b5 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xi4p n4 b4 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xi4n n4 b4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xi3p n3 b3 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1

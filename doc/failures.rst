@@ -487,8 +487,11 @@ Sampling switch still closed at the MSB evaluation at slow
    timing cell lowers smp 0.19 ns after the clock edge, but the follower's level shifter turns the
    sampling switch off 1.30 ns after smp falls, so the switch opens after the falling clock edge
    (hand run of the slow run folder with the switch gate saved). Its hv NMOS pull-downs see only
-   VDDD at their gates and barely beat the cross-coupled PMOS at ss and 85 C. Not repaired yet; the
-   row stands in the pending list.
+   VDDD at their gates and barely beat the cross-coupled PMOS at ss and 85 C. The latch's
+   pull-downs are now 8 um and its pull-ups 1 um (were 2 and 0.3 um), and the DAC's input
+   inverters of bits 6 and 5 are twice as wide, so the MSB driver sees a fanout of four. The margin
+   is 0.31 ns at slow and 0.26 ns at cold (sar_timing, schematic; 0.26 and 0.20 ns with the level
+   shifter alone).
 
 Output common mode above vocm
    The integrator outputs sat 47 mV above vocm at tt and 67 mV at cold (opamp_loop operating

@@ -2,27 +2,28 @@
 `timescale 1ps/1ps
 
 module sar_control_cosim (
-    input  logic [2:0]  din,
-    output logic [30:0] dout
+    input  logic [8:0]  din,
+    output logic [23:0] dout
 );
 
     sar_control control (
-        .rst_n      (din[2]),
-        .clk        (din[1]),
-        .comp       (din[0]),
-        .ena_a      (dout[30]),
-        .ena_b      (dout[29]),
-        .rst_a_n    (dout[28]),
-        .rst_b_n    (dout[27]),
-        .mux_a      (dout[26]),
-        .mux_b      (dout[25]),
-        .smp        (dout[24]),
-        .en         (dout[23]),
-        .bit_p      (dout[22:16]),
-        .bit_n      (dout[15:9]),
-        .code       (dout[8:2]),
-        .code_valid (dout[1]),
-        .code_src   (dout[0])
+        .rst_n        (din[8]),
+        .clk          (din[7]),
+        .comp         (din[6]),
+        .decided      (din[5:0]),
+        .ena_a_next   (dout[23]),
+        .ena_b_next   (dout[22]),
+        .rst_a_n_next (dout[21]),
+        .rst_b_n_next (dout[20]),
+        .mux_a_next   (dout[19]),
+        .mux_b_next   (dout[18]),
+        .smp_next     (dout[17]),
+        .en_next      (dout[16]),
+        .pointer      (dout[15:10]),
+        .load_mid     (dout[9]),
+        .code         (dout[8:2]),
+        .code_valid   (dout[1]),
+        .code_src     (dout[0])
     );
 
 endmodule
