@@ -14,7 +14,8 @@ PIN_SWING = 0.4
 EDGE = 200e-12
 COMMON_MODE = 1.35
 
-# bench clock: first rising edge 25 ps after 1 ns (50 ps edges), rst_n released before the 8th
+# Bench clock: first rising edge 25 ps after 1 ns (50 ps edges). rst_n is released before the 6th
+# edge, and the reset synchronizer takes two more, so window 0 starts at the 8th.
 CLOCK_START = 1e-9 + 25e-12
 RELEASE_EDGES = 8
 FIRST_WINDOW_EDGE = CLOCK_START + RELEASE_EDGES * BIT_PERIOD
