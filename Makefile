@@ -15,9 +15,12 @@ all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds build/extract
 # the drawn slice, from its KLayout script and the kit's PCells
 layout: build/gds/int_slice.gds
 
+# The kit's PCell library writes a file of a fixed name into the temporary folder and deletes it
+# again, so each tree's layout build gets its own folder to avoid a clash with a build elsewhere.
 build/gds/int_slice.gds: layout/int_slice.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "error: PYTHON_EXE (Python with the klayout module) is not set" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/int_slice.py $@
+	mkdir -p build/tmp/layout
+	TMPDIR=$(CURDIR)/build/tmp/layout $(KLAYOUT_PYTHON) layout/int_slice.py $@
 
 # The slice's netlist for simulation: signoff's extraction with each transistor's fingers merged
 # back into one device, which halves the whole-circuit transients (joist_tally/merge_fingers.py)

@@ -12,7 +12,7 @@
 xref vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_ref cmc_ref vrefp vrefn vdda vddd vss refbuf
 
 * interleaved integrators
-xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a_n rst_b_n vocm vcas ibias_a ibias_b vdda vddd vss integrator
+xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a_n rst_b_n clk rst_n vocm vcas ibias_a ibias_b vdda vddd vss integrator
 
 * sampling path and SAR
 xmux out_a_p out_a_n out_b_p out_b_n base_p base_n mux_a mux_b vocm vdda vddd vss mux
