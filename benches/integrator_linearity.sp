@@ -103,6 +103,15 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 .nodeset v(xint.xa.xen_in_b)=0 v(xint.xa.xen_in_d)=1.2 v(xint.xa.xen_dx)=0 v(xint.xa.xen_gx)=1.2 v(xint.xa.xen_leg_x)=0 v(xint.xa.xen_dy)=1.2 v(xint.xa.xen_gy)=0 v(xint.xa.xen_leg_y)=1.2
 .nodeset v(xint.xb.xrs.in_b)=1.2 v(xint.xb.xrs.in_d)=0 v(xint.xb.xrs.dx)=1.2 v(xint.xb.xrs.gx)=0 v(xint.xb.xrs.leg_x)=1.2 v(xint.xb.xrs.dy)=0 v(xint.xb.xrs.gy)=1.2 v(xint.xb.xrs.leg_y)=0
 .nodeset v(xint.xb.xrs_in_b)=1.2 v(xint.xb.xrs_in_d)=0 v(xint.xb.xrs_dx)=1.2 v(xint.xb.xrs_gx)=0 v(xint.xb.xrs_leg_x)=1.2 v(xint.xb.xrs_dy)=0 v(xint.xb.xrs_gy)=1.2 v(xint.xb.xrs_leg_y)=0
+* latches of the drivers as arst_n forces them: A steering, B not, both in reset
+.nodeset v(xint.xa.xen.next_raw_b)=1.2 v(xint.xa.xen.next)=1.2 v(xint.xa.xen.next_b)=0 v(xint.xa.xen.master)=1.2 v(xint.xa.xen.master_b)=0
+.nodeset v(xint.xa.xen_next_raw_b)=1.2 v(xint.xa.xen_next)=1.2 v(xint.xa.xen_next_b)=0 v(xint.xa.xen_master)=1.2 v(xint.xa.xen_master_b)=0
+.nodeset v(xint.xb.xen.next_raw_b)=1.2 v(xint.xb.xen.next)=0 v(xint.xb.xen.next_b)=1.2 v(xint.xb.xen.master)=0 v(xint.xb.xen.master_b)=1.2
+.nodeset v(xint.xb.xen_next_raw_b)=1.2 v(xint.xb.xen_next)=0 v(xint.xb.xen_next_b)=1.2 v(xint.xb.xen_master)=0 v(xint.xb.xen_master_b)=1.2
+.nodeset v(xint.xa.xrs.next_raw_b)=1.2 v(xint.xa.xrs.next)=0 v(xint.xa.xrs.next_b)=1.2 v(xint.xa.xrs.master)=0 v(xint.xa.xrs.master_b)=1.2
+.nodeset v(xint.xa.xrs_next_raw_b)=1.2 v(xint.xa.xrs_next)=0 v(xint.xa.xrs_next_b)=1.2 v(xint.xa.xrs_master)=0 v(xint.xa.xrs_master_b)=1.2
+.nodeset v(xint.xb.xrs.next_raw_b)=1.2 v(xint.xb.xrs.next)=0 v(xint.xb.xrs.next_b)=1.2 v(xint.xb.xrs.master)=0 v(xint.xb.xrs.master_b)=1.2
+.nodeset v(xint.xb.xrs_next_raw_b)=1.2 v(xint.xb.xrs_next)=0 v(xint.xb.xrs_next_b)=1.2 v(xint.xb.xrs_master)=0 v(xint.xb.xrs_master_b)=1.2
 
 * The thermal nodes of every npn13G2 start at no temperature rise. Without them the operating
 * point at the slow corner still goes to NaN, even from the quiet input.

@@ -487,15 +487,18 @@ Master latch slow for the latest control at slow
    driver nodes, schematic), because the master drives the gates of both slave stacks. The master
    is now 3 um PMOS and 1.5 um NMOS with a wider next_b inverter. Hand reruns of the slice_timing
    run folders with other logic delays then gave the same crossing within 1 ps up to 1.4 ns at slow
-   and at cold, 16 ps later at 1.5 ns and a missed capture at 1.6 ns (slow). At fast a control
+   and at cold, 13 ps later at 1.5 ns and a missed capture at 1.6 ns (slow). At fast a control
    that changed 50 ps before the edge was still taken only by the next edge, so hold is safe from
    0.15 ns on.
 
 Operating points lost with the retimed drivers
-   With the start files written for the old drivers, the slice_timing operating point at slow and
-   the opamp_loop operating point at tt were reached only by ngspice's transient fallback
-   (signoff sim, schematic), because none of the new latch nodes had a start. The three tt start
-   files of the slice benches are written again from the schematic slice by the commands of
-   make start. The drawn slice still holds the old drivers, so its LVS fails and the extracted
-   netlist can't be rebuilt until layout/int_slice.py follows; the extracted names in those start
-   files come from the old drawn slice.
+   With the start files written for the old drivers, none of the new latch nodes had a start. The
+   slice_timing run at slow with one of the trial sizings found no operating point (the transient
+   fallback stopped with a time step too small), and opamp_loop at tt and the first pass of every
+   start file below were reached only by ngspice's transient fallback (signoff sim, schematic).
+   start_timing_tt.sp, start_loop_tt.sp and start_cmfb_tt.sp are now written again from the
+   schematic slice by the commands of make start, in two passes, and the second pass of each
+   converged directly. The linearity bench, whose whole-circuit start file holds the old drivers,
+   sets its own starts for the new latch nodes. The drawn slice still holds the old drivers, so its
+   LVS fails and the extracted netlist can't be rebuilt until layout/int_slice.py follows, and the
+   extracted names in those start files come from the old drawn slice.
