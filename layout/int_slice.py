@@ -146,6 +146,12 @@ class Row:
         source_strips = [x0 + s for s in strips[0::2]]
         drain_strips = [x0 + s for s in strips[1::2]]
         low, high = y0 + 0.2, top_y - 0.2
+        if finger < 1.0:
+            # A narrow finger has no room for both straps, so its source leaves sideways on metal1.
+            assert ng == 1, "a narrow device is drawn with one finger"
+            low = y0 + finger / 2
+            source_strips = [source_strips[0] - 0.45]
+            box(self.cell, "m1", source_strips[0] - 0.15, low - 0.15, x0 + strips[0], low + 0.15)
         for x in source_strips:
             via(self.cell, 1, x, low)
         for x in drain_strips:
@@ -267,11 +273,12 @@ RETIMING = [
     ("n", 0.3, 1, "nhy2", "in_b", "nhy1"), ("n", 0.3, 1, "nhy1", "set_n", "vss"),
 ]
 TAP_EVERY = 6
+SLAVE_START = 30
 
 
 def switch_driver(rows, prefix, control, set_n, clear_n, on, on_b):
     """the gate driver of cells/int_slice.sp: its latch nodes are the switch gates on and on_b"""
-    lv_n, lv_p, hv_n, hv_p, flop_n, flop_p = rows
+    lv_n, lv_p, hv_n, hv_p, slave_n, slave_p, master_n, master_p = rows
     pins = {"in": control, "set_n": set_n, "clear_n": clear_n}
     own = set()
 
@@ -283,12 +290,17 @@ def switch_driver(rows, prefix, control, set_n, clear_n, on, on_b):
         own.add(f"{prefix}_{name}")
         return f"{prefix}_{name}"
 
-    placed = {"p": 0, "n": 0}
-    for kind, w, ng, drain, gate, source in RETIMING:
-        row, model, bulk = (flop_p, "pmos", "vddd") if kind == "p" else (flop_n, "nmos", "vss")
-        tapped = bulk if placed[kind] % TAP_EVERY == 0 else None
-        row.mos(model, w, 0.13, ng, net(drain), net(gate), net(source), tapped)
-        placed[kind] += 1
+    # the forced next state and the master in the upper pair of rows, the slave below them
+    placed = {}
+    for index, (kind, w, ng, drain, gate, source) in enumerate(RETIMING):
+        upper = index < SLAVE_START
+        if kind == "p":
+            row, model, bulk = (master_p if upper else slave_p), "pmos", "vddd"
+        else:
+            row, model, bulk = (master_n if upper else slave_n), "nmos", "vss"
+        count = placed.get(row.cell.name, 0)
+        row.mos(model, w, 0.13, ng, net(drain), net(gate), net(source), bulk if count % TAP_EVERY == 0 else None)
+        placed[row.cell.name] = count + 1
 
     lv_n.resistor("rppd", 0.5, 1, 3, net("in_b"), net("dx"))
     lv_n.resistor("rppd", 0.5, 1, 3, net("in_d"), net("dy"))
@@ -323,10 +335,13 @@ driver_hv_n = Row("driver_hv_n")
 driver_hv_p = Row("driver_hv_p")
 driver_lv_n = Row("driver_lv_n")
 driver_lv_p = Row("driver_lv_p")
-flop_n = Row("flop_n")
-flop_p = Row("flop_p")
+slave_n = Row("slave_n")
+slave_p = Row("slave_p")
+master_n = Row("master_n")
+master_p = Row("master_p")
 rows = [caps, integrating_low, integrating_high, resistors, tails, pair_low, pair_high, cascodes, loads,
-        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p, flop_n, flop_p]
+        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p, slave_n, slave_p,
+        master_n, master_p]
 
 # integrating capacitors, four units a side in a common-centroid two-by-four array
 for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip", "fb_n")]:
@@ -395,9 +410,9 @@ switches_p.mos("pmosHV", 32, 0.45, 8, "fb_p", "rss", "in", "vdda")
 switches_p.mos("pmosHV", 32, 0.45, 8, "sum_n", "ensb", "in", "vdda")
 
 # gate drivers, each with its own lanes, their clock inverter and cascode bias
-driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p, flop_n, flop_p)
-flop_p.mos("pmos", 12, 0.13, 3, "clk_b", "clk", "vddd", "vddd")
-flop_n.mos("nmos", 8, 0.13, 2, "clk_b", "clk", "vss", "vss")
+driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p, slave_n, slave_p, master_n, master_p)
+slave_p.mos("pmos", 12, 0.13, 3, "clk_b", "clk", "vddd", "vddd")
+slave_n.mos("nmos", 8, 0.13, 2, "clk_b", "clk", "vss", "vss")
 steering_nets = switch_driver(driver_rows, "en", "ena", "ena_set_n", "ena_clear_n", "ens", "ensb")
 lanes([switches_n, switches_p, *driver_rows], steering_nets + ["ens", "ensb", "clk_b"])
 reset_nets = switch_driver(driver_rows, "rs", "rst_n", "rst_set_n", "rst_clear_n", "rss", "rssb")
