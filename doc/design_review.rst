@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the plan,
 each working concrete cases through it by hand. Nothing was simulated for the review itself. The
 table keeps each finding with the run or test that now covers it. A second reading of the plan added
-cases R1 to R5 below, and a reading of the first whole-circuit schematic added R6 to R13.
+cases R1 to R5 below, a reading of the first whole-circuit schematic added R6 to R13, and a reading of
+the drawn slice and of the plan's revision added R14 to R20.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +176,62 @@ cases R1 to R5 below, and a reading of the first whole-circuit schematic added R
      - Each mux switch is a transmission gate of equal hv NMOS and PMOS devices. The linearity
        bench also prints the nonlinearity at the DAC top plates.
      - integrator_linearity (mux_drop_max_mv, top_plate_inl_pct) at every corner
+   * - R14
+     - The window edge, smp and the DAC bits followed the routed logic's clock-to-output delay, which
+       the kit's slow library puts at 0.34 ns for the flip-flop alone, before a clock tree and an
+       output buffer, against the 0.3 ns that the benches assumed.
+     - serious
+     - The timing cell retimes mux_a, mux_b, smp and en on the raw bit clock, and the SAR register's
+       bit cells sit beside the DAC on the same clock; the logic presents their states a cycle early.
+       The window controls still come from the logic at 0.3 ns: their retiming in the slices' own
+       driver input stage is designed on the schematic but not yet drawn, and stands in the pending
+       list.
+     - sar_timing (the project's row dac_settling); logic_bench with behavioural copies of the
+       transistor stages; the pending row window_retiming
+   * - R15
+     - With 0.75 ns from the rising edge to the bits at the DAC, its plates were still settling when
+       the comparator evaluated at slow. The follower's level shifter also opened the sampling switch
+       1.3 ns after smp fell, after the MSB evaluation had started.
+     - serious
+     - Bit cells beside the DAC, a faster level shifter (8 um pull-downs, 1 um pull-ups) and the MSB
+       and next bit inverters of the DAC twice as wide: 0.31 ns of margin at slow and 0.26 ns at cold
+       (sar_timing, schematic).
+     - sar_timing at every corner (the project's row dac_settling, at least 0.15 ns)
+   * - R16
+     - A retiming flip-flop added in front of the gate drivers would widen the window edge's spread
+       over the corners past its 0.2 ns band.
+     - serious
+     - The retiming is designed as the drivers' own input stage (master latch and clocked-inverter
+       slave, 0.113 ns spread on the schematic). On the first drawn version the master and its
+       forcing gates carried 60 to 130 fF of lane wiring, and the slice missed the capture edge, so
+       it is not landed.
+     - pending row window_retiming
+   * - R17
+     - Retimed controls without an asynchronous reset would power up in a random state with the clock
+       stopped.
+     - serious
+     - Every flip-flop of the timing cell and the SAR register has an asynchronous clear or set from
+       rst_n to its reset state, and the logic has a two-flop reset synchronizer.
+     - powerup (the project's row powerup_reset_state); logic_reset; logic_bench
+   * - R18
+     - window_edge measured the slice through 1 kohm in each control, which hid a 42 ps shortfall at
+       fast in the whole circuit.
+     - moderate
+     - Waits for the retimed drivers, with which slice_timing drives the slices as the whole circuit
+       does.
+     - pending row window_retiming
+   * - R19
+     - The slice's own configuration judged its row on the schematic, because the bench listed the
+       reference buffer and the input network, which are never drawn.
+     - serious
+     - slice_loop lists the slice alone. Its bias copies the reference buffer's output mirror at the
+       buffer's current at each corner, and vocm, vcas and the input network are the bench's own.
+     - signoff run of the slice configuration (row slice_phase_margin)
+   * - R20
+     - The integrator outputs sat 48 mV above vocm at tt and 68 mV at cold, which stepped the shared
+       summing nodes at every hand-over.
+     - moderate
+     - The common-mode amplifier's sink mirror uses fingers of one width with a 1.5 times PMOS mirror,
+       and its pair is 40 um wide: within 4 mV on the schematic and 2.2 mV at slow on the extracted
+       slice.
+     - slice_timing (cm_error_a_mv, cm_error_b_mv) at every corner

@@ -508,44 +508,14 @@ Output common mode above vocm
    extraction splits into 13 segments. slice_timing's operating point, with the configuration's own
    shunt, gives -0.3 mV at tt and 2.2 mV at slow on the extracted slice.
 
-Window edge spread of the first retimed drivers
-   The slice's gate drivers now capture their controls on the rising clk edge in their own input
-   stage (a master latch open while clk is low and a slave of two clocked inverters in place of the
-   first inverters). The first cut kept the old legs and latch with 3.2 kohm of rppd on each side
-   and crossed at 0.391 ns at tt, 0.472 ns at slow, 0.457 ns at cold and 0.333 ns at fast
-   (slice_timing, signoff sim, schematic), a spread of 0.139 ns. With the resistors cut to about
-   0.5 kohm the same driver gave 0.107 ns over 0.234 ns at tt, so the RC had widened the spread by
-   about a fifth of its own delay: its slow edge lets the threshold inverter's delay follow the
-   corner. Most of the spread was in the rising gate, which waits for the other side's release,
-   and the release starts on clk_b. The resistors are now 1.66 kohm, the legs' NMOS 24 um and the
-   clock inverter twice as wide. The crossing is 0.294 ns at tt, 0.359 ns at slow, 0.343 ns at
-   cold and 0.246 ns at fast, a spread of 0.113 ns (slice_timing, signoff sim, schematic). Slave
-   PMOS of 24 um, wider leg PMOS and wider latch PMOS were each tried on the way and each made the
-   slow corner later, the first through its load on clk_b.
-
-   Without the routed logic's 0.3 ns and the 1 kohm control drive in the path, the window edge
-   sits about 0.3 ns earlier than the 0.71 ns around which the window_edge row was set. Bringing
-   it back with the RC alone would take about 0.4 ns more of it and, at a fifth of that, widen the
-   spread past 0.15 ns, so the row's band and the pattern's t_w have to follow the new tt value.
-
-Master latch slow for the latest control at slow
-   With 1 um master devices, a control that changed 1.0 ns after the previous edge at slow reached
-   the master node (mid-supply) 0.35 ns before the capturing edge (slice_timing with probes on the
-   driver nodes, schematic), because the master drives the gates of both slave stacks. The master
-   is now 3 um PMOS and 1.5 um NMOS with a wider next_b inverter. Hand reruns of the slice_timing
-   run folders with other logic delays then gave the same crossing within 1 ps up to 1.4 ns at slow
-   and at cold, 13 ps later at 1.5 ns and a missed capture at 1.6 ns (slow). At fast a control
-   that changed 50 ps before the edge was still taken only by the next edge, so hold is safe from
-   0.15 ns on.
-
-Operating points lost with the retimed drivers
-   With the start files written for the old drivers, none of the new latch nodes had a start. The
-   slice_timing run at slow with one of the trial sizings found no operating point (the transient
-   fallback stopped with a time step too small), and opamp_loop at tt and the first pass of every
-   start file below were reached only by ngspice's transient fallback (signoff sim, schematic).
-   start_timing_tt.sp, start_loop_tt.sp and start_cmfb_tt.sp are now written again from the
-   schematic slice by the commands of make start, in two passes, and the second pass of each
-   converged directly. The linearity bench, whose whole-circuit start file holds the old drivers,
-   sets its own starts for the new latch nodes. The drawn slice still holds the old drivers, so its
-   LVS fails and the extracted netlist can't be rebuilt until layout/int_slice.py follows, and the
-   extracted names in those start files come from the old drawn slice.
+Whole-circuit operating point at cold after the SAR cells joined
+   With the timing cell and the SAR register in the whole circuit, the operating point at cold
+   failed from every start file that was tried: the old cold start with the new cells' nodes added,
+   and a start written from the new circuit's own operating point at tt. Newton, gmin stepping,
+   source stepping and the transient fallback all failed, the last with "timestep too small" on a
+   reference follower (hand runs of the signoff run folder). The unchanged circuit of the last
+   release also failed at cold from the tt start, so the start values, not one block, were at
+   fault. A DC sweep of temperature from 27 to -20 C at the cold corner's models and supplies,
+   started from the tt operating point, stays converged at every 1 C step, and its last point
+   served as the first start file; from it make start found a true operating point at cold in both
+   passes.

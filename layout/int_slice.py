@@ -146,12 +146,6 @@ class Row:
         source_strips = [x0 + s for s in strips[0::2]]
         drain_strips = [x0 + s for s in strips[1::2]]
         low, high = y0 + 0.2, top_y - 0.2
-        if finger < 1.0:
-            # A narrow finger has no room for both straps, so its source leaves sideways on metal1.
-            assert ng == 1, "a narrow device is drawn with one finger"
-            low = y0 + finger / 2
-            source_strips = [source_strips[0] - 0.45]
-            box(self.cell, "m1", source_strips[0] - 0.15, low - 0.15, x0 + strips[0], low + 0.15)
         for x in source_strips:
             via(self.cell, 1, x, low)
         for x in drain_strips:
@@ -240,83 +234,28 @@ def lanes(rows, nets):
         row.x = x0 + width + DEVICE_GAP
 
 
-# Retiming stage of each gate driver, as in cells/int_slice.sp: the forced next state, the master
-# (open while clk is low), the slave of clocked inverters whose outputs are in_b and in_d, and the
-# set and clear gates in both latches' hold paths. (kind, w, ng, drain, gate, source); nets that are
-# not named below are the driver's own.
-SHARED_NETS = {"clk", "clk_b", "vddd", "vss", "set_n", "clear_n", "in"}
-RETIMING = [
-    ("p", 0.5, 1, "next_raw_b", "clear_n", "vddd"), ("p", 0.5, 1, "next_raw_b", "in", "vddd"),
-    ("n", 0.5, 1, "next_raw_b", "in", "na"), ("n", 0.5, 1, "na", "clear_n", "vss"),
-    ("p", 1, 1, "next", "set_n", "vddd"), ("p", 1, 1, "next", "next_raw_b", "vddd"),
-    ("n", 1, 1, "next", "next_raw_b", "nr"), ("n", 1, 1, "nr", "set_n", "vss"),
-    ("p", 1.5, 1, "next_b", "next", "vddd"), ("n", 0.8, 1, "next_b", "next", "vss"),
-    ("p", 3, 1, "pm1", "next_b", "vddd"), ("p", 3, 1, "master", "clk", "pm1"),
-    ("n", 1.5, 1, "master", "clk_b", "nm1"), ("n", 1.5, 1, "nm1", "next_b", "vss"),
-    ("p", 3, 1, "pb1", "next", "vddd"), ("p", 3, 1, "master_b", "clk", "pb1"),
-    ("n", 1.5, 1, "master_b", "clk_b", "nb1"), ("n", 1.5, 1, "nb1", "next", "vss"),
-    ("p", 0.3, 1, "phm", "master_b", "vddd"), ("p", 0.3, 1, "phm", "set_n", "vddd"),
-    ("p", 0.3, 1, "master", "clk_b", "phm"), ("n", 0.3, 1, "master", "clk", "nhm2"),
-    ("n", 0.3, 1, "nhm2", "master_b", "nhm1"), ("n", 0.3, 1, "nhm1", "set_n", "vss"),
-    ("p", 0.3, 1, "phb", "master", "vddd"), ("p", 0.3, 1, "phb", "clear_n", "vddd"),
-    ("p", 0.3, 1, "master_b", "clk_b", "phb"), ("n", 0.3, 1, "master_b", "clk", "nhb2"),
-    ("n", 0.3, 1, "nhb2", "master", "nhb1"), ("n", 0.3, 1, "nhb1", "clear_n", "vss"),
-    ("p", 16, 4, "px1", "master", "vddd"), ("p", 16, 4, "in_b", "clk_b", "px1"),
-    ("n", 8, 2, "in_b", "clk", "nx1"), ("n", 8, 2, "nx1", "master", "vss"),
-    ("p", 16, 4, "py1", "master_b", "vddd"), ("p", 16, 4, "in_d", "clk_b", "py1"),
-    ("n", 8, 2, "in_d", "clk", "ny1"), ("n", 8, 2, "ny1", "master_b", "vss"),
-    ("p", 0.3, 1, "phx", "in_d", "vddd"), ("p", 0.3, 1, "phx", "clear_n", "vddd"),
-    ("p", 0.3, 1, "in_b", "clk", "phx"), ("n", 0.3, 1, "in_b", "clk_b", "nhx2"),
-    ("n", 0.3, 1, "nhx2", "in_d", "nhx1"), ("n", 0.3, 1, "nhx1", "clear_n", "vss"),
-    ("p", 0.3, 1, "phy", "in_b", "vddd"), ("p", 0.3, 1, "phy", "set_n", "vddd"),
-    ("p", 0.3, 1, "in_d", "clk", "phy"), ("n", 0.3, 1, "in_d", "clk_b", "nhy2"),
-    ("n", 0.3, 1, "nhy2", "in_b", "nhy1"), ("n", 0.3, 1, "nhy1", "set_n", "vss"),
-]
-TAP_EVERY = 6
-SLAVE_START = 30
-
-
-def switch_driver(rows, prefix, control, set_n, clear_n, on, on_b):
+def switch_driver(rows, prefix, control, on, on_b):
     """the gate driver of cells/int_slice.sp: its latch nodes are the switch gates on and on_b"""
-    lv_n, lv_p, hv_n, hv_p, slave_n, slave_p, master_n, master_p = rows
-    pins = {"in": control, "set_n": set_n, "clear_n": clear_n}
-    own = set()
-
-    def net(name):
-        if name in pins:
-            return pins[name]
-        if name in SHARED_NETS:
-            return name
-        own.add(f"{prefix}_{name}")
-        return f"{prefix}_{name}"
-
-    # the forced next state and the master in the upper pair of rows, the slave below them
-    placed = {}
-    for index, (kind, w, ng, drain, gate, source) in enumerate(RETIMING):
-        upper = index < SLAVE_START
-        if kind == "p":
-            row, model, bulk = (master_p if upper else slave_p), "pmos", "vddd"
-        else:
-            row, model, bulk = (master_n if upper else slave_n), "nmos", "vss"
-        count = placed.get(row.cell.name, 0)
-        row.mos(model, w, 0.13, ng, net(drain), net(gate), net(source), bulk if count % TAP_EVERY == 0 else None)
-        placed[row.cell.name] = count + 1
-
-    lv_n.resistor("rppd", 0.5, 1, 3, net("in_b"), net("dx"))
-    lv_n.resistor("rppd", 0.5, 1, 3, net("in_d"), net("dy"))
-    lv_p.mos("pmos", 16, 0.2, 3, net("gx"), net("dx"), "vddd", "vddd")
-    lv_n.mos("nmos", 8, 0.2, 1, net("gx"), net("dx"), "vss", "vss")
-    lv_p.mos("pmos", 16, 0.2, 3, net("gy"), net("dy"), "vddd", "vddd")
-    lv_n.mos("nmos", 8, 0.2, 1, net("gy"), net("dy"), "vss", "vss")
-    lv_p.mos("pmos", 24, 0.13, 6, net("leg_x"), net("gx"), "vddd", "vddd")
-    lv_n.mos("nmos", 24, 0.13, 6, net("leg_x"), net("gx"), "vss", "vss")
-    lv_p.mos("pmos", 24, 0.13, 6, net("leg_y"), net("gy"), "vddd", "vddd")
-    lv_n.mos("nmos", 24, 0.13, 6, net("leg_y"), net("gy"), "vss", "vss")
-    hv_n.mos("nmosHV", 30, 0.45, 6, on_b, "vbias", net("leg_x"), "vss")
-    hv_n.mos("nmosHV", 30, 0.45, 6, on, "vbias", net("leg_y"), "vss")
+    lv_n, lv_p, hv_n, hv_p = rows
+    names = {name: f"{prefix}_{name}" for name in DRIVER_NODES}
+    lv_p.mos("pmos", 8, 0.13, 2, names["in_b"], control, "vddd", "vddd")
+    lv_n.mos("nmos", 4, 0.13, 1, names["in_b"], control, "vss", "vss")
+    lv_p.mos("pmos", 12, 0.13, 2, names["in_d"], names["in_b"], "vddd", "vddd")
+    lv_n.mos("nmos", 6, 0.13, 1, names["in_d"], names["in_b"], "vss", "vss")
+    lv_n.resistor("rppd", 0.5, 1, 2.2, names["in_b"], names["dx"])
+    lv_n.resistor("rppd", 0.5, 1, 2.0, names["in_d"], names["dy"])
+    lv_p.mos("pmos", 16, 0.2, 3, names["gx"], names["dx"], "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.2, 1, names["gx"], names["dx"], "vss", "vss")
+    lv_p.mos("pmos", 16, 0.2, 3, names["gy"], names["dy"], "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.2, 1, names["gy"], names["dy"], "vss", "vss")
+    lv_p.mos("pmos", 12, 0.13, 3, names["leg_x"], names["gx"], "vddd", "vddd")
+    lv_n.mos("nmos", 16, 0.13, 4, names["leg_x"], names["gx"], "vss", "vss")
+    lv_p.mos("pmos", 12, 0.13, 3, names["leg_y"], names["gy"], "vddd", "vddd")
+    lv_n.mos("nmos", 16, 0.13, 4, names["leg_y"], names["gy"], "vss", "vss")
+    hv_n.mos("nmosHV", 30, 0.45, 6, on_b, "vbias", names["leg_x"], "vss")
+    hv_n.mos("nmosHV", 30, 0.45, 6, on, "vbias", names["leg_y"], "vss")
     hv_p.mos("pmosHV", 12, 0.45, 3, on_b, on, "vdda", "vdda")
     hv_p.mos("pmosHV", 12, 0.45, 3, on, on_b, "vdda", "vdda")
-    return sorted(own)
 
 
 # rows, bottom to top
@@ -335,13 +274,8 @@ driver_hv_n = Row("driver_hv_n")
 driver_hv_p = Row("driver_hv_p")
 driver_lv_n = Row("driver_lv_n")
 driver_lv_p = Row("driver_lv_p")
-slave_n = Row("slave_n")
-slave_p = Row("slave_p")
-master_n = Row("master_n")
-master_p = Row("master_p")
 rows = [caps, integrating_low, integrating_high, resistors, tails, pair_low, pair_high, cascodes, loads,
-        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p, slave_n, slave_p,
-        master_n, master_p]
+        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p]
 
 # integrating capacitors, four units a side in a common-centroid two-by-four array
 for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip", "fb_n")]:
@@ -409,18 +343,15 @@ switches_p.mos("pmosHV", 32, 0.45, 8, "fb_n", "rss", "ip", "vdda")
 switches_p.mos("pmosHV", 32, 0.45, 8, "fb_p", "rss", "in", "vdda")
 switches_p.mos("pmosHV", 32, 0.45, 8, "sum_n", "ensb", "in", "vdda")
 
-# gate drivers, each with its own lanes, their clock inverter and cascode bias
-driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p, slave_n, slave_p, master_n, master_p)
-slave_p.mos("pmos", 12, 0.13, 3, "clk_b", "clk", "vddd", "vddd")
-slave_n.mos("nmos", 8, 0.13, 2, "clk_b", "clk", "vss", "vss")
-steering_nets = switch_driver(driver_rows, "en", "ena", "ena_set_n", "ena_clear_n", "ens", "ensb")
-lanes([switches_n, switches_p, *driver_rows], steering_nets + ["ens", "ensb", "clk_b"])
-reset_nets = switch_driver(driver_rows, "rs", "rst_n", "rst_set_n", "rst_clear_n", "rss", "rssb")
-lanes([switches_n, switches_p, *driver_rows], reset_nets + ["rss", "rssb"])
+# gate drivers and their cascode bias
+driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p)
+switch_driver(driver_rows, "en", "ena", "ens", "ensb")
+lanes([switches_n, switches_p, *driver_rows], DRIVER_NETS)
+switch_driver(driver_rows, "rs", "rst_n", "rss", "rssb")
 driver_hv_n.mos("nmosHV", 2, 0.45, 2, "vbias", "vbias", "vddd", "vss")
 
-PORTS = ["sum_p", "sum_n", "out_p", "out_n", "fb_p", "fb_n", "cmc_out", "cmc_in", "ena", "rst_n", "clk",
-         "ena_set_n", "ena_clear_n", "rst_set_n", "rst_clear_n", "vocm", "vcas", "ibias", "vdda", "vddd", "vss"]
+PORTS = ["sum_p", "sum_n", "out_p", "out_n", "fb_p", "fb_n", "cmc_out", "cmc_in", "ena", "rst_n",
+         "vocm", "vcas", "ibias", "vdda", "vddd", "vss"]
 
 for row in rows:
     row.finish()
@@ -476,9 +407,11 @@ for index, channel in enumerate(channels):
 for net, x in spine_x.items():
     ys = [track_y[index][net] for index in range(len(channels)) if net in track_y[index]]
     if net in PORTS:
-        ys.append(height)
-        top.shapes(layout.layer(*PIN_LAYERS["m4"])).insert(pya.DBox(x - 0.15, height - 0.6, x + 0.15, height))
-        top.shapes(layout.layer(*TEXT_LAYERS["m4"])).insert(pya.DText(net, x, height - 0.3))
+        # the op-amp's ports leave at the bottom edge, beside the op-amp, the others at the top
+        edge = 0.6 if net in SIGNAL_NETS else height
+        ys.append(edge - 0.6 if net in SIGNAL_NETS else edge)
+        top.shapes(layout.layer(*PIN_LAYERS["m4"])).insert(pya.DBox(x - 0.15, edge - 0.6, x + 0.15, edge))
+        top.shapes(layout.layer(*TEXT_LAYERS["m4"])).insert(pya.DText(net, x, edge - 0.3))
     box(top, "m4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
