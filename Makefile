@@ -76,7 +76,9 @@ FREE_NODES := $(foreach top,xref xint.xref xrst.xref,$(foreach node,$(REGULATOR_
 # whose Newton basin is the narrowest: from its nodes every other corner reaches a true operating
 # point, a few loop benches through gmin stepping. After a
 # cell change the first pass may need ngspice's transient fallback; the second starts from the first
-# and must reach a true operating point. Then the op-amp loop, common-mode and timing pairs at tt,
+# and must reach a true operating point. Then the op-amp loop pair at cold (from a tt start the
+# extracted slice at cold reached it only by the transient fallback), the common-mode and timing
+# pairs at tt,
 # and the SAR timing bench at slow, where its operating point failed from hand-set nodes. The
 # comparator's SR latch is left out there, because Newton finds it at its metastable point.
 # The slices' nodes are written under their schematic and their extracted names, and the drawn
@@ -95,8 +97,8 @@ start: all
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cold.sp
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(BLOCK_NODES) --strip xdig. --drawn xa --drawn xb $(EXTRACTED) --out benches/start_blocks_cold.sp
 	$(PYTHON) -m joist_tally.nodesets $(START_RUN)/operating_point.txt --log $(START_RUN)/run.log --corner cold $(REFBUF_NODES) --strip xdig. --out benches/start_refbuf_cold.sp
-	$(SIGNOFF) sim benches/operating_point.toml opamp_loop --corner tt --out build/start_loop
-	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_loop_tt.sp
+	$(SIGNOFF) sim benches/operating_point.toml opamp_loop --corner cold --out build/start_loop
+	$(PYTHON) -m joist_tally.nodesets build/start_loop/spec/opamp_loop/cold/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_loop_cold.sp
 	$(SIGNOFF) sim benches/operating_point.toml opamp_cmfb --corner tt --out build/start_cmfb
 	$(PYTHON) -m joist_tally.nodesets build/start_cmfb/spec/opamp_cmfb/tt/operating_point.txt --prefix "" $(FREE_NODES) --drawn xa --drawn xb $(EXTRACTED) --out benches/start_cmfb_tt.sp
 	$(SIGNOFF) sim benches/operating_point.toml slice_timing --corner tt --out build/start_timing

@@ -20,7 +20,7 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 * Start Newton near the operating point and give it more iterations. From the default start
 * the npn13G2 self-heating goes to NaN at every corner but tt, and gmin and source stepping fail.
 .option itl1=1000
-.include "$ROOT/benches/start_loop_tt.sp"
+.include "$ROOT/benches/start_loop_cold.sp"
 
 * A 100 Mohm shunt at every node. With the 1 Tohm of the configuration, and still with 1 Gohm on
 * the extracted slice, Newton ends with a NaN in an npn13G2 temperature limiter and only the

@@ -115,7 +115,8 @@ echo highest V_CE: $highest
 * VDDD and a low below a quarter.
 let reset_state_violations = 0
 foreach node mux_a mux_b smp en bit_n5 bit_n4 bit_n3 bit_n2 bit_n1 bit_n0 bit_p6
-  meas tran share_{$node} max v(xdig.{$node})/v(vddd) from=0.7u to=5u
+  let level_share_{$node} = v(xdig.{$node}) / v(vddd)
+  meas tran share_{$node} max level_share_{$node} from=0.7u to=5u
   let share = share_{$node}
   if share > 0.25
     echo powerup: $node left its reset state
@@ -123,7 +124,8 @@ foreach node mux_a mux_b smp en bit_n5 bit_n4 bit_n3 bit_n2 bit_n1 bit_n0 bit_p6
   end
 end
 foreach node bit_n6 bit_p5 bit_p4 bit_p3 bit_p2 bit_p1 bit_p0
-  meas tran share_{$node} min v(xdig.{$node})/v(vddd) from=0.7u to=5u
+  let level_share_{$node} = v(xdig.{$node}) / v(vddd)
+  meas tran share_{$node} min level_share_{$node} from=0.7u to=5u
   let share = share_{$node}
   if share < 0.75
     echo powerup: $node left its reset state

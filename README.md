@@ -18,12 +18,21 @@ node and reaches the next integrator.
  in_p/in_n  |  steer_a     opamp + C_int + reset      out_a    |      mux      emitter_follower      sar_dac       comparator
  --50R--+-->|--o/o--> sum ------------------------> ----------|---> o/o ---+                        (top plates)
         |   +-------------------------------------------------+           +--> npn EF ---o/o smp --> 2 x 128 C_u -->  preamp + latch --> comp
- input_network (2 x 50R termination, shared R_in pair)                     |    (hv cascode)                                     |
-        |   +-------------------- int_slice B ----------------+           |                           ^ DAC bits       clk, en  v
-        +-->|--o/o--> sum ------------------------> out_b ----|---> o/o ---+                           |              sar_control (SV)
-            +-------------------------------------------------+                                      +-- code[6:0], code_valid, code_src
+ input_network (2 x 50R termination, shared R_in pair)                     |    (hv cascode)                ^ bits          |
+        |   +-------------------- int_slice B ----------------+           |                   sar_register (7 bit cells) <--+
+        +-->|--o/o--> sum ------------------------> out_b ----|---> o/o ---+                           ^ pointer, load_mid
+            +-------------------------------------------------+   ^ mux_a/b     ^ smp     ^ en          |
+                 ^ ena, rst_n (logic)                          timing cell (mux, smp, en) <-- early states -- sar_control (SV)
+ clk ---> timing cell, sar_register, comparator                                                         +-- code[6:0], code_valid, code_src
  vbg --> refbuf --> vrefp, vrefn (DAC), vocm (integrator CM), vcas (cascode gates), ibias (all blocks)
 ```
+
+The sampling, mux, comparator-enable and DAC edges are made from the raw bit clock by two 1.2 V
+transistor cells: the timing cell retimes mux_a, mux_b, smp and en, and the SAR register's seven bit
+cells beside the DAC take comp on each rising edge. sar_control presents their states one bit cycle
+early and reads the finished code from the bit cells. The integrators' window controls (ena, rst_n)
+still come from the logic through its bridges; their retiming in the slices' own driver input stage
+is listed as pending.
 
 ## Results
 
@@ -81,13 +90,16 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
 `make layout-picture` renews `doc/int_slice_layout.png` from it. The script places the kit's PCells
 row by row. Every device terminal leaves its row on metal2 (downwards) or metal4 (upwards) and lands
 on its net's own metal3 track in the channel between two rows; nets that reach several channels, and
-every port, run on metal4 spines to the right of the rows, where the port labels sit; the op-amp's
+every port, run on metal4 spines to the right of the rows. The op-amp's ports are labelled at the
+bottom edge, beside the op-amp, and the other ports at the top edge; the op-amp's
 signal nets and the gate drivers' nets keep a free pitch on either side of their tracks, spines
 and lanes, and the gate drivers' nets run to a block of lanes between the two drivers. The input pair
 is drawn as two rows of 16 npn13G2 with the halves alternating, C_int as a two-by-four
 common-centroid array of 0.5 pF units, and the steering and reset switches mirrored about the middle
-of their rows. `signoff/int_slice.toml` judges the drawn slice alone (DRC, LVS, extraction and its
-op-amp loop); `signoff/joist_tally.toml` gives the slice its layout, so every row whose bench
+of their rows. The layout script runs with its own TMPDIR under `build/`, because the kit's PCell
+library writes and deletes a file of a fixed name in the temporary folder. `signoff/int_slice.toml`
+judges the drawn slice alone (DRC, LVS, extraction and its op-amp loop in `benches/slice_loop.sp`,
+whose bias, references and input network are the bench's own, `benches/slice_surroundings.sp`); `signoff/joist_tally.toml` gives the slice its layout, so every row whose bench
 holds a slice simulates the extracted slice. Both read `build/extracted/int_slice_merged.spice`,
 which `make all` writes from `signoff extract` (through `layout/extract.toml`) with each transistor's
 fingers merged into one multi-finger device; that halves the whole-circuit transients.
@@ -97,9 +109,12 @@ The whole-circuit files come from the operating point at the cold corner, where 
 narrowest, and from their nodes every other corner reaches a true operating point, a few of the
 loop benches through gmin stepping. The command runs that
 operating point twice: the first pass may need ngspice's transient fallback after a large change, and
-the second, started from the first, must converge on its own or the target fails. The op-amp loop,
-common-mode and slice timing files come from tt, and the SAR timing file from slow, where that
-bench found no operating point from hand-set nodes. Each node inside a slice is written twice, with its
+the second, started from the first, must converge on its own or the target fails. When a change
+leaves no start from which the cold point converges, a DC sweep of temperature from 27 to -20 C at
+the cold corner, started from the tt operating point, gives the first start file (doc/failures.rst).
+The op-amp loop file comes from cold, because from a tt start the extracted slice at cold needed
+the transient fallback; the common-mode and slice timing files come from tt, and the SAR timing
+file from slow, where that bench found no operating point from hand-set nodes. Each node inside a slice is written twice, with its
 schematic name (`xop.d1p`) and the name that the flat extracted netlist gives it (`xop_d1p`), and
 the thermal node of every npn13G2 of the extracted slice gets a start under the name that
 `signoff extract` gives the device, so the start files must be rewritten after a layout change.
@@ -109,7 +124,7 @@ side by side, and fails where an operating point needed the transient fallback. 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `integrator.sp` and `digitizer.sp` join the leaf cells |
+| `cells/` | one SPICE subcircuit a block; `flip_flop.sp` and `level_shifter.sp` are shared by the cells that include them; `integrator.sp` and `digitizer.sp` join the leaf cells |
 | `benches/` | ngspice decks of every row, the bench surroundings and the generated start files |
 | `layout/` | the KLayout script of the drawn slice and the one that pictures it |
 | `rtl/` | the conversion control in SystemVerilog and its d_cosim wrapper |
