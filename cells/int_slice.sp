@@ -19,26 +19,26 @@
 .subckt switch_driver in clk clk_b set_n clear_n on on_b vbias vdda vddd vss
 
 * forced next state: next_raw_b = nand(clear_n, in), next = nand(set_n, next_raw_b)
-xmpc next_raw_b clear_n vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmpa next_raw_b in vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmna next_raw_b in na vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmnc na clear_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmps next set_n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmpr next next_raw_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xmnr next next_raw_b nr vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmns nr set_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmpn next_b next vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xmnn next_b next vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmpc next_raw_b clear_n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmpa next_raw_b in vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmna next_raw_b in na vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmnc na clear_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmps next set_n vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
+xmpr next next_raw_b vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
+xmnr next next_raw_b nr vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmns nr set_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmpn next_b next vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+xmnn next_b next vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * master, open while clk is low
-xmpm1 pm1 next_b vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
-xmpm2 master clk pm1 vddd sg13_lv_pmos w=3u l=0.13u ng=1
-xmnm2 master clk_b nm1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmnm1 nm1 next_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmpb1 pb1 next vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
-xmpb2 master_b clk pb1 vddd sg13_lv_pmos w=3u l=0.13u ng=1
-xmnb2 master_b clk_b nb1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmnb1 nb1 next vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmpm1 pm1 next_b vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1
+xmpm2 master clk pm1 vddd sg13_lv_pmos w=6u l=0.13u ng=1
+xmnm2 master clk_b nm1 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmnm1 nm1 next_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmpb1 pb1 next vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1
+xmpb2 master_b clk pb1 vddd sg13_lv_pmos w=6u l=0.13u ng=1
+xmnb2 master_b clk_b nb1 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmnb1 nb1 next vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * master hold while clk is high: master = nand(master_b, set_n), master_b = nand(master, clear_n)
 xmphm1 phm master_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -246,15 +246,15 @@ def lanes(rows, nets):
 # not named below are the driver's own.
 SHARED_NETS = {"clk", "clk_b", "vddd", "vss", "set_n", "clear_n", "in"}
 RETIMING = [
-    ("p", 0.5, 1, "next_raw_b", "clear_n", "vddd"), ("p", 0.5, 1, "next_raw_b", "in", "vddd"),
-    ("n", 0.5, 1, "next_raw_b", "in", "na"), ("n", 0.5, 1, "na", "clear_n", "vss"),
-    ("p", 1, 1, "next", "set_n", "vddd"), ("p", 1, 1, "next", "next_raw_b", "vddd"),
-    ("n", 1, 1, "next", "next_raw_b", "nr"), ("n", 1, 1, "nr", "set_n", "vss"),
-    ("p", 1.5, 1, "next_b", "next", "vddd"), ("n", 0.8, 1, "next_b", "next", "vss"),
-    ("p", 3, 1, "pm1", "next_b", "vddd"), ("p", 3, 1, "master", "clk", "pm1"),
-    ("n", 1.5, 1, "master", "clk_b", "nm1"), ("n", 1.5, 1, "nm1", "next_b", "vss"),
-    ("p", 3, 1, "pb1", "next", "vddd"), ("p", 3, 1, "master_b", "clk", "pb1"),
-    ("n", 1.5, 1, "master_b", "clk_b", "nb1"), ("n", 1.5, 1, "nb1", "next", "vss"),
+    ("p", 2, 1, "next_raw_b", "clear_n", "vddd"), ("p", 2, 1, "next_raw_b", "in", "vddd"),
+    ("n", 2, 1, "next_raw_b", "in", "na"), ("n", 2, 1, "na", "clear_n", "vss"),
+    ("p", 3, 1, "next", "set_n", "vddd"), ("p", 3, 1, "next", "next_raw_b", "vddd"),
+    ("n", 3, 1, "next", "next_raw_b", "nr"), ("n", 3, 1, "nr", "set_n", "vss"),
+    ("p", 4, 1, "next_b", "next", "vddd"), ("n", 2, 1, "next_b", "next", "vss"),
+    ("p", 6, 1, "pm1", "next_b", "vddd"), ("p", 6, 1, "master", "clk", "pm1"),
+    ("n", 3, 1, "master", "clk_b", "nm1"), ("n", 3, 1, "nm1", "next_b", "vss"),
+    ("p", 6, 1, "pb1", "next", "vddd"), ("p", 6, 1, "master_b", "clk", "pb1"),
+    ("n", 3, 1, "master_b", "clk_b", "nb1"), ("n", 3, 1, "nb1", "next", "vss"),
     ("p", 0.3, 1, "phm", "master_b", "vddd"), ("p", 0.3, 1, "phm", "set_n", "vddd"),
     ("p", 0.3, 1, "master", "clk_b", "phm"), ("n", 0.3, 1, "master", "clk", "nhm2"),
     ("n", 0.3, 1, "nhm2", "master_b", "nhm1"), ("n", 0.3, 1, "nhm1", "set_n", "vss"),
@@ -280,14 +280,14 @@ def switch_driver(rows, prefix, control, set_n, clear_n, on, on_b):
     """the gate driver of cells/int_slice.sp: its latch nodes are the switch gates on and on_b"""
     lv_n, lv_p, hv_n, hv_p, slave_n, slave_p, master_n, master_p = rows
     pins = {"in": control, "set_n": set_n, "clear_n": clear_n}
-    own = set()
+    own = []
 
     def net(name):
         if name in pins:
             return pins[name]
         if name in SHARED_NETS:
             return name
-        own.add(f"{prefix}_{name}")
+        own.append(f"{prefix}_{name}")
         return f"{prefix}_{name}"
 
     # the forced next state and the master in the upper pair of rows, the slave below them
@@ -316,7 +316,7 @@ def switch_driver(rows, prefix, control, set_n, clear_n, on, on_b):
     hv_n.mos("nmosHV", 30, 0.45, 6, on, "vbias", net("leg_y"), "vss")
     hv_p.mos("pmosHV", 12, 0.45, 3, on_b, on, "vdda", "vdda")
     hv_p.mos("pmosHV", 12, 0.45, 3, on, on_b, "vdda", "vdda")
-    return sorted(own)
+    return list(dict.fromkeys(own))
 
 
 # rows, bottom to top
@@ -331,17 +331,20 @@ cascodes = Row("cascodes")
 loads = Row("loads")
 switches_n = Row("switches_n")
 switches_p = Row("switches_p")
-driver_hv_n = Row("driver_hv_n")
-driver_hv_p = Row("driver_hv_p")
-driver_lv_n = Row("driver_lv_n")
-driver_lv_p = Row("driver_lv_p")
-slave_n = Row("slave_n")
-slave_p = Row("slave_p")
-master_n = Row("master_n")
-master_p = Row("master_p")
+
+
+def driver_rows(prefix):
+    """the rows of one gate driver, bottom to top"""
+    return tuple(Row(f"{prefix}_{name}") for name in ("hv_n", "hv_p", "lv_n", "lv_p", "slave_n", "slave_p",
+                                                       "master_n", "master_p"))
+
+
+# The two drivers are stacked rather than side by side, so that the slice stays as narrow as the
+# op-amp's rows: every op-amp net that leaves its channel runs to a spine beyond the widest row.
+steering_rows = driver_rows("en")
+reset_rows = driver_rows("rs")
 rows = [caps, integrating_low, integrating_high, resistors, tails, pair_low, pair_high, cascodes, loads,
-        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p, slave_n, slave_p,
-        master_n, master_p]
+        switches_n, switches_p, *steering_rows, *reset_rows]
 
 # integrating capacitors, four units a side in a common-centroid two-by-four array
 for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip", "fb_n")]:
@@ -410,14 +413,19 @@ switches_p.mos("pmosHV", 32, 0.45, 8, "fb_p", "rss", "in", "vdda")
 switches_p.mos("pmosHV", 32, 0.45, 8, "sum_n", "ensb", "in", "vdda")
 
 # gate drivers, each with its own lanes, their clock inverter and cascode bias
-driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p, slave_n, slave_p, master_n, master_p)
-slave_p.mos("pmos", 12, 0.13, 3, "clk_b", "clk", "vddd", "vddd")
-slave_n.mos("nmos", 8, 0.13, 2, "clk_b", "clk", "vss", "vss")
-steering_nets = switch_driver(driver_rows, "en", "ena", "ena_set_n", "ena_clear_n", "ens", "ensb")
-lanes([switches_n, switches_p, *driver_rows], steering_nets + ["ens", "ensb", "clk_b"])
-reset_nets = switch_driver(driver_rows, "rs", "rst_n", "rst_set_n", "rst_clear_n", "rss", "rssb")
-lanes([switches_n, switches_p, *driver_rows], reset_nets + ["rss", "rssb"])
-driver_hv_n.mos("nmosHV", 2, 0.45, 2, "vbias", "vbias", "vddd", "vss")
+def in_driver_order(rows):
+    hv_n, hv_p, lv_n, lv_p, slave_n, slave_p, master_n, master_p = rows
+    return (lv_n, lv_p, hv_n, hv_p, slave_n, slave_p, master_n, master_p)
+
+
+steering_rows[5].mos("pmos", 12, 0.13, 3, "clk_b", "clk", "vddd", "vddd")
+steering_rows[4].mos("nmos", 8, 0.13, 2, "clk_b", "clk", "vss", "vss")
+steering_rows[0].mos("nmosHV", 2, 0.45, 2, "vbias", "vbias", "vddd", "vss")
+steering_nets = switch_driver(in_driver_order(steering_rows), "en", "ena", "ena_set_n", "ena_clear_n", "ens", "ensb")
+lanes([switches_n, switches_p, *steering_rows], steering_nets + ["ens", "ensb"])
+reset_nets = switch_driver(in_driver_order(reset_rows), "rs", "rst_n", "rst_set_n", "rst_clear_n", "rss", "rssb")
+lanes(reset_rows, reset_nets)
+lanes([switches_n, switches_p, *steering_rows, *reset_rows], ["rss", "rssb", "clk_b"])
 
 PORTS = ["sum_p", "sum_n", "out_p", "out_n", "fb_p", "fb_n", "cmc_out", "cmc_in", "ena", "rst_n", "clk",
          "ena_set_n", "ena_clear_n", "rst_set_n", "rst_clear_n", "vocm", "vcas", "ibias", "vdda", "vddd", "vss"]
@@ -476,9 +484,11 @@ for index, channel in enumerate(channels):
 for net, x in spine_x.items():
     ys = [track_y[index][net] for index in range(len(channels)) if net in track_y[index]]
     if net in PORTS:
-        ys.append(height)
-        top.shapes(layout.layer(*PIN_LAYERS["m4"])).insert(pya.DBox(x - 0.15, height - 0.6, x + 0.15, height))
-        top.shapes(layout.layer(*TEXT_LAYERS["m4"])).insert(pya.DText(net, x, height - 0.3))
+        # the op-amp's ports leave at the bottom edge, beside the op-amp, the others at the top
+        edge = 0.6 if net in SIGNAL_NETS else height
+        ys.append(edge - 0.6 if net in SIGNAL_NETS else edge)
+        top.shapes(layout.layer(*PIN_LAYERS["m4"])).insert(pya.DBox(x - 0.15, edge - 0.6, x + 0.15, edge))
+        top.shapes(layout.layer(*TEXT_LAYERS["m4"])).insert(pya.DText(net, x, edge - 0.3))
     box(top, "m4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
