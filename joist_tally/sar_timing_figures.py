@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+from . import held_samples
+
 # The specification's LSB: 1 Vpp of differential full scale over 7 bits, at the top plates
 LSB = 1.0 / 128
 BAND = LSB / 2
@@ -69,18 +71,10 @@ def crossings(times, values, level):
 
 def value_at(times, values, when):
     """Linear interpolation of a waveform at one time inside the run."""
-    if not times[0] <= when <= times[-1]:
-        raise FigureError(f"{when:.4e} s lies outside the run ({times[0]:.4e} to {times[-1]:.4e} s)")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    share = (when - times[low]) / span if span > 0 else 0.0
-    return values[low] + share * (values[high] - values[low])
+    try:
+        return held_samples.value_at(times, values, when)
+    except held_samples.HeldError as error:
+        raise FigureError(str(error)) from None
 
 
 def piece(times, values, start, end):
