@@ -12,7 +12,7 @@ rbandgap bg vbg 1k
 xref vbg vrefp vrefn vocm vcas ibias_a ibias_b ibias_ef ibias_cmp cmc_ref cmc_ref vrefp vrefn vdda vddd 0 refbuf
 xmload_cmp ibias_cmp ibias_cmp 0 0 sg13_hv_nmos w=4u l=1u ng=2   $ the comparator's bias diode
 
-* timing: A integrates from start for one window, in every other window
+* timing: A integrates from the clock edge at start for one window, in every other window
 .param period=2.003n
 .param window={8 * period}
 .param cycle={2 * window}
@@ -60,25 +60,29 @@ vsource_n src_n 0 pwl(0 {common_mode} {period} {common_mode} {period + edge} {co
 rsource_p src_p in_p 50
 rsource_n src_n in_n 50
 
-* control, 50 ps edges through gate-drive resistance
+* Clock edges cross vddd/2 at start + n period from the first at one period. The logic presents
+* each slice control one cycle ahead, a logic delay after the edge before the one that takes it,
+* and drives it with no series resistance; the mux and sampling controls go through gate-drive
+* resistance to their own level shifters. arst_n holds both slices in reset, A steering, through
+* the operating point and lets go before the first edge.
 * B stays in reset and takes the input current outside A's windows, so the summing nodes never float.
-vena_a ena_a_src 0 pulse(0 {vddd} {start} 50p 50p {window - 50p} {cycle})
-vena_b ena_b_src 0 pulse({vddd} 0 {start} 50p 50p {window - 50p} {cycle})
-vrst_a rst_a_src 0 pulse(0 {vddd} {start - period} 50p 50p {12 * period - 50p} {cycle})
-vrst_b rst_b_src 0 0
+.param logic_delay={vddd < 1.17 ? 1.0n : (vddd > 1.23 ? 0.15n : 0.5n)}
+vclock clock_src 0 pulse(0 {vddd} {period - 25p} 50p 50p {period/2 - 50p} {period})
+rclock clock_src clk 50
+varst arst_n 0 pwl(0 0 {period/2} 0 {period/2 + 50p} {vddd})
+vena_a ena_a 0 pulse(0 {vddd} {start - period + logic_delay} 50p 50p {window - 50p} {cycle})
+vena_b ena_b 0 pulse({vddd} 0 {start - period + logic_delay} 50p 50p {window - 50p} {cycle})
+vrst_a rst_a_n 0 pulse(0 {vddd} {start - 2 * period + logic_delay} 50p 50p {12 * period - 50p} {cycle})
+vrst_b rst_b_n 0 0
 vmux_a mux_a_src 0 pulse(0 {vddd} {start + 2 * period} 50p 50p {window - 50p} {cycle})
 vmux_b mux_b_src 0 pulse({vddd} 0 {start + 2 * period} 50p 50p {window - 50p} {cycle})
 vsmp smp_src 0 pulse(0 {vddd} {start} 50p 50p {period - 50p} {window})
-rena_a ena_a_src ena_a 1k
-rena_b ena_b_src ena_b 1k
-rrst_a rst_a_src rst_a_n 1k
-rrst_b rst_b_src rst_b_n 1k
 rmux_a mux_a_src mux_a 1k
 rmux_b mux_b_src mux_b 1k
 rsmp smp_src smp 1k
 
 * integrators and their load: mux, follower, sampling switch and DAC top plates at mid code
-xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a_n rst_b_n vocm vcas ibias_a ibias_b vdda vddd 0 integrator
+xint in_p in_n out_a_p out_a_n out_b_p out_b_n ena_a ena_b rst_a_n rst_b_n clk arst_n vocm vcas ibias_a ibias_b vdda vddd 0 integrator
 xmux out_a_p out_a_n out_b_p out_b_n base_p base_n mux_a mux_b vocm vdda vddd 0 mux
 xef base_p base_n top_p top_n smp vcas ibias_ef vdda vddd 0 emitter_follower
 xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vddd 0 sar_dac
@@ -89,16 +93,25 @@ xdac top_p top_n 0 vddd vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 vrefp vrefn vd
 * Plain numbers (VDDA 2.5 V, VDDD 1.2 V are close enough for a start): ngspice refuses a .nodeset
 * with a braced value on a node that the netlist lacks, and the drivers' inner nodes are named
 * xen.in_b on the schematic and xen_in_b on the extracted slice, so both names are set
-.nodeset v(xint.xa.ens)=0 v(xint.xa.ensb)=2.5 v(xint.xa.rss)=0 v(xint.xa.rssb)=2.5
-.nodeset v(xint.xb.ens)=2.5 v(xint.xb.ensb)=0 v(xint.xb.rss)=0 v(xint.xb.rssb)=2.5
-.nodeset v(xint.xa.xen.in_b)=1.2 v(xint.xa.xen.in_d)=0 v(xint.xa.xen.dx)=1.2 v(xint.xa.xen.gx)=0 v(xint.xa.xen.leg_x)=1.2 v(xint.xa.xen.dy)=0 v(xint.xa.xen.gy)=1.2 v(xint.xa.xen.leg_y)=0
-.nodeset v(xint.xa.xen_in_b)=1.2 v(xint.xa.xen_in_d)=0 v(xint.xa.xen_dx)=1.2 v(xint.xa.xen_gx)=0 v(xint.xa.xen_leg_x)=1.2 v(xint.xa.xen_dy)=0 v(xint.xa.xen_gy)=1.2 v(xint.xa.xen_leg_y)=0
+.nodeset v(xint.xa.ens)=2.5 v(xint.xa.ensb)=0 v(xint.xa.rss)=0 v(xint.xa.rssb)=2.5
+.nodeset v(xint.xb.ens)=0 v(xint.xb.ensb)=2.5 v(xint.xb.rss)=0 v(xint.xb.rssb)=2.5
+.nodeset v(xint.xb.xen.in_b)=1.2 v(xint.xb.xen.in_d)=0 v(xint.xb.xen.dx)=1.2 v(xint.xb.xen.gx)=0 v(xint.xb.xen.leg_x)=1.2 v(xint.xb.xen.dy)=0 v(xint.xb.xen.gy)=1.2 v(xint.xb.xen.leg_y)=0
+.nodeset v(xint.xb.xen_in_b)=1.2 v(xint.xb.xen_in_d)=0 v(xint.xb.xen_dx)=1.2 v(xint.xb.xen_gx)=0 v(xint.xb.xen_leg_x)=1.2 v(xint.xb.xen_dy)=0 v(xint.xb.xen_gy)=1.2 v(xint.xb.xen_leg_y)=0
 .nodeset v(xint.xa.xrs.in_b)=1.2 v(xint.xa.xrs.in_d)=0 v(xint.xa.xrs.dx)=1.2 v(xint.xa.xrs.gx)=0 v(xint.xa.xrs.leg_x)=1.2 v(xint.xa.xrs.dy)=0 v(xint.xa.xrs.gy)=1.2 v(xint.xa.xrs.leg_y)=0
 .nodeset v(xint.xa.xrs_in_b)=1.2 v(xint.xa.xrs_in_d)=0 v(xint.xa.xrs_dx)=1.2 v(xint.xa.xrs_gx)=0 v(xint.xa.xrs_leg_x)=1.2 v(xint.xa.xrs_dy)=0 v(xint.xa.xrs_gy)=1.2 v(xint.xa.xrs_leg_y)=0
-.nodeset v(xint.xb.xen.in_b)=0 v(xint.xb.xen.in_d)=1.2 v(xint.xb.xen.dx)=0 v(xint.xb.xen.gx)=1.2 v(xint.xb.xen.leg_x)=0 v(xint.xb.xen.dy)=1.2 v(xint.xb.xen.gy)=0 v(xint.xb.xen.leg_y)=1.2
-.nodeset v(xint.xb.xen_in_b)=0 v(xint.xb.xen_in_d)=1.2 v(xint.xb.xen_dx)=0 v(xint.xb.xen_gx)=1.2 v(xint.xb.xen_leg_x)=0 v(xint.xb.xen_dy)=1.2 v(xint.xb.xen_gy)=0 v(xint.xb.xen_leg_y)=1.2
+.nodeset v(xint.xa.xen.in_b)=0 v(xint.xa.xen.in_d)=1.2 v(xint.xa.xen.dx)=0 v(xint.xa.xen.gx)=1.2 v(xint.xa.xen.leg_x)=0 v(xint.xa.xen.dy)=1.2 v(xint.xa.xen.gy)=0 v(xint.xa.xen.leg_y)=1.2
+.nodeset v(xint.xa.xen_in_b)=0 v(xint.xa.xen_in_d)=1.2 v(xint.xa.xen_dx)=0 v(xint.xa.xen_gx)=1.2 v(xint.xa.xen_leg_x)=0 v(xint.xa.xen_dy)=1.2 v(xint.xa.xen_gy)=0 v(xint.xa.xen_leg_y)=1.2
 .nodeset v(xint.xb.xrs.in_b)=1.2 v(xint.xb.xrs.in_d)=0 v(xint.xb.xrs.dx)=1.2 v(xint.xb.xrs.gx)=0 v(xint.xb.xrs.leg_x)=1.2 v(xint.xb.xrs.dy)=0 v(xint.xb.xrs.gy)=1.2 v(xint.xb.xrs.leg_y)=0
 .nodeset v(xint.xb.xrs_in_b)=1.2 v(xint.xb.xrs_in_d)=0 v(xint.xb.xrs_dx)=1.2 v(xint.xb.xrs_gx)=0 v(xint.xb.xrs_leg_x)=1.2 v(xint.xb.xrs_dy)=0 v(xint.xb.xrs_gy)=1.2 v(xint.xb.xrs_leg_y)=0
+* latches of the drivers as arst_n forces them: A steering, B not, both in reset
+.nodeset v(xint.xa.xen.next_raw_b)=1.2 v(xint.xa.xen.next)=1.2 v(xint.xa.xen.next_b)=0 v(xint.xa.xen.master)=1.2 v(xint.xa.xen.master_b)=0
+.nodeset v(xint.xa.xen_next_raw_b)=1.2 v(xint.xa.xen_next)=1.2 v(xint.xa.xen_next_b)=0 v(xint.xa.xen_master)=1.2 v(xint.xa.xen_master_b)=0
+.nodeset v(xint.xb.xen.next_raw_b)=1.2 v(xint.xb.xen.next)=0 v(xint.xb.xen.next_b)=1.2 v(xint.xb.xen.master)=0 v(xint.xb.xen.master_b)=1.2
+.nodeset v(xint.xb.xen_next_raw_b)=1.2 v(xint.xb.xen_next)=0 v(xint.xb.xen_next_b)=1.2 v(xint.xb.xen_master)=0 v(xint.xb.xen_master_b)=1.2
+.nodeset v(xint.xa.xrs.next_raw_b)=1.2 v(xint.xa.xrs.next)=0 v(xint.xa.xrs.next_b)=1.2 v(xint.xa.xrs.master)=0 v(xint.xa.xrs.master_b)=1.2
+.nodeset v(xint.xa.xrs_next_raw_b)=1.2 v(xint.xa.xrs_next)=0 v(xint.xa.xrs_next_b)=1.2 v(xint.xa.xrs_master)=0 v(xint.xa.xrs_master_b)=1.2
+.nodeset v(xint.xb.xrs.next_raw_b)=1.2 v(xint.xb.xrs.next)=0 v(xint.xb.xrs.next_b)=1.2 v(xint.xb.xrs.master)=0 v(xint.xb.xrs.master_b)=1.2
+.nodeset v(xint.xb.xrs_next_raw_b)=1.2 v(xint.xb.xrs_next)=0 v(xint.xb.xrs_next_b)=1.2 v(xint.xb.xrs_master)=0 v(xint.xb.xrs_master_b)=1.2
 
 * The thermal nodes of every npn13G2 start at no temperature rise. Without them the operating
 * point at the slow corner still goes to NaN, even from the quiet input.

@@ -23,24 +23,31 @@ rsource_n source_n in_n 50
 xinput in_p in_n sum_p sum_n cm 0 input_network
 
 * slice under test, its out/fb pair left open
-xa sum_p sum_n out_p out_n fb_p fb_n cmc_a cmc_a ena_a rst_a_n vocm vcas ibias_a vdda vddd 0 int_slice
+xa sum_p sum_n out_p out_n fb_p fb_n cmc_a cmc_a ena_a rst_a_n clk ena_set_a ena_clear_a rst_set_a rst_clear_a vocm vcas ibias_a vdda vddd 0 int_slice
 cnext_a_p out_p 0 0.3p   $ stand-in for the mux and follower
 cnext_a_n out_n 0 0.3p   $ stand-in for the mux and follower
 
 * other slice, loop closed
-xb sum_p sum_n outb_p outb_n outb_p outb_n cmc_b cmc_b ena_b rst_b_n vocm vcas ibias_b vdda vddd 0 int_slice
+xb sum_p sum_n outb_p outb_n outb_p outb_n cmc_b cmc_b ena_b rst_b_n clk ena_set_b ena_clear_b rst_set_b rst_clear_b vocm vcas ibias_b vdda vddd 0 int_slice
 cnext_b_p outb_p 0 0.3p   $ stand-in for the mux and follower
 cnext_b_n outb_n 0 0.3p   $ stand-in for the mux and follower
 
-* control levels through gate-drive resistance
-vena_a ena_a_ideal 0 {ena_a}
-vrst_a rst_a_ideal 0 {rst_a_n}
-vena_b ena_b_ideal 0 {ena_b}
-vrst_b rst_b_ideal 0 {rst_b_n}
-rena_a ena_a_ideal ena_a 1k
-rrst_a rst_a_ideal rst_a_n 1k
-rena_b ena_b_ideal ena_b 1k
-rrst_b rst_b_ideal rst_b_n 1k
+* Control states forced by the asynchronous pins, with the clock held low, so that no latch of
+* the drivers keeps a state of its own at the operating point
+vclock clock_src 0 0
+rclock clock_src clk 50
+vena_a ena_a 0 {ena_a}
+vrst_a rst_a_n 0 {rst_a_n}
+vena_b ena_b 0 {ena_b}
+vrst_b rst_b_n 0 {rst_b_n}
+vena_set_a ena_set_a 0 {vddd - ena_a}
+vena_clear_a ena_clear_a 0 {ena_a}
+vrst_set_a rst_set_a 0 {vddd - rst_a_n}
+vrst_clear_a rst_clear_a 0 {rst_a_n}
+vena_set_b ena_set_b 0 {vddd - ena_b}
+vena_clear_b ena_clear_b 0 {ena_b}
+vrst_set_b rst_set_b 0 {vddd - rst_b_n}
+vrst_clear_b rst_clear_b 0 {rst_b_n}
 .ends loop_pair
 
 .include "$ROOT/benches/loop_analysis.sp"

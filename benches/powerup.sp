@@ -34,6 +34,8 @@ xdig in_p in_n clk rst_n vbg vdda vddd 0 digitizer
 .save v(vdda) v(vddd) v(xdig.mux_a) v(xdig.mux_b) v(xdig.smp) v(xdig.en)
 .save v(xdig.bit_n6) v(xdig.bit_n5) v(xdig.bit_n4) v(xdig.bit_n3) v(xdig.bit_n2) v(xdig.bit_n1) v(xdig.bit_n0)
 .save v(xdig.bit_p6) v(xdig.bit_p5) v(xdig.bit_p4) v(xdig.bit_p3) v(xdig.bit_p2) v(xdig.bit_p1) v(xdig.bit_p0)
+.save v(xdig.xint.xa.ens) v(xdig.xint.xa.ensb) v(xdig.xint.xa.rss) v(xdig.xint.xa.rssb)
+.save v(xdig.xint.xb.ens) v(xdig.xint.xb.ensb) v(xdig.xint.xb.rss) v(xdig.xint.xb.rssb)
 
 .control
 set num_threads=1
@@ -110,9 +112,10 @@ end
 print max_vce_v
 echo highest V_CE: $highest
 
-* The timing cell's controls and the SAR register's bit cells under rst_n with the clock held: from
+* Retimed controls under rst_n with the clock held: the timing cell's controls, the SAR register's
+* bit cells and the slices' switch gates, which stand for their drivers' retiming stages. From
 * 0.7 us (VDDD above 0.85 V) every one must sit in its reset state, a high above three quarters of
-* VDDD and a low below a quarter.
+* its own supply and a low below a quarter.
 let reset_state_violations = 0
 foreach node mux_a mux_b smp en bit_n5 bit_n4 bit_n3 bit_n2 bit_n1 bit_n0 bit_p6
   let level_share_{$node} = v(xdig.{$node}) / v(vddd)
@@ -129,6 +132,22 @@ foreach node bit_n6 bit_p5 bit_p4 bit_p3 bit_p2 bit_p1 bit_p0
   let share = share_{$node}
   if share < 0.75
     echo powerup: $node left its reset state
+    let reset_state_violations = reset_state_violations + 1
+  end
+end
+foreach gate xa.ensb xa.rss xb.ens xb.rss
+  let level_share_gate = v(xdig.xint.{$gate}) / v(vdda)
+  meas tran share max level_share_gate from=0.7u to=5u
+  if share > 0.25
+    echo powerup: switch gate $gate left its reset state
+    let reset_state_violations = reset_state_violations + 1
+  end
+end
+foreach gate xa.ens xa.rssb xb.ensb xb.rssb
+  let level_share_gate = v(xdig.xint.{$gate}) / v(vdda)
+  meas tran share min level_share_gate from=0.7u to=5u
+  if share < 0.75
+    echo powerup: switch gate $gate left its reset state
     let reset_state_violations = reset_state_violations + 1
   end
 end

@@ -42,7 +42,7 @@ SIGNAL_NETS = {"ip", "in", "out_p", "out_n", "fb_p", "fb_n", "d1p", "d1n", "zp",
 # side counts its coupling twice: at the least spacing that made each driver stage 40 % slower than
 # on the schematic. They keep the same free pitch.
 DRIVER_NODES = ("in_b", "in_d", "dx", "dy", "gx", "gy", "leg_x", "leg_y")
-DRIVER_NETS = [f"{prefix}_{name}" for prefix in ("en", "rs") for name in DRIVER_NODES] + ["ens", "ensb", "rss", "rssb"]
+DRIVER_NETS = [f"{prefix}_{name}" for prefix in ("en", "rs") for name in DRIVER_NODES] + ["ens", "ensb", "rss", "rssb", "clk_b"]
 SPACE = 1
 
 
@@ -101,6 +101,7 @@ class Row:
         self.pins = []  # (net, x, y, "down" or "up")
         self.height = 0.0
         self.wells = []
+        self.devices = 0
 
     def pin(self, net, x, y, direction):
         self.pins.append((net, x, y, direction))
@@ -119,8 +120,9 @@ class Row:
         self.pin(net, x + 0.3, 0.8, "down")
         self.x += 0.6 + 1.0
 
-    def mos(self, kind, w, l, ng, drain, gate, source, bulk=None):
-        """sources strapped on metal2 below, drains above, gates tied by poly and metal1 over the top"""
+    def mos(self, kind, w, l, ng, drain, gate, source, bulk=None, source_up=False):
+        """sources strapped on metal2 below, drains above, gates tied by poly and metal1 over the top;
+        source_up takes the source strap up to the channel above the row, beside the device"""
         if bulk:
             self.tap(bulk, kind.startswith("pmos"))
         device = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
@@ -146,13 +148,27 @@ class Row:
         source_strips = [x0 + s for s in strips[0::2]]
         drain_strips = [x0 + s for s in strips[1::2]]
         low, high = y0 + 0.2, top_y - 0.2
+        if finger < 1.0:
+            # A narrow finger has no room for both straps, so its source leaves sideways on metal1.
+            assert ng == 1, "a narrow device is drawn with one finger"
+            low = y0 + finger / 2
+            source_strips = [source_strips[0] - 0.45]
+            box(self.cell, "m1", source_strips[0] - 0.15, low - 0.15, x0 + strips[0], low + 0.15)
+        elif source_up:
+            # the strap runs on to the left of the device, where its drop clears the drain's
+            box(self.cell, "m2", source_strips[0] - 0.6, low - 0.15, source_strips[0], low + 0.15)
         for x in source_strips:
             via(self.cell, 1, x, low)
         for x in drain_strips:
             via(self.cell, 1, x, high)
         box(self.cell, "m2", source_strips[0] - 0.15, low - 0.15, source_strips[-1] + 0.15, low + 0.15)
         box(self.cell, "m2", drain_strips[0] - 0.15, high - 0.15, drain_strips[-1] + 0.15, high + 0.15)
-        self.pin(source, source_strips[0], low, "down")
+        if source_up:
+            exit_x = source_strips[0] if finger < 1.0 else source_strips[0] - 0.45
+            stack(self.cell, 2, 4, exit_x, low)
+            self.pin(source, exit_x, low, "up")
+        else:
+            self.pin(source, source_strips[0], low, "down")
         stack(self.cell, 2, 4, drain_strips[0], high)
         self.pin(drain, drain_strips[0], high, "up")
         self.height = max(self.height, bar + 0.6)
@@ -234,26 +250,109 @@ def lanes(rows, nets):
         row.x = x0 + width + DEVICE_GAP
 
 
-def switch_driver(rows, prefix, control, on, on_b):
-    """the gate driver of cells/int_slice.sp: its latch nodes are the switch gates on and on_b"""
+# Retiming stage of each gate driver, as in cells/int_slice.sp, in three groups along a pair of rows:
+# the forced next state, the master (open while clk is low) with its hold gates, and the slave of
+# clocked inverters whose outputs in_b and in_d drive the two sides, with its hold gates.
+# (kind, w, ng, drain, gate, source); nets not named in RETIMING_PINS are the driver's own.
+NEXT_STATE = [
+    ("p", 2, 1, "next_raw_b", "clear_n", "vddd"), ("p", 2, 1, "next_raw_b", "in", "vddd"),
+    ("p", 3, 1, "next", "set_n", "vddd"), ("p", 3, 1, "next", "next_raw_b", "vddd"),
+    ("p", 4, 1, "next_b", "next", "vddd"),
+    ("n", 2, 1, "next_raw_b", "in", "na"), ("n", 2, 1, "na", "clear_n", "vss"),
+    ("n", 3, 1, "next", "next_raw_b", "nr"), ("n", 3, 1, "nr", "set_n", "vss"),
+    ("n", 2, 1, "next_b", "next", "vss"),
+]
+MASTER = [
+    ("p", 6, 1, "pm1", "next_b", "vddd"), ("p", 6, 1, "master", "clk", "pm1"),
+    ("p", 6, 1, "pb1", "next", "vddd"), ("p", 6, 1, "master_b", "clk", "pb1"),
+    ("p", 0.3, 1, "phm", "master_b", "vddd"), ("p", 0.3, 1, "phm", "set_n", "vddd"),
+    ("p", 0.3, 1, "master", "clk_b", "phm"),
+    ("p", 0.3, 1, "phb", "master", "vddd"), ("p", 0.3, 1, "phb", "clear_n", "vddd"),
+    ("p", 0.3, 1, "master_b", "clk_b", "phb"),
+    ("n", 3, 1, "master", "clk_b", "nm1"), ("n", 3, 1, "nm1", "next_b", "vss"),
+    ("n", 3, 1, "master_b", "clk_b", "nb1"), ("n", 3, 1, "nb1", "next", "vss"),
+    ("n", 0.3, 1, "master", "clk", "nhm2"), ("n", 0.3, 1, "nhm2", "master_b", "nhm1"),
+    ("n", 0.3, 1, "nhm1", "set_n", "vss"),
+    ("n", 0.3, 1, "master_b", "clk", "nhb2"), ("n", 0.3, 1, "nhb2", "master", "nhb1"),
+    ("n", 0.3, 1, "nhb1", "clear_n", "vss"),
+]
+SLAVE = [
+    ("p", 16, 4, "px1", "master", "vddd"), ("p", 16, 4, "in_b", "clk_b", "px1"),
+    ("p", 16, 4, "in_d", "clk_b", "py1"), ("p", 16, 4, "py1", "master_b", "vddd"),
+    ("p", 0.3, 1, "phx", "in_d", "vddd"), ("p", 0.3, 1, "phx", "clear_n", "vddd"),
+    ("p", 0.3, 1, "in_b", "clk", "phx"),
+    ("p", 0.3, 1, "phy", "in_b", "vddd"), ("p", 0.3, 1, "phy", "set_n", "vddd"),
+    ("p", 0.3, 1, "in_d", "clk", "phy"),
+    ("n", 8, 2, "nx1", "master", "vss"), ("n", 8, 2, "in_b", "clk", "nx1"),
+    ("n", 8, 2, "in_d", "clk", "ny1"), ("n", 8, 2, "ny1", "master_b", "vss"),
+    ("n", 0.3, 1, "in_b", "clk_b", "nhx2"), ("n", 0.3, 1, "nhx2", "in_d", "nhx1"),
+    ("n", 0.3, 1, "nhx1", "clear_n", "vss"),
+    ("n", 0.3, 1, "in_d", "clk_b", "nhy2"), ("n", 0.3, 1, "nhy2", "in_b", "nhy1"),
+    ("n", 0.3, 1, "nhy1", "set_n", "vss"),
+]
+RAILS = {"vddd", "vss"}
+TAP_EVERY = 6
+
+
+def retiming_group(rows, devices, net, lane_after):
+    """one group of the retiming stage on its pair of rows, then lanes for the nets that it ends.
+    A source that is not a rail leaves upwards, so every own net lies in the two channels above the
+    n row, and its lane never reaches the channel below, where the next row down has its drops."""
+    n_row, p_row = rows
+    for kind, w, ng, drain, gate, source in devices:
+        row, model, bulk = (p_row, "pmos", "vddd") if kind == "p" else (n_row, "nmos", "vss")
+        row.mos(model, w, 0.13, ng, net(drain), net(gate), net(source),
+                bulk if row.devices % TAP_EVERY == 0 else None, source_up=source not in RAILS)
+        row.devices += 1
+    needed = []
+    for name in lane_after:
+        channels = {(index, direction) for index, row in enumerate(rows)
+                    for pin_net, _, _, direction in row.pins if pin_net == net(name)}
+        if len({index + (direction == "up") for index, direction in channels}) > 1:
+            needed.append(net(name))
+    if needed:
+        lanes(list(rows), needed)
+
+
+def driver_net(prefix, pins, name):
+    return pins.get(name, f"{prefix}_{name}")
+
+
+def retiming(prefix, rows, control, set_n, clear_n):
+    """the retiming stage of one driver on its pair of rows, its slave last"""
+    pins = {"in": control, "set_n": set_n, "clear_n": clear_n, "clk": "clk", "clk_b": "clk_b",
+            "vddd": "vddd", "vss": "vss"}
+
+    def net(name):
+        return driver_net(prefix, pins, name)
+
+    retiming_group(rows, NEXT_STATE, net, ["na", "nr", "next_raw_b"])
+    retiming_group(rows, MASTER, net, ["pm1", "pb1", "nm1", "nb1", "phm", "phb", "nhm1", "nhm2", "nhb1", "nhb2",
+                                       "next", "next_b"])
+    retiming_group(rows, SLAVE, net, ["px1", "py1", "nx1", "ny1", "phx", "phy", "nhx1", "nhx2", "nhy1", "nhy2",
+                                      "master", "master_b"])
+
+
+def switch_driver(rows, prefix, on, on_b):
+    """the delay stages, legs and gate latch of a gate driver of cells/int_slice.sp: its latch nodes
+    are the switch gates on and on_b; the retiming stage that makes in_b and in_d is drawn apart"""
     lv_n, lv_p, hv_n, hv_p = rows
-    names = {name: f"{prefix}_{name}" for name in DRIVER_NODES}
-    lv_p.mos("pmos", 8, 0.13, 2, names["in_b"], control, "vddd", "vddd")
-    lv_n.mos("nmos", 4, 0.13, 1, names["in_b"], control, "vss", "vss")
-    lv_p.mos("pmos", 12, 0.13, 2, names["in_d"], names["in_b"], "vddd", "vddd")
-    lv_n.mos("nmos", 6, 0.13, 1, names["in_d"], names["in_b"], "vss", "vss")
-    lv_n.resistor("rppd", 0.5, 1, 2.2, names["in_b"], names["dx"])
-    lv_n.resistor("rppd", 0.5, 1, 2.0, names["in_d"], names["dy"])
-    lv_p.mos("pmos", 16, 0.2, 3, names["gx"], names["dx"], "vddd", "vddd")
-    lv_n.mos("nmos", 8, 0.2, 1, names["gx"], names["dx"], "vss", "vss")
-    lv_p.mos("pmos", 16, 0.2, 3, names["gy"], names["dy"], "vddd", "vddd")
-    lv_n.mos("nmos", 8, 0.2, 1, names["gy"], names["dy"], "vss", "vss")
-    lv_p.mos("pmos", 12, 0.13, 3, names["leg_x"], names["gx"], "vddd", "vddd")
-    lv_n.mos("nmos", 16, 0.13, 4, names["leg_x"], names["gx"], "vss", "vss")
-    lv_p.mos("pmos", 12, 0.13, 3, names["leg_y"], names["gy"], "vddd", "vddd")
-    lv_n.mos("nmos", 16, 0.13, 4, names["leg_y"], names["gy"], "vss", "vss")
-    hv_n.mos("nmosHV", 30, 0.45, 6, on_b, "vbias", names["leg_x"], "vss")
-    hv_n.mos("nmosHV", 30, 0.45, 6, on, "vbias", names["leg_y"], "vss")
+
+    def net(name):
+        return f"{prefix}_{name}"
+
+    lv_n.resistor("rppd", 0.5, 1, 3, net("in_b"), net("dx"))
+    lv_n.resistor("rppd", 0.5, 1, 3, net("in_d"), net("dy"))
+    lv_p.mos("pmos", 16, 0.2, 3, net("gx"), net("dx"), "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.2, 1, net("gx"), net("dx"), "vss", "vss")
+    lv_p.mos("pmos", 16, 0.2, 3, net("gy"), net("dy"), "vddd", "vddd")
+    lv_n.mos("nmos", 8, 0.2, 1, net("gy"), net("dy"), "vss", "vss")
+    lv_p.mos("pmos", 24, 0.13, 6, net("leg_x"), net("gx"), "vddd", "vddd")
+    lv_n.mos("nmos", 24, 0.13, 6, net("leg_x"), net("gx"), "vss", "vss")
+    lv_p.mos("pmos", 24, 0.13, 6, net("leg_y"), net("gy"), "vddd", "vddd")
+    lv_n.mos("nmos", 24, 0.13, 6, net("leg_y"), net("gy"), "vss", "vss")
+    hv_n.mos("nmosHV", 30, 0.45, 6, on_b, "vbias", net("leg_x"), "vss")
+    hv_n.mos("nmosHV", 30, 0.45, 6, on, "vbias", net("leg_y"), "vss")
     hv_p.mos("pmosHV", 12, 0.45, 3, on_b, on, "vdda", "vdda")
     hv_p.mos("pmosHV", 12, 0.45, 3, on, on_b, "vdda", "vdda")
 
@@ -274,8 +373,13 @@ driver_hv_n = Row("driver_hv_n")
 driver_hv_p = Row("driver_hv_p")
 driver_lv_n = Row("driver_lv_n")
 driver_lv_p = Row("driver_lv_p")
+retime_en_n = Row("retime_en_n")
+retime_en_p = Row("retime_en_p")
+retime_rs_n = Row("retime_rs_n")
+retime_rs_p = Row("retime_rs_p")
 rows = [caps, integrating_low, integrating_high, resistors, tails, pair_low, pair_high, cascodes, loads,
-        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p]
+        switches_n, switches_p, driver_hv_n, driver_hv_p, driver_lv_n, driver_lv_p,
+        retime_en_n, retime_en_p, retime_rs_n, retime_rs_p]
 
 # integrating capacitors, four units a side in a common-centroid two-by-four array
 for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip", "fb_n")]:
@@ -343,15 +447,23 @@ switches_p.mos("pmosHV", 32, 0.45, 8, "fb_n", "rss", "ip", "vdda")
 switches_p.mos("pmosHV", 32, 0.45, 8, "fb_p", "rss", "in", "vdda")
 switches_p.mos("pmosHV", 32, 0.45, 8, "sum_n", "ensb", "in", "vdda")
 
-# gate drivers and their cascode bias
-driver_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p)
-switch_driver(driver_rows, "en", "ena", "ens", "ensb")
-lanes([switches_n, switches_p, *driver_rows], DRIVER_NETS)
-switch_driver(driver_rows, "rs", "rst_n", "rss", "rssb")
+# Gate drivers, their clock inverter and cascode bias. The retiming stages of the two drivers lie in
+# two pairs of rows above the delay stages, each with its slave last, next to the lanes that take in_b
+# and in_d down to the delay stages of both drivers on their left, the steering driver's nearer.
+retime_en = (retime_en_n, retime_en_p)
+retime_rs = (retime_rs_n, retime_rs_p)
+lv_rows = (driver_lv_n, driver_lv_p, driver_hv_n, driver_hv_p)
+switch_driver(lv_rows, "rs", "rss", "rssb")
+switch_driver(lv_rows, "en", "ens", "ensb")
 driver_hv_n.mos("nmosHV", 2, 0.45, 2, "vbias", "vbias", "vddd", "vss")
+retiming("en", retime_en, "ena", "ena_set_n", "ena_clear_n")
+retiming("rs", retime_rs, "rst_n", "rst_set_n", "rst_clear_n")
+retime_rs_p.mos("pmos", 12, 0.13, 3, "clk_b", "clk", "vddd", "vddd")
+retime_rs_n.mos("nmos", 8, 0.13, 2, "clk_b", "clk", "vss", "vss")
+lanes([switches_n, switches_p, *lv_rows, *retime_en, *retime_rs], DRIVER_NETS)
 
-PORTS = ["sum_p", "sum_n", "out_p", "out_n", "fb_p", "fb_n", "cmc_out", "cmc_in", "ena", "rst_n",
-         "vocm", "vcas", "ibias", "vdda", "vddd", "vss"]
+PORTS = ["sum_p", "sum_n", "out_p", "out_n", "fb_p", "fb_n", "cmc_out", "cmc_in", "ena", "rst_n", "clk",
+         "ena_set_n", "ena_clear_n", "rst_set_n", "rst_clear_n", "vocm", "vcas", "ibias", "vdda", "vddd", "vss"]
 
 for row in rows:
     row.finish()

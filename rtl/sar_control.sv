@@ -1,9 +1,9 @@
 // Conversion control for the interleaved integrators and the 7-bit SAR.
 // A phase counter splits each 16 ns window into eight bit-clock cycles, and a window bit says which
-// integrator integrates (A in even windows). The timing cell and the SAR register make the sampling,
-// mux, comparator and DAC edges from the raw bit clock, so this block presents their states one bit
-// cycle early: mux, smp and en for the phase after the coming edge, and the SAR register's bit pointer
-// and mid-code load for the coming edge itself. The window controls still go straight to the slices. The code is read from the SAR register's bit
+// integrator integrates (A in even windows). Every edge that the analog side depends on is made from the
+// raw bit clock by transistor stages, so this block presents each state one bit cycle early: the window,
+// mux, sampling and comparator-enable states for the phase after the coming edge, and the SAR register's
+// bit pointer and mid-code load for the coming edge itself. The code is read from the SAR register's bit
 // cells and the comparator at the edge that ends a conversion. rst_n is asserted at once and released on
 // a clock edge through two flops; the first two codes after its release are not flagged valid.
 `timescale 1ps/1ps
@@ -13,10 +13,10 @@ module sar_control (
     input  logic       rst_n,
     input  logic       comp,
     input  logic [6:1] decided,
-    output logic       ena_a,
-    output logic       ena_b,
-    output logic       rst_a_n,
-    output logic       rst_b_n,
+    output logic       ena_a_next,
+    output logic       ena_b_next,
+    output logic       rst_a_n_next,
+    output logic       rst_b_n_next,
     output logic       mux_a_next,
     output logic       mux_b_next,
     output logic       smp_next,
@@ -98,37 +98,29 @@ module sar_control (
         end
     end
 
-    // Window controls for the phase that the coming edge starts, registered so that every edge follows
-    // the clock; the integrator resets are active low, so the slices sit in reset while these are low.
+    // Switch states for the phase after the coming edge. The stages take their own reset levels
+    // under rst_n and then hold these until the counter runs. smp_next resets high, so that the top
+    // plates follow the followers from the release of rst_n to the end of window 0's sampling phase,
+    // and every window, the first included, opens with a rising smp.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            ena_a   <= 1'b1;
-            ena_b   <= 1'b0;
-            rst_a_n <= 1'b0;
-            rst_b_n <= 1'b0;
+            ena_a_next   <= 1'b1;
+            ena_b_next   <= 1'b0;
+            rst_a_n_next <= 1'b0;
+            rst_b_n_next <= 1'b0;
+            mux_a_next   <= 1'b0;
+            mux_b_next   <= 1'b0;
+            smp_next     <= 1'b1;
+            en_next      <= 1'b0;
         end else begin
-            ena_a   <= !next_window;
-            ena_b   <= next_window;
-            rst_a_n <= !(next_window && (next_phase >= 3'd3) && (next_phase <= 3'd6));
-            rst_b_n <= !(!next_window && (next_phase >= 3'd3) && (next_phase <= 3'd6));
-        end
-    end
-
-    // Switch states for the phase after the coming edge, which the timing cell takes at that edge.
-    // smp_next resets high, so that the top plates follow the followers from the release of rst_n to
-    // the end of window 0's sampling phase, and every window, the first included, opens with a
-    // rising smp.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            mux_a_next <= 1'b0;
-            mux_b_next <= 1'b0;
-            smp_next   <= 1'b1;
-            en_next    <= 1'b0;
-        end else begin
-            mux_a_next <= ahead_window ? (ahead_phase <= 3'd1) : (ahead_phase >= 3'd2);
-            mux_b_next <= ahead_window ? (ahead_phase >= 3'd2) : (ahead_phase <= 3'd1);
-            smp_next   <= (ahead_phase == 3'd0);
-            en_next    <= (ahead_phase != 3'd0);
+            ena_a_next   <= !ahead_window;
+            ena_b_next   <= ahead_window;
+            rst_a_n_next <= !(ahead_window && (ahead_phase >= 3'd3) && (ahead_phase <= 3'd6));
+            rst_b_n_next <= !(!ahead_window && (ahead_phase >= 3'd3) && (ahead_phase <= 3'd6));
+            mux_a_next   <= ahead_window ? (ahead_phase <= 3'd1) : (ahead_phase >= 3'd2);
+            mux_b_next   <= ahead_window ? (ahead_phase >= 3'd2) : (ahead_phase <= 3'd1);
+            smp_next     <= (ahead_phase == 3'd0);
+            en_next      <= (ahead_phase != 3'd0);
         end
     end
 

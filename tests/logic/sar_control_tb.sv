@@ -1,5 +1,5 @@
 // Self-checking bench of the conversion control. Behavioural copies of the transistor stages (the timing
-// cell and the SAR register's bit cells) take the early states at each rising
+// cell, the slices' retiming stages and the SAR register's bit cells) take the early states at each rising
 // edge, a reference model checks the phase table that they give, and an ideal comparator tests the sampled
 // input against the trial code, over many windows with reset in between.
 `timescale 1ps/1ps
@@ -13,7 +13,7 @@ module sar_control_tb;
     logic rst_n = 1'b0;
     logic comp;
     logic [6:1] decided;
-    logic ena_a, ena_b, rst_a_n, rst_b_n, mux_a_next, mux_b_next, smp_next, en_next;
+    logic ena_a_next, ena_b_next, rst_a_n_next, rst_b_n_next, mux_a_next, mux_b_next, smp_next, en_next;
     logic [6:1] pointer;
     logic load_mid, code_valid, code_src;
     logic [6:0] code;
@@ -22,13 +22,15 @@ module sar_control_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // retimed switch states, as the timing cell makes them
-    logic mux_a, mux_b, smp, en;
+    // retimed switch states, as the timing cell and the slices' drivers make them
+    logic ena_a, ena_b, rst_a_n, rst_b_n, mux_a, mux_b, smp, en;
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            {mux_a, mux_b, smp, en} <= 4'b0000;
-        else
+        if (!rst_n) begin
+            {ena_a, ena_b, rst_a_n, rst_b_n, mux_a, mux_b, smp, en} <= 8'b1000_0000;
+        end else begin
+            {ena_a, ena_b, rst_a_n, rst_b_n} <= {ena_a_next, ena_b_next, rst_a_n_next, rst_b_n_next};
             {mux_a, mux_b, smp, en} <= {mux_a_next, mux_b_next, smp_next, en_next};
+        end
     end
 
     // SAR register bit cells
@@ -89,9 +91,9 @@ module sar_control_tb;
                 expected_sources.push_back(window % 2 == 1 ? 0 : 1);
             end
 
-            // Switch phases. In phase 0 of the first window the timing cell still holds the logic's
-            // reset levels, because the logic left reset on the edge that it sampled, so neither
-            // integrator is selected until phase 1.
+            // Switch phases. In phase 0 of the first window the stages still hold the logic's reset
+            // levels, because the logic left reset on the edge that they sampled: the slices stay in
+            // reset and neither integrator is selected until phase 1.
             check("ena_a", ena_a, window % 2 == 0);
             check("ena_b", ena_b, window % 2 == 1);
             check("smp", smp, phase == 0);
@@ -121,20 +123,21 @@ module sar_control_tb;
         // asynchronous reset in the middle of a conversion
         #(PERIOD / 3) rst_n = 1'b0;
         #1;
-        check("rst_a_n in reset", rst_a_n, 1'b0);
-        check("rst_b_n in reset", rst_b_n, 1'b0);
-        check("ena_a in reset", ena_a, 1'b1);
+        check("rst_a_n_next in reset", rst_a_n_next, 1'b0);
+        check("rst_b_n_next in reset", rst_b_n_next, 1'b0);
+        check("ena_a_next in reset", ena_a_next, 1'b1);
         check("smp_next in reset", smp_next, 1'b1);
         check("en_next in reset", en_next, 1'b0);
         check("load_mid in reset", load_mid, 1'b0);
         check("code_valid in reset", code_valid, 1'b0);
-                check("mid code in reset", trial == MID_CODE, 1'b1);
+        check("slices in reset", rst_a_n | rst_b_n, 1'b0);
+        check("mid code in reset", trial == MID_CODE, 1'b1);
 
         // the counter must not run before two edges have passed the synchronizer
         #(PERIOD / 3) rst_n = 1'b1;
         @(posedge clk);
         #(PERIOD / 4);
-        check("still in reset one edge after release", rst_a_n | rst_b_n | en_next | load_mid, 1'b0);
+        check("still in reset one edge after release", rst_a_n_next | rst_b_n_next | en_next | load_mid, 1'b0);
         $display("failures = %0d", failures);
         $finish;
     end
