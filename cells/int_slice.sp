@@ -19,19 +19,19 @@
 .subckt switch_driver in clk clk_b set_n clear_n on on_b vbias vdda vddd vss
 
 * forced next state: next_raw_b = nand(clear_n, in), next = nand(set_n, next_raw_b)
-xmpc next_raw_b clear_n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xmpc next_raw_b clear_n vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1   $ at 0.5 um the extracted slice at slow caught the control an edge late, with 1 ns of logic delay
 xmpa next_raw_b in vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 xmna next_raw_b in na vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmnc na clear_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmps next set_n vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
+xmps next set_n vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1   $ next drives both master halves and its lane
 xmpr next next_raw_b vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
 xmnr next next_raw_b nr vss sg13_lv_nmos w=3u l=0.13u ng=1
 xmns nr set_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmpn next_b next vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+xmpn next_b next vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1   $ twice the NMOS, for even edges
 xmnn next_b next vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * master, open while clk is low
-xmpm1 pm1 next_b vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1
+xmpm1 pm1 next_b vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1   $ the master settles within the clock's low half at slow, against the slave's 24 um of gates and its lanes
 xmpm2 master clk pm1 vddd sg13_lv_pmos w=6u l=0.13u ng=1
 xmnm2 master clk_b nm1 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xmnm1 nm1 next_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
@@ -41,7 +41,7 @@ xmnb2 master_b clk_b nb1 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xmnb1 nb1 next vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * master hold while clk is high: master = nand(master_b, set_n), master_b = nand(master, clear_n)
-xmphm1 phm master_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmphm1 phm master_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ hold gates only keep a level that a clocked stage has set, so the least width
 xmphm2 phm set_n vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmphm3 master clk_b phm vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmnhm3 master clk nhm2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -65,7 +65,7 @@ xmny2 in_d clk ny1 vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmny1 ny1 master_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * slave hold while clk is low: in_b = nand(in_d, clear_n), in_d = nand(in_b, set_n)
-xmphx1 phx in_d vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmphx1 phx in_d vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ least width: a wider hold would load in_b and in_d on the clock-to-gate path
 xmphx2 phx clear_n vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmphx3 in_b clk phx vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xmnhx3 in_b clk_b nhx2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1

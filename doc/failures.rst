@@ -519,3 +519,27 @@ Whole-circuit operating point at cold after the SAR cells joined
    started from the tt operating point, stays converged at every 1 C step, and its last point
    served as the first start file; from it make start found a true operating point at cold in both
    passes.
+
+Retimed drivers' first drawn version caught its control an edge late
+   The first drawing of the drivers' retiming stages put every device of both stages in one long
+   row each and took each internal net (the forced next state, the master and its stack nodes) to
+   a lane beyond all of them. Those nets carried 60 to 130 fF of wiring, and the extracted slice
+   switched its gates 1.63 ns after the edge at tt: the master had not settled when the slave
+   opened. The stages are now drawn in a pair of rows for each driver, in three groups (next state,
+   master, slave) with the lanes of each group's nets right after it, and the slaves of both
+   drivers next to the lanes that take in_b and in_d down to the delay stages. A device's source
+   that is not a rail now leaves upwards, so no lane of a retiming net reaches the channel below
+   its rows, where the row beneath has its own drops. With the schematic's 0.5 to 1.5 um next-state
+   gates the redrawn slice still caught the control an edge late at slow and cold (window edge
+   2.47 and 2.43 ns after the edge, slice_timing with 1.0 ns of logic delay); with 2 to 4 um gates
+   and a 6 um / 3 um master it is caught on time at every corner (0.376 / 0.454 / 0.433 / 0.302 ns
+   at tt / slow / cold / fast, slice_timing, extracted slice).
+
+Whole-circuit operating point with the retimed drivers
+   The old cold start file had no values for the retiming stages' nodes, and the whole circuit's
+   operating point at cold went to NaN at the first Newton step, also at 27 C (hand run of the
+   signoff run folder with a DC temperature sweep). The power-up bench, whose operating point sits
+   at 50 mV supplies, ramps into the same reset state as the operating-point bench (clock low,
+   rst_n low); the last point of a 2.5 us power-up run at cold (schematic, every node written)
+   became the first start file, and from it make start found a true operating point at cold in
+   both passes.
