@@ -46,4 +46,9 @@ vrst_set_b rst_set_b 0 {vddd - rst_b_n}
 vrst_clear_b rst_clear_b 0 {rst_b_n}
 .ends loop_pair
 
+* The start file comes from opamp_loop, whose bias is the reference buffer's, so the surroundings'
+* own nodes start here, near their levels at tt (pbias 1.18 V at slow, 1.16 at cold, 1.48 at fast).
+* Without them Newton went to NaN at tt once the drivers had their retiming stages.
+.nodeset v(xint.xsurround.pbias)=1.3 v(xrst.xsurround.pbias)=1.3 v(xint.xsurround.cm)=1.35 v(xrst.xsurround.cm)=1.35
+
 .include "$ROOT/benches/loop_analysis.sp"

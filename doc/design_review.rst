@@ -181,13 +181,14 @@ the drawn slice and of the plan's revision added R14 to R20.
        the kit's slow library puts at 0.34 ns for the flip-flop alone, before a clock tree and an
        output buffer, against the 0.3 ns that the benches assumed.
      - serious
-     - The timing cell retimes mux_a, mux_b, smp and en on the raw bit clock, and the SAR register's
-       bit cells sit beside the DAC on the same clock; the logic presents their states a cycle early.
-       The window controls still come from the logic at 0.3 ns: their retiming in the slices' own
-       driver input stage is designed on the schematic but not yet drawn, and stands in the pending
-       list.
-     - sar_timing (the project's row dac_settling); logic_bench with behavioural copies of the
-       transistor stages; the pending row window_retiming
+     - The timing cell retimes mux_a, mux_b, smp and en on the raw bit clock, the SAR register's
+       bit cells sit beside the DAC on the same clock, and each slice's gate drivers capture ena and
+       rst_n on the same clock in their own input stage; the logic presents every state a cycle
+       early. The bridges carry 1.0 ns of logic delay at slow and cold, 0.5 ns at tt and 0.15 ns at
+       fast.
+     - digitizer at every corner (count rows, with each corner's logic delay); slice_timing (the
+       project's row window_edge); sar_timing (row dac_settling); logic_bench with behavioural
+       copies of the transistor stages
    * - R15
      - With 0.75 ns from the rising edge to the bits at the DAC, its plates were still settling when
        the comparator evaluated at slow. The follower's level shifter also opened the sampling switch
@@ -201,11 +202,12 @@ the drawn slice and of the plan's revision added R14 to R20.
      - A retiming flip-flop added in front of the gate drivers would widen the window edge's spread
        over the corners past its 0.2 ns band.
      - serious
-     - The retiming is designed as the drivers' own input stage (master latch and clocked-inverter
-       slave, 0.113 ns spread on the schematic). On the first drawn version the master and its
-       forcing gates carried 60 to 130 fF of lane wiring, and the slice missed the capture edge, so
-       it is not landed.
-     - pending row window_retiming
+     - The retiming is the drivers' own input stage (master latch and clocked-inverter slave, no
+       stage added between clk and the gates). Its first drawing carried 60 to 130 fF of lane
+       wiring on the master and its forcing gates and caught the control an edge late; it is now
+       drawn with the lanes of each group beside it and wider forcing gates: 0.376, 0.454, 0.433 and
+       0.302 ns at tt, slow, cold and fast (slice_timing, extracted slice), 0.152 ns of spread.
+     - slice_timing at every corner (the project's row window_edge, 0.1 ns either side of tt)
    * - R17
      - Retimed controls without an asynchronous reset would power up in a random state with the clock
        stopped.
@@ -217,9 +219,11 @@ the drawn slice and of the plan's revision added R14 to R20.
      - window_edge measured the slice through 1 kohm in each control, which hid a 42 ps shortfall at
        fast in the whole circuit.
      - moderate
-     - Waits for the retimed drivers, with which slice_timing drives the slices as the whole circuit
-       does.
-     - pending row window_retiming
+     - slice_timing drives the slices as the whole circuit does: controls with 50 ps edges and no
+       series resistance, a logic delay after the edge before the one that captures them, and the
+       clock from a 50 ohm source. The whole circuit's crossing differs from it by 4 to 6 ps (0.370,
+       0.459, 0.439 and 0.306 ns at tt, slow, cold and fast, digitizer, extracted slice).
+     - slice_timing and digitizer at every corner
    * - R19
      - The slice's own configuration judged its row on the schematic, because the bench listed the
        reference buffer and the input network, which are never drawn.
