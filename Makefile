@@ -111,7 +111,7 @@ start: all
 # longest first, without mismatch (the sign-off corners hold the mismatch samples).
 # It fails where a run faults or its operating point needed the transient fallback.
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
-CROSSING_BENCHES := digitizer overrange interleave slice_timing integrator_linearity powerup refbuf_loop opamp_loop opamp_cmfb comparator operating_point
+CROSSING_BENCHES := digitizer overrange interleave slice_timing integrator_linearity powerup refbuf_loop opamp_loop opamp_cmfb comparator sar_timing operating_point
 
 CROSSING_JOBS ?= 4
 crossings: all

@@ -22,17 +22,20 @@ node and reaches the next integrator.
         |   +-------------------- int_slice B ----------------+           |                   sar_register (7 bit cells) <--+
         +-->|--o/o--> sum ------------------------> out_b ----|---> o/o ---+                           ^ pointer, load_mid
             +-------------------------------------------------+   ^ mux_a/b     ^ smp     ^ en          |
-                 ^ ena, rst_n (logic)                          timing cell (mux, smp, en) <-- early states -- sar_control (SV)
- clk ---> timing cell, sar_register, comparator                                                         +-- code[6:0], code_valid, code_src
+                 ^ ena, rst_n (early, retimed in the drivers)  timing cell (mux, smp, en) <-- early states -- sar_control (SV)
+ clk ---> slice gate drivers, timing cell, sar_register, comparator                                      +-- code[6:0], code_valid, code_src
  vbg --> refbuf --> vrefp, vrefn (DAC), vocm (integrator CM), vcas (cascode gates), ibias (all blocks)
 ```
 
-The sampling, mux, comparator-enable and DAC edges are made from the raw bit clock by two 1.2 V
-transistor cells: the timing cell retimes mux_a, mux_b, smp and en, and the SAR register's seven bit
-cells beside the DAC take comp on each rising edge. sar_control presents their states one bit cycle
-early and reads the finished code from the bit cells. The integrators' window controls (ena, rst_n)
-still come from the logic through its bridges; their retiming in the slices' own driver input stage
-is listed as pending.
+Every edge that the analog side depends on is made from the raw bit clock by transistor stages: the
+1.2 V timing cell retimes mux_a, mux_b, smp and en, the SAR register's seven bit cells beside the DAC
+take comp on each rising edge, and each slice's two gate drivers capture their window control (ena,
+rst_n) on the rising edge in their own input stage, a master latch and a clocked-inverter slave with
+no stage added between clk and the switch gates. sar_control presents every state one bit cycle
+early and reads the finished code from the bit cells. rst_n forces every one of these stages to its
+reset state asynchronously. Until the flow of the conversion control exists, the benches give the
+logic 1.0 ns from clock to output at the low supplies (slow, cold), 0.5 ns at typical and 0.15 ns at
+the high ones (fast).
 
 ## Results
 
