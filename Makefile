@@ -8,7 +8,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patterns/overrange.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset start crossings layout layout-picture
+.PHONY: all test pattern signoff clean logic-bench logic-reset logic-flow logic-delays flow start crossings layout layout-picture
 
 all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds build/extracted/int_slice_merged.spice
 
@@ -49,6 +49,50 @@ logic-bench: build/logic/bench.vvp
 
 logic-reset: build/logic/reset.vvp
 	vvp -n $<
+
+# conversion control through the stock ORFS flow on ihp-sg13g2, all of it under build/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/sar_control/base
+FLOW_INPUTS := rtl/sar_control.sv flow/config.mk flow/sar_control.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+FLOW_DRC := $(FLOW_WORK)/drc/6_final_sar_control_full.lyrdb
+FLOW_FIGURES = $(PYTHON) -m joist_tally.flow_figures --timing $(FLOW_WORK)/logic_flow.txt \
+	--route-log $(FLOW_WORK)/logs/ihp-sg13g2/sar_control/base/5_2_route.log --drc $(FLOW_WORK)/drc \
+	--delays cells/logic_delays.sp --inputs $(FLOW_INPUTS)
+
+flow: $(FLOW_WORK)/logic_flow.txt $(FLOW_DRC)
+
+# Every run starts from an empty folder, because the stock flow does not notice a changed
+# configuration or SDC. Yosys's abc can hang with a long TMPDIR, so the flow gets /tmp.
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_INPUTS)
+	@test -d "$(FLOW_HOME)" || { echo "error: FLOW_HOME does not name OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) > $(FLOW_WORK)/orfs.log 2>&1 || \
+		{ tail -40 $(FLOW_WORK)/orfs.log >&2; echo "error: the flow failed, see $(FLOW_WORK)/orfs.log" >&2; exit 1; }
+
+$(FLOW_WORK)/logic_flow.txt: $(FLOW_RESULTS)/6_final.gds flow/report.tcl flow/sar_control.sdc
+	rm -f $@
+	FLOW_RESULTS=$(CURDIR)/$(FLOW_RESULTS) FLOW_FIGURES=$(CURDIR)/$@ openroad -no_init -exit flow/report.tcl \
+		> $(FLOW_WORK)/report.log 2>&1 || \
+		{ tail -20 $(FLOW_WORK)/report.log >&2; echo "error: flow/report.tcl failed, see $(FLOW_WORK)/report.log" >&2; exit 1; }
+
+# The kit's own deck on one thread. Density is a rule of the whole die, which this block is a small part of.
+$(FLOW_DRC): $(FLOW_RESULTS)/6_final.gds
+	rm -rf $(FLOW_WORK)/drc
+	mkdir -p $(FLOW_WORK)/drc/tmp
+	TMPDIR=$(CURDIR)/$(FLOW_WORK)/drc/tmp $(KLAYOUT_PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+		--path=$< --topcell=sar_control --run_dir=$(CURDIR)/$(FLOW_WORK)/drc --mp=1 --no_density \
+		> $(FLOW_WORK)/drc.log 2>&1 || \
+		{ tail -20 $(FLOW_WORK)/drc.log >&2; echo "error: the kit's DRC failed, see $(FLOW_WORK)/drc.log" >&2; exit 1; }
+
+# the logic_flow bench: slack, violations, routed delays against cells/logic_delays.sp, power
+logic-flow: flow
+	$(FLOW_FIGURES)
+
+# rewrites cells/logic_delays.sp from the routed delays
+logic-delays: flow
+	$(FLOW_FIGURES) --write
 
 # The project's own tests, then the whole sign-off on every configuration. The configurations run
 # side by side: the slice's own on two cores beside the whole circuit's long transients.

@@ -69,21 +69,24 @@ the drawn slice and of the plan's revision added R14 to R20.
        evaluation half at the slow corner.
      - serious
      - Comparator design target 0.5 ns at both slow corners; the flow takes the measured delay.
-     - comparator bench at slow and cold; the flow's input delay is not built yet (pending)
+     - comparator bench at slow and cold; logic_flow, whose SDC takes comp 0.40 ns after the
+       falling edge
    * - R1
      - The analog benches assume 0.3 ns from clock to control output, but nothing holds the routed
        logic to it; 0.6 ns would cost about 1.4 codes at each window edge.
      - serious
      - The flow must constrain clock-to-output to 0.3 ns at the slow corner, clock tree included,
        and the bridges take each corner's routed delay.
-     - pending with the flow
+     - superseded by R14; logic_flow holds the routed clock to output within R14's 0.15 to 1.0 ns
+       (rows flow_setup_slack, flow_hold_slack), and the bridges do not take the routed delays yet
+       (pending)
    * - R2
      - The flow took the comparator's arrival from its 0.5 ns target, while the row allows 0.7 ns,
        so a slow comparator could miss the capture flop with every row green.
      - serious
      - The comparator bench measures clk falling to out valid, clock buffer and SR latch
        included; the worst value at the slow corners becomes the flow's input delay.
-     - comparator bench (resolve_ns); the flow is pending
+     - comparator bench (resolve_ns); logic_flow, whose SDC takes its 0.40 ns at slow
    * - R3
      - Nine inputs at the count levels span only +-0.35 V while the INL is divided by 1 V; a cubic
        bow grows 2.9 times out to +-0.5 V.

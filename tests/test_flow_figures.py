@@ -1,0 +1,179 @@
+import os
+
+import pytest
+
+from joist_tally import flow_figures as flow
+
+PORTS = [port for group in flow.GROUPS.values() for port in group]
+SLACK = {("setup", "slow"): 0.126, ("hold", "slow"): 0.266, ("setup", "fast"): 0.572,
+         ("hold", "fast"): 0.113, ("setup", "typ"): 0.455, ("hold", "typ"): 0.170}
+BASE = {"slow": 0.80, "fast": 0.33, "typ": 0.50}
+
+
+def arrivals(changes=None):
+    """Every port 0.05 ns early on min; changes set single values."""
+    found = {}
+    for library, base in BASE.items():
+        for port in PORTS:
+            found[library, "max", port] = base
+            found[library, "min", port] = base - 0.05
+    found.update(changes or {})
+    return found
+
+
+def report(arrival=None, drop=(), extra=(), power="1.438017e-03", check_setup=0, end=True):
+    lines = [f"check_setup {check_setup}"]
+    lines += [f"slack {check} {library} {value:.4f} somewhere" for (check, library), value in SLACK.items()]
+    lines += [f"arrival {library} {bound} {port} {value:.4f}" for (library, bound, port), value in (arrival or arrivals()).items()]
+    lines += ["antenna 0", f"power typ {power}"]
+    lines = [line for line in lines if line not in drop] + list(extra)
+    return "\n".join(lines + ["end"] * end) + "\n"
+
+
+def test_slack_is_setup_at_slow_and_hold_at_fast():
+    values = {name: value for name, value, _ in flow.figures(flow.read_timing(report()), 0, 0)}
+    assert values["setup_slack_ns"] == pytest.approx(0.126)
+    assert values["hold_slack_ns"] == pytest.approx(0.113)
+    assert values["hold_slack_slow_ns"] == pytest.approx(0.266)
+
+
+def test_group_takes_the_latest_max_and_earliest_min_in_either_order():
+    for first, last in ((0.95, 0.81), (0.81, 0.95)):
+        changes = {("slow", "max", "ena_a_next"): first, ("slow", "max", "en_next"): last,
+                   ("fast", "min", "pointer[1]"): 0.21, ("fast", "min", "load_mid"): 0.19 if first > last else 0.23}
+        delays = flow.group_delays(flow.read_timing(report(arrivals(changes))))
+        assert delays["logic_states_slow_max"] == pytest.approx(0.95)
+        assert delays["logic_states_slow_min"] == pytest.approx(0.75)
+        assert delays["logic_pointer_fast_min"] == pytest.approx(0.19 if first > last else 0.21)
+        assert delays["logic_code_typ_max"] == pytest.approx(0.50)
+
+
+def test_a_group_keeps_to_its_own_ports():
+    delays = flow.group_delays(flow.read_timing(report(arrivals({("typ", "max", "code_src"): 0.61}))))
+    assert delays["logic_code_typ_max"] == pytest.approx(0.61)
+    assert delays["logic_states_typ_max"] == pytest.approx(0.50)
+    assert delays["logic_pointer_typ_max"] == pytest.approx(0.50)
+
+
+def test_power_is_printed_in_milliwatts():
+    values = {name: value for name, value, _ in flow.figures(flow.read_timing(report()), 0, 0)}
+    assert values["logic_power_mw"] == pytest.approx(1.438017)
+
+
+def test_violations_add_up():
+    values = {name: value for name, value, _ in flow.figures(flow.read_timing(report()), 2, 3)}
+    assert values["route_violations"] == 5
+
+
+@pytest.mark.parametrize("broken", [
+    report(end=False),
+    report(drop=["arrival fast min code[3] 0.2800"]),
+    report(drop=["slack hold fast 0.1130 somewhere"]),
+    report(drop=["antenna 0"]),
+    report(extra=["arrival slow max spare_out 0.5000"]),
+    report(extra=["arrival slow max smp_next 0.9000"]),
+    report(extra=["Error: something the tool said"]),
+    report(power="nan"),
+    report(power="0"),
+    report(arrivals({("slow", "min", "smp_next"): 0.90})),
+    "",
+])
+def test_a_garbled_or_incomplete_timing_report_fails(broken):
+    with pytest.raises(flow.ReportError):
+        flow.read_timing(broken)
+
+
+def test_router_count_is_the_last_iteration():
+    log = "[INFO DRT-0199]   Number of violations = 10.\n...\n[INFO DRT-0199]   Number of violations = 0.\n"
+    assert flow.router_violations(log) == 0
+    assert flow.router_violations(log.replace("= 0.", "= 3.")) == 3
+
+
+def test_a_routing_log_without_its_count_fails():
+    with pytest.raises(flow.ReportError):
+        flow.router_violations("[INFO DRT-0195] Start 1st optimization iteration.\n")
+
+
+DATABASE = """<?xml version='1.0' encoding='utf-8'?>
+<report-database>
+ <top-cell>sar_control</top-cell>
+ <items>{items}</items>
+</report-database>
+"""
+ITEM = "<item><category>'M1.b'</category><cell>sar_control</cell><values><value>edge-pair: (0,0;1,0)/(0,1;1,1)</value></values></item>"
+
+
+def test_drc_markers_are_counted():
+    assert flow.drc_violations({"full.lyrdb": DATABASE.format(items="")}) == 0
+    assert flow.drc_violations({"full.lyrdb": DATABASE.format(items=ITEM * 2)}) == 2
+
+
+@pytest.mark.parametrize("broken", [{}, {"full.lyrdb": "<report-database>"}, {"full.lyrdb": "<report-database/>"}])
+def test_a_missing_or_garbled_drc_report_fails(broken):
+    with pytest.raises(flow.ReportError):
+        flow.drc_violations(broken)
+
+
+def test_delay_file_round_trip():
+    delays = flow.group_delays(flow.read_timing(report()))
+    text = flow.write_delays(delays)
+    assert text.startswith("* Generated by joist_tally.flow_figures")
+    assert flow.read_delays(text) == pytest.approx(delays, abs=1e-4)
+    assert ".param logic_states_slow_max = 0.8000n" in text
+
+
+def test_a_delay_that_moved_more_than_10_ps_either_way_is_stale():
+    routed = {"logic_states_slow_max": 0.800, "logic_code_fast_min": 0.300}
+    assert flow.stale_delays(routed, {"logic_states_slow_max": 0.809, "logic_code_fast_min": 0.291}) == []
+    for moved in (0.811, 0.789):
+        faults = flow.stale_delays(routed, {"logic_states_slow_max": moved, "logic_code_fast_min": 0.300})
+        assert len(faults) == 1 and "logic_states_slow_max" in faults[0]
+
+
+def test_a_missing_or_extra_delay_is_stale():
+    routed = {"logic_states_slow_max": 0.800}
+    assert flow.stale_delays(routed, {})
+    assert flow.stale_delays(routed, {"logic_states_slow_max": 0.800, "logic_old_max": 0.5})
+
+
+@pytest.mark.parametrize("broken", ["", "* only a comment\n", ".param logic_states_slow_max = 0.8\n",
+                                    ".param logic_a = 0.8n\n.param logic_a = 0.8n\n"])
+def test_a_garbled_delay_file_fails(broken):
+    with pytest.raises(flow.ReportError):
+        flow.read_delays(broken)
+
+
+def test_a_report_older_than_its_inputs_fails(tmp_path):
+    source, made = tmp_path / "sar_control.sv", tmp_path / "logic_flow.txt"
+    source.write_text("module sar_control; endmodule\n")
+    made.write_text("end\n")
+    os.utime(source, (1000, 1000))
+    os.utime(made, (2000, 2000))
+    flow.check_fresh([made], [source])
+    os.utime(source, (3000, 3000))
+    with pytest.raises(flow.ReportError):
+        flow.check_fresh([made], [source])
+    with pytest.raises(flow.ReportError):
+        flow.check_fresh([tmp_path / "missing.txt"], [source])
+
+
+def test_main_fails_on_stale_delays_and_on_constraint_warnings(tmp_path, capsys):
+    timing, log, drc, delays = tmp_path / "logic_flow.txt", tmp_path / "route.log", tmp_path / "drc", tmp_path / "delays.sp"
+    drc.mkdir()
+    (drc / "full.lyrdb").write_text(DATABASE.format(items=""))
+    log.write_text("[INFO DRT-0199]   Number of violations = 0.\n")
+    timing.write_text(report())
+    arguments = ["--timing", str(timing), "--route-log", str(log), "--drc", str(drc), "--delays", str(delays)]
+    assert flow.main(arguments + ["--write"]) == 0
+    assert "setup_slack_ns = 0.1260" in capsys.readouterr().out
+    assert flow.main(arguments) == 0
+
+    timing.write_text(report(arrivals({("fast", "max", "code[0]"): 0.345})))
+    assert flow.main(arguments) == 1
+    assert "logic_code_fast_max" in capsys.readouterr().err
+
+    timing.write_text(report(check_setup=2))
+    assert flow.main(arguments) == 1
+
+    timing.unlink()
+    assert flow.main(arguments) == 1

@@ -33,9 +33,9 @@ take comp on each rising edge, and each slice's two gate drivers capture their w
 rst_n) on the rising edge in their own input stage, a master latch and a clocked-inverter slave with
 no stage added between clk and the switch gates. sar_control presents every state one bit cycle
 early and reads the finished code from the bit cells. rst_n forces every one of these stages to its
-reset state asynchronously. Until the flow of the conversion control exists, the benches give the
-logic 1.0 ns from clock to output at the low supplies (slow, cold), 0.5 ns at typical and 0.15 ns at
-the high ones (fast).
+reset state asynchronously. The flow of the conversion control writes its routed delays to
+`cells/logic_delays.sp`. Until the bridges take them, the benches give the logic 1.0 ns from clock to
+output at the low supplies (slow, cold), 0.5 ns at typical and 0.15 ns at the high ones (fast).
 
 ## Results
 
@@ -76,25 +76,28 @@ operating point, extracted slice: -0.3 mV at tt, 2.3 at slow, -0.6 at cold, -2.6
 The drawn slice is 203 by 437 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration, which ends in SIGNOFF PASS; the whole-circuit
 configuration ends in SIGNOFF OPEN while rows stand in the pending list). The layout is pictured in `doc/int_slice_layout.png`.
-The logic power in `power_mw` is an estimate for the routed conversion control at typical, added to
-the simulated supply currents because d_cosim draws none. The three crossings of the
+The logic power in `power_mw` is a fixed estimate of 1.2 mW (`benches/digitizer.sp`), added to
+the simulated supply currents because d_cosim draws none; the flow's own estimate for the routed
+logic is given in Conversion control flow below. The three crossings of the
 specification's ranges (`make crossings`, outside CI) are recorded in Corner crossings, section Figures;
 they were run on the circuit before the timing cell and the SAR register joined it, and not again since. The Python model,
-the ENOB and model-agreement rows, the flow of the conversion control and the datasheet are not
-built yet.
+the ENOB and model-agreement rows and the datasheet are not built yet.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
 Icarus Verilog 13, GNU make, Python 3 with pytest, KLayout with the kit's PCells (a Python with the
 klayout module, named by `PYTHON_EXE`), and Magic and netgen, which signoff runs for extraction and
-LVS. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand
+LVS. The conversion control's flow needs OpenROAD-flow-scripts at `FLOW_HOME` with the ihp-sg13g2
+platform, OpenROAD, Yosys with read_slang, and the kit's KLayout DRC deck under `PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Use
 
     make pattern    # the built-in pattern through the whole circuit at tt; prints the code of every window
     make test       # builds the logic, patterns and slice layout, runs the tests and signoff run on every configuration
+    make flow       # the conversion control through the stock OpenROAD flow, its timing report and the kit's DRC
+    make logic-flow # the logic_flow bench: slack, violations, routed delays and power of the routed logic
 
 `make layout` draws the slice into `build/gds/int_slice.gds` from `layout/int_slice.py`, and
 `make layout-picture` renews `doc/int_slice_layout.png` from it. The script places the kit's PCells
@@ -134,14 +137,67 @@ side by side, and fails where an operating point needed the transient fallback. 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `flip_flop.sp` and `level_shifter.sp` are shared by the cells that include them; `integrator.sp` and `digitizer.sp` join the leaf cells |
+| `cells/` | one SPICE subcircuit a block; `flip_flop.sp` and `level_shifter.sp` are shared by the cells that include them; `integrator.sp` and `digitizer.sp` join the leaf cells; `logic_delays.sp` holds the routed logic's delays (generated) |
 | `benches/` | ngspice decks of every row, the bench surroundings and the generated start files |
 | `layout/` | the KLayout script of the drawn slice and the one that pictures it |
 | `rtl/` | the conversion control in SystemVerilog and its d_cosim wrapper |
-| `joist_tally/` | pattern source, code reader, count figures, held-sample reader and the start-file writer |
+| `flow/` | the flow's configuration, the SDC of the conversion control and the script that reports the routed block |
+| `joist_tally/` | pattern source, code reader, count figures, held-sample reader, the start-file writer and the flow's figures |
 | `tests/` | Python tests, the logic bench and reset test, planted faults |
 | `signoff/` | the two configurations, the locked limits they include, and the pending list |
 | `doc/` | the design review table, the design failures met on the way, the corner crossings and the layout picture |
+
+## Conversion control flow
+
+`make flow` takes sar_control through the stock OpenROAD flow (ORFS at `$FLOW_HOME`, platform
+ihp-sg13g2) from `flow/config.mk`, and everything it writes lands in `build/flow`. The block is
+placed on a 140 by 140 um die, because the stock power ring wants a core of about 100 um. The flow
+repairs timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, with a 5 %
+derate, early and late, on cells and nets, and a hold margin of 0.05 ns. The port windows below are
+counted from the clk port with the clock tree included, so the flow repairs timing only after the
+tree is built, with the SDC read again (`flow/post_cts.tcl`). Its other settings follow the kit's
+known traps: clock-tree clusters of eight sinks (the cells' fanout limit of 8 binds the tree too),
+routing tracks on the cells' 0.48 by 0.42 um grid, and fill cells without decaps, which break rule
+M1.b of the kit's DRC deck.
+
+Every constraint is in `flow/sar_control.sdc`:
+
+| Ports | Constraint | From |
+|---|---|---|
+| clk | 2.003 ns (499.2 MHz) | bit clock |
+| ena_a_next, ena_b_next, rst_a_n_next, rst_b_n_next, mux_a_next, mux_b_next, smp_next, en_next, pointer[6:1], load_mid | arrive 0.15 to 1.0 ns after the rising edge | the whole circuit's window: the digitizer bench with the extracted slice counted correctly at 1.0 ns (slow, cold), 0.5 ns (tt) and 0.15 ns (fast), and in hand runs at 0.15 ns (tt, slow, cold) and 1.0 ns (tt, fast) |
+| code[6:0], code_valid, code_src | arrive by 1.0 ns after the rising edge | our choice, which leaves the user's logic about 1 ns |
+| decided[6:1] | 0.10 to 0.23 ns after the rising edge | bit cells' clock to output at fast and slow (sar_timing, schematic) |
+| comp | up to 0.40 ns after the falling edge | comparator resolve_ns at slow (comparator, schematic) |
+| rst_n | not timed | asserted asynchronously, released through the RTL's two-flop synchroniser |
+
+Inputs are driven by sg13g2_buf_4, and every output carries 10 fF (a capture stage's inverter of
+about 5 fF and its wire).
+
+The logic_flow bench (`make logic-flow`) runs the flow where its reports are missing or older than
+the RTL or the flow's files. `flow/report.tcl` reads the routed block with the flow's OpenRCX
+parasitics, the same for all three libraries, and reports slack, the arrival at every output and the
+antenna check. The violations add the detailed router's final count, the antenna check and the
+markers of the kit's KLayout DRC deck on the final GDS. Density is left out of that DRC run, because
+the block is a small part of the die. No LVS is run on the block (the flow's `make lvs` fails as
+installed). The bench exits non-zero where a routed delay differs by more than 10 ps from
+`cells/logic_delays.sp`. After a change to the logic or the flow, `make logic-delays` rewrites that
+file, which is then committed. The delays are the latest max and earliest min arrival of each group
+(states, pointer and code) at each library, derated as the flow times them.
+
+Figures of one `make logic-flow` run on the routed layout:
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns (slow library) | 0.126 ns, at code[1] |
+| hold_slack_ns (fast library) | 0.113 ns, inside the reset synchroniser |
+| route_violations (router, antenna, DRC) | 0 |
+| states clock to output | 0.74 to 0.87 ns at slow, 0.46 to 0.54 ns at typ, 0.31 to 0.36 ns at fast |
+| logic_power_mw | 1.44 mW at typ |
+
+logic_power_mw is a flow estimate: report_power on the routed netlist at the typical library, with
+every input but rst_n toggling in a quarter of the cycles and the clock at its own rate. About 70 %
+of it is in the flip-flops (report_power's sequential group).
 
 ## Run times
 
@@ -167,3 +223,6 @@ conversions of sar_timing.
 | refbuf_loop | 71 | 84 | 54 | 89 |
 | powerup | 29 | 35 | 36 | 38 |
 | sar_timing | 129 | 121 | 125 | 134 |
+
+`make flow` took 2 minutes 15 seconds from an empty `build/flow` on an 8-core machine shared with
+other work: about 1 minute for the flow on two threads and 1 minute for the kit's DRC on one.
