@@ -28,10 +28,10 @@ foreach line [split [read [set handle [open $check_file]]] "\n"] {
 close $handle
 puts $out "check_setup $check_lines"
 
-# worst slack of every path group
+# worst slack over the path groups
 proc worst {delay scene} {
     set found {}
-    foreach end [find_timing_paths -path_delay $delay -scenes $scene -sort_by_slack] {
+    foreach end [find_timing_paths -path_delay $delay -scenes $scene] {
         set slack [get_property $end slack]
         if {$found eq "" || $slack < [lindex $found 0]} {
             set found [list $slack [get_full_name [get_property $end endpoint]]]
