@@ -6,6 +6,9 @@ joist-tally digitizer: impulse counts 0 to 8 through the whole circuit
 .include "$ROOT/benches/start_cold.sp"
 .include "$ROOT/build/patterns/digitizer.sp"
 
+* the routed logic's power at typical, a flow estimate, because d_cosim draws no current
+.csparam logic_flow_mw = {logic_power_typ_mw}
+
 .save i(vvdda) i(vvddd) v(xdig.xint.xa.ens) v(xdig.xint.xb.ens)
 .save v(xdig.xref.colp) v(xdig.vrefp) v(xdig.xref.coln) v(xdig.vrefn)
 .save v(xdig.xint.xa.cp) v(xdig.xint.xa.ep) v(xdig.xint.xa.cn) v(xdig.xint.xa.en)
@@ -25,9 +28,9 @@ eprvcd xdig.d_smp xdig.code_valid xdig.code_src xdig.code6 xdig.code5 xdig.code4
 meas tran idda avg i(vvdda) from=17.05n to=337.5n
 meas tran iddd avg i(vvddd) from=17.05n to=337.5n
 let power_analog_mw = -(idda * vdd_cs + iddd * vddd_cs) * 1000
-let logic_estimate_mw = 1.2
-let power_mw = power_analog_mw + logic_estimate_mw
-print power_analog_mw logic_estimate_mw power_mw
+let logic_flow_estimate_mw = logic_flow_mw
+let power_mw = power_analog_mw + logic_flow_estimate_mw
+print power_analog_mw logic_flow_estimate_mw power_mw
 
 * Steering gates' crossing after the clock edge that starts window 2 (49.097 ns). The window
 * itself opens earlier, because the outgoing switches stop conducting well before the gates cross.

@@ -136,8 +136,20 @@ def test_a_missing_or_extra_delay_is_stale():
     assert flow.stale_delays(routed, {"logic_states_slow_max": 0.800, "logic_old_max": 0.5})
 
 
+def test_the_logic_power_goes_into_the_delay_file_in_mw():
+    values = {"logic_states_slow_max": 0.800, "logic_power_typ_mw": 1.4425}
+    text = flow.write_delays(values)
+    assert ".param logic_power_typ_mw = 1.4425\n" in text
+    assert flow.read_delays(text) == pytest.approx(values, abs=1e-4)
+    assert flow.stale_delays(values, {"logic_states_slow_max": 0.800, "logic_power_typ_mw": 1.436}) == []
+    for moved in (1.4545, 1.4305):
+        faults = flow.stale_delays(values, {"logic_states_slow_max": 0.800, "logic_power_typ_mw": moved})
+        assert len(faults) == 1 and "mW" in faults[0]
+
+
 @pytest.mark.parametrize("broken", ["", "* only a comment\n", ".param logic_states_slow_max = 0.8\n",
-                                    ".param logic_a = 0.8n\n.param logic_a = 0.8n\n"])
+                                    ".param logic_a = 0.8n\n.param logic_a = 0.8n\n",
+                                    ".param logic_power_typ_mw = 1.4n\n"])
 def test_a_garbled_delay_file_fails(broken):
     with pytest.raises(flow.ReportError):
         flow.read_delays(broken)
