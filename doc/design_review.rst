@@ -205,8 +205,9 @@ the drawn slice and of the plan's revision added R14 to R20.
      - The retiming is the drivers' own input stage (master latch and clocked-inverter slave, no
        stage added between clk and the gates). Its first drawing carried 60 to 130 fF of lane
        wiring on the master and its forcing gates and caught the control an edge late; it is now
-       drawn with the lanes of each group beside it and wider forcing gates: 0.376, 0.454, 0.433 and
-       0.302 ns at tt, slow, cold and fast (slice_timing, extracted slice), 0.152 ns of spread.
+       drawn with the lanes of each group beside it and wider forcing gates: 0.365, 0.454, 0.433 and
+       0.302 ns at tt, slow, cold and fast (slice_timing, extracted slice, clean-clone run of .ci/run),
+       0.152 ns of spread.
      - slice_timing at every corner (the project's row window_edge, 0.1 ns either side of tt)
    * - R17
      - Retimed controls without an asynchronous reset would power up in a random state with the clock
@@ -222,7 +223,8 @@ the drawn slice and of the plan's revision added R14 to R20.
      - slice_timing drives the slices as the whole circuit does: controls with 50 ps edges and no
        series resistance, a logic delay after the edge before the one that captures them, and the
        clock from a 50 ohm source. The whole circuit's crossing differs from it by 4 to 6 ps (0.370,
-       0.459, 0.439 and 0.306 ns at tt, slow, cold and fast, digitizer, extracted slice).
+       0.459, 0.439 and 0.306 ns at tt, slow, cold and fast, against 0.365, 0.454, 0.433 and 0.302 ns;
+       digitizer and slice_timing, extracted slice, clean-clone run of .ci/run).
      - slice_timing and digitizer at every corner
    * - R19
      - The slice's own configuration judged its row on the schematic, because the bench listed the

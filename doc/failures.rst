@@ -532,8 +532,8 @@ Retimed drivers' first drawn version caught its control an edge late
    its rows, where the row beneath has its own drops. With the schematic's 0.5 to 1.5 um next-state
    gates the redrawn slice still caught the control an edge late at slow and cold (window edge
    2.47 and 2.43 ns after the edge, slice_timing with 1.0 ns of logic delay); with 2 to 4 um gates
-   and a 6 um / 3 um master it is caught on time at every corner (0.376 / 0.454 / 0.433 / 0.302 ns
-   at tt / slow / cold / fast, slice_timing, extracted slice).
+   and a 6 um / 3 um master it is caught on time at every corner (0.365 / 0.454 / 0.433 / 0.302 ns
+   at tt / slow / cold / fast, slice_timing, extracted slice, clean-clone run of .ci/run).
 
 Whole-circuit operating point with the retimed drivers
    The old cold start file had no values for the retiming stages' nodes, and the whole circuit's

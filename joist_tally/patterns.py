@@ -22,8 +22,8 @@ FIRST_WINDOW_EDGE = CLOCK_START + RELEASE_EDGES * BIT_PERIOD
 
 # Clock edge to integration window at the typical corner. It was set where the first and the last
 # slot of a window weigh the same in a least-squares fit of the digitizer codes at tt (schematic),
-# 0.11 ns before the steering gates' crossing, and follows that crossing: 0.38 ns at tt in
-# slice_timing with the drivers retiming their controls on the bit clock (extracted slice). The
+# about 0.1 ns before the steering gates' crossing, and follows that crossing: 0.37 ns at tt in the
+# whole circuit with the drivers retiming their controls on the bit clock (extracted slice). The
 # benches keep it at every corner, so a corner's own shift shows up in the first- and last-slot
 # patterns.
 TYPICAL_T_W = 0.27e-9

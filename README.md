@@ -45,35 +45,40 @@ configurations simulate the integrator slice as drawn and extracted (signoff's e
 transistor's fingers merged into one device, `joist_tally/merge_fingers.py`), and the blocks around
 it (input network, mux, follower, DAC, comparator, reference buffer, timing cell, SAR register) as
 schematics. Rows marked schematic run no slice. signoff labels every row "on the schematic" while
-any block of its bench is undrawn. CI prints the pending list.
+any block of its bench is undrawn. The logic's bridges carry 1.0 ns at slow and cold, 0.5 ns at tt
+and 0.15 ns at fast. CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical, count_step | at least 6 codes | 10 at tt, 8 at slow, 7 at cold, 12 at fast | digitizer, extracted slice |
+| count_step_typical, count_step | at least 6 codes | 10 at tt, 8 at slow, 8 at cold, 12 at fast | digitizer, extracted slice |
 | count_lowest_code, count_highest_code | 1 to 126 | 17 to 109 at tt, 25 to 101 at slow and cold, 7 to 119 at fast | digitizer, extracted slice |
-| npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.08 at fast | digitizer, extracted slice |
-| power | at most 28 mW | 19.6 mW at tt (1.2 mW of it the logic estimate) | digitizer, extracted slice |
-| integrator_inl | at most 2 % | 0.0043 % at tt, 0.0078 at slow, 0.013 at cold, 0.0038 at fast | integrator_linearity, extracted slice |
-| opamp_phase_margin, slice_phase_margin | at least 55 deg | 71.9 deg at tt, 75.0 at slow, 81.8 at cold, 64.1 at fast | opamp_loop, extracted slice (both configurations) |
-| opamp_unity_gain | at least 250 MHz | 338 MHz at tt, 259 at slow, 343 at cold, 436 at fast | opamp_loop, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 74.4 deg at tt, 78.6 at slow, 83.5 at cold, 68.7 at fast | opamp_cmfb, extracted slice |
-| interleave_match | at most 1 LSB | 0 or 1 LSB over 10 mismatch samples | interleave, extracted slice |
+| npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.09 at fast | digitizer, extracted slice |
+| power | at most 28 mW | 20.0 mW at tt (1.2 mW of it the logic estimate) | digitizer, extracted slice |
+| integrator_inl | at most 2 % | 0.0061 % at tt, 0.021 at slow, 0.022 at cold, 0.0085 at fast | integrator_linearity, extracted slice |
+| opamp_phase_margin, slice_phase_margin | at least 55 deg | 71.1 deg at tt, 74.4 at slow, 81.3 at cold, 63.4 at fast | opamp_loop, extracted slice (both configurations) |
+| opamp_unity_gain | at least 250 MHz | 332 MHz at tt, 255 at slow, 336 at cold, 427 at fast | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 73.0 deg at tt, 77.3 at slow, 82.1 at cold, 67.3 at fast | opamp_cmfb, extracted slice |
+| interleave_match | at most 1 LSB | 0 or 1 LSB in nine of 10 mismatch samples, 2 LSB in sample 1 (not met) | interleave, extracted slice |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
-| powerup | at most 2 us | 0.78 us at tt, 1.31 at slow, 1.44 at cold, 0.50 at fast | powerup, extracted slice |
+| powerup | at most 2 us | 0.78 us at tt, 1.33 at slow, 1.44 at cold, 0.51 at fast | powerup, extracted slice |
 | npn_vce_powerup (own row) | at most 1.5 V | 1.07 V at tt, 1.15 V at fast | powerup, extracted slice |
-| powerup_reset_state (own row) | 0 controls | 0 at every corner | powerup, extracted slice |
-| vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.6 deg at worst (fast) | refbuf_loop, schematic |
+| powerup_reset_state (own row) | 0 controls | 0 at every corner, the slices' switch gates included | powerup, extracted slice |
+| vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.7 deg at worst (fast) | refbuf_loop, schematic |
 | bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
 | overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.47 V at fast, 1 code at slow and cold | overrange, extracted slice |
-| window_edge (own row) | 0.61 to 0.81 ns | 0.693 ns at tt, 0.788 at slow, 0.771 at cold, 0.626 at fast | slice_timing, extracted slice |
+| window_edge (own row) | 0.265 to 0.465 ns | 0.365 ns at tt, 0.454 at slow, 0.433 at cold, 0.302 at fast | slice_timing, extracted slice |
 | dac_settling (own row) | at least 0.15 ns | 0.53 ns at tt, 0.31 at slow, 0.26 at cold, 0.66 at fast | sar_timing, schematic |
-| interleave_held_match (own row) | at most 1 LSB | 0.07 to 1.17 LSB over 10 samples (not met in sample 3) | interleave, extracted slice |
+| interleave_held_match (own row) | at most 1 LSB | 0.12 to 1.02 LSB over 10 samples (not met in sample 9) | interleave, extracted slice |
 
-The output common mode of both slices sits within 2.6 mV of vocm at every corner (slice_timing's
+The whole circuit's steering crossing is 0.370, 0.459, 0.439 and 0.306 ns at tt, slow, cold and fast
+(digitizer). The same least count step (10 at tt, 8 at slow and cold, 12 at fast) came from hand
+runs of the digitizer bench with the other end of the logic's range: 0.15 ns at tt, slow and cold,
+1.0 ns at tt and fast (signoff's run folders with the bridge delay changed, extracted slice). The
+output common mode of both slices sits within 2.6 mV of vocm at every corner (slice_timing's
 operating point, extracted slice: -0.3 mV at tt, 2.3 at slow, -0.6 at cold, -2.6 at fast).
 
-The drawn slice is 203 by 437 um, with no DRC error in the kit's KLayout deck and an LVS match
+The drawn slice is 221 by 525 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration, which ends in SIGNOFF PASS; the whole-circuit
 configuration ends in SIGNOFF OPEN while rows stand in the pending list). The layout is pictured in `doc/int_slice_layout.png`.
 The logic power in `power_mw` is an estimate for the routed conversion control at typical, added to
@@ -103,7 +108,10 @@ on its net's own metal3 track in the channel between two rows; nets that reach s
 every port, run on metal4 spines to the right of the rows. The op-amp's ports are labelled at the
 bottom edge, beside the op-amp, and the other ports at the top edge; the op-amp's
 signal nets and the gate drivers' nets keep a free pitch on either side of their tracks, spines
-and lanes, and the gate drivers' nets run to a block of lanes between the two drivers. The input pair
+and lanes, and the gate drivers' nets run to a block of lanes right of both drivers. Each driver's
+retiming stage lies in a pair of rows of its own above the delay stages, in three groups (next
+state, master, slave), each followed by the lanes of the nets that it ends; a device source that is
+not a rail leaves upwards, so those lanes stay within their own pair of rows. The input pair
 is drawn as two rows of 16 npn13G2 with the halves alternating, C_int as a two-by-four
 common-centroid array of 0.5 pF units, and the steering and reset switches mirrored about the middle
 of their rows. The layout script runs with its own TMPDIR under `build/`, because the kit's PCell
@@ -145,25 +153,24 @@ side by side, and fails where an operating point needed the transient fallback. 
 
 ## Run times
 
-Elapsed seconds of each ngspice run in a clean-clone `.ci/run` (8 cores, one thread a run, runs side
-by side, the slice extracted with merged fingers), from the run folders' file times. The rows for
-digitizer, overrange, slice_timing, powerup and sar_timing come from the run of 2026-12-24, which
-took 18.0 minutes whole, the whole-circuit configuration's spec 1051 s; the other rows are from the
-run of 2026-12-23, before the timing cell and the SAR register joined the circuit. The bench limits
-are counts: 21 windows, 10 mismatch samples of the interleave run, nine linearity points, three
-conversions of sar_timing.
+Elapsed seconds of each ngspice run in the clean-clone `.ci/run` of 2026-12-24 (8 cores, one thread a
+run, runs side by side, the slice extracted with merged fingers), from the run folders' file times.
+That run took 33.8 minutes whole, the whole-circuit configuration's spec 1975 s. Against the run
+before the retiming stages joined the slices' drivers, the digitizer, overrange and interleave runs
+take 1.4 to 1.9 times as long. The bench limits are counts: 21 windows, 10 mismatch samples of the interleave
+run, nine linearity points, three conversions of sar_timing.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
-| digitizer | 726 | 653 | 696 | 749 |
-| overrange | 296 | 265 | 278 | 312 |
-| interleave (each of 10 samples, tt) | 281 to 310 | | | |
-| integrator_linearity | 403 | 397 | 428 | 408 |
-| opamp_loop, whole-circuit configuration | 20 | 28 | 26 | 29 |
-| opamp_loop, slice configuration | 40 | 39 | 31 | 66 |
-| opamp_cmfb | 29 | 37 | 21 | 24 |
-| slice_timing | 22 | 21 | 22 | 21 |
-| comparator | | 23 | 31 | |
-| refbuf_loop | 71 | 84 | 54 | 89 |
-| powerup | 29 | 35 | 36 | 38 |
-| sar_timing | 129 | 121 | 125 | 134 |
+| digitizer | 1234 | 1115 | 1195 | 1270 |
+| overrange | 555 | 514 | 535 | 586 |
+| interleave (each of 10 samples, tt) | 403 to 449 | | | |
+| integrator_linearity | 415 | 420 | 432 | 499 |
+| opamp_loop, whole-circuit configuration | 19 | 16 | 13 | 15 |
+| opamp_loop, slice configuration | 36 | 24 | 39 | 14 |
+| opamp_cmfb | 13 | 30 | 16 | 18 |
+| slice_timing | 76 | 72 | 67 | 67 |
+| comparator | | 8 | 10 | |
+| refbuf_loop | 30 | 37 | 39 | 39 |
+| powerup | 60 | 67 | 68 | 66 |
+| sar_timing | 196 | 198 | 190 | 212 |
