@@ -61,12 +61,14 @@ rsource_p src_p in_p 50
 rsource_n src_n in_n 50
 
 * Clock edges cross vddd/2 at start + n period from the first at one period. The logic presents
-* each slice control one cycle ahead, a logic delay after the edge before the one that takes it,
+* each slice control one cycle ahead, the routed states' delay after the edge before the one that
+* takes it,
 * and drives it with no series resistance; the mux and sampling controls go through gate-drive
 * resistance to their own level shifters. arst_n holds both slices in reset, A steering, through
 * the operating point and lets go before the first edge.
 * B stays in reset and takes the input current outside A's windows, so the summing nodes never float.
-.param logic_delay={vddd < 1.17 ? 1.0n : (vddd > 1.23 ? 0.15n : 0.5n)}
+.include "$ROOT/cells/logic_delays.sp"
+.param logic_delay={vddd < 1.17 ? logic_states_slow_max : vddd > 1.23 ? logic_states_fast_min : logic_states_typ_max}
 vclock clock_src 0 pulse(0 {vddd} {period - 25p} 50p 50p {period/2 - 50p} {period})
 rclock clock_src clk 50
 varst arst_n 0 pwl(0 0 {period/2} 0 {period/2 + 50p} {vddd})

@@ -29,11 +29,11 @@ cnext_b_n out_b_n 0 0.3p
 varst arst_n 0 {vddd}
 
 * Clock edges cross vddd/2 at edge(n) = 1.025 ns + n period. The logic presents each control state
-* one cycle ahead, a logic delay after the rising edge before the one that takes it: 1.0 ns at the
-* low supply, 0.15 ns at the high one and 0.5 ns in between, then a 50 ps ramp with no series
-* resistance, as the whole circuit drives the controls.
+* one cycle ahead, the routed states' delay after the rising edge before the one that takes it (as
+* the whole circuit's bridges take it), then a 50 ps ramp with no series resistance.
+.include "$ROOT/cells/logic_delays.sp"
 .param period=2.003n
-.param logic_delay={vddd < 1.17 ? 1.0n : (vddd > 1.23 ? 0.15n : 0.5n)}
+.param logic_delay={vddd < 1.17 ? logic_states_slow_max : vddd > 1.23 ? logic_states_fast_min : logic_states_typ_max}
 .param change={1.025n + logic_delay}
 vclock clock_src 0 pulse(0 {vddd} 1n 50p 50p {period/2-50p} {period})
 rclock clock_src clk 50

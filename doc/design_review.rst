@@ -78,8 +78,9 @@ the drawn slice and of the plan's revision added R14 to R20.
      - The flow must constrain clock-to-output to 0.3 ns at the slow corner, clock tree included,
        and the bridges take each corner's routed delay.
      - superseded by R14; logic_flow holds the routed clock to output within R14's 0.15 to 1.0 ns
-       (rows flow_setup_slack, flow_hold_slack), and the bridges do not take the routed delays yet
-       (pending)
+       (rows flow_setup_slack, flow_hold_slack), and the whole circuit's bridges take each output
+       group's routed delay from the flow's generated file (digitizer and the other whole-circuit
+       benches at every corner)
    * - R2
      - The flow took the comparator's arrival from its 0.5 ns target, while the row allows 0.7 ns,
        so a slow comparator could miss the capture flop with every row green.
@@ -109,9 +110,9 @@ the drawn slice and of the plan's revision added R14 to R20.
    * - R5
      - power_mw leaves out the control logic, about 1.2 mW from VDDD.
      - moderate
-     - power_mw adds a logic power estimate of 1.2 mW, printed apart as logic_estimate_mw, until
-       the routed logic gives its own figure.
-     - digitizer bench (power_mw)
+     - power_mw adds the routed logic's power at typical from the flow (1.44 mW, report_power on
+       the routed netlist), printed apart as logic_flow_estimate_mw.
+     - digitizer bench (power_mw); logic_flow (logic_power_mw, checked against the generated file)
    * - R6
      - The steering gates crossed 1.12 ns after the clock at tt and 1.57 ns at slow. A late window
        gives away part of its first slot and takes part of the next window's, so the least count
@@ -187,8 +188,8 @@ the drawn slice and of the plan's revision added R14 to R20.
      - The timing cell retimes mux_a, mux_b, smp and en on the raw bit clock, the SAR register's
        bit cells sit beside the DAC on the same clock, and each slice's gate drivers capture ena and
        rst_n on the same clock in their own input stage; the logic presents every state a cycle
-       early. The bridges carry 1.0 ns of logic delay at slow and cold, 0.5 ns at tt and 0.15 ns at
-       fast.
+       early. The whole circuit counted correctly with 0.15 to 1.0 ns of logic delay at every corner,
+       and its bridges now take each output group's routed delay from the flow.
      - digitizer at every corner (count rows, with each corner's logic delay); slice_timing (the
        project's row window_edge); sar_timing (row dac_settling); logic_bench with behavioural
        copies of the transistor stages

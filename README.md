@@ -34,8 +34,9 @@ rst_n) on the rising edge in their own input stage, a master latch and a clocked
 no stage added between clk and the switch gates. sar_control presents every state one bit cycle
 early and reads the finished code from the bit cells. rst_n forces every one of these stages to its
 reset state asynchronously. The flow of the conversion control writes its routed delays to
-`cells/logic_delays.sp`. Until the bridges take them, the benches give the logic 1.0 ns from clock to
-output at the low supplies (slow, cold), 0.5 ns at typical and 0.15 ns at the high ones (fast).
+`cells/logic_delays.sp`, and the benches' bridges take each output group's delay from it: the slow
+library's latest at the low supplies (slow, cold), the typical library's latest at tt and the fast
+library's earliest at the high supplies (fast), 0.87, 0.54 and 0.31 ns for the states.
 
 ## Results
 
@@ -45,8 +46,8 @@ configurations simulate the integrator slice as drawn and extracted (signoff's e
 transistor's fingers merged into one device, `joist_tally/merge_fingers.py`), and the blocks around
 it (input network, mux, follower, DAC, comparator, reference buffer, timing cell, SAR register) as
 schematics. Rows marked schematic run no slice. signoff labels every row "on the schematic" while
-any block of its bench is undrawn. The logic's bridges carry 1.0 ns at slow and cold, 0.5 ns at tt
-and 0.15 ns at fast. CI prints the pending list.
+any block of its bench is undrawn. The logic's bridges carried 1.0 ns at slow and cold, 0.5 ns at
+tt and 0.15 ns at fast in this run, before they took the routed delays. CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -81,9 +82,9 @@ operating point, extracted slice: -0.3 mV at tt, 2.3 at slow, -0.6 at cold, -2.6
 The drawn slice is 221 by 525 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration, which ends in SIGNOFF PASS; the whole-circuit
 configuration ends in SIGNOFF OPEN while rows stand in the pending list). The layout is pictured in `doc/int_slice_layout.png`.
-The logic power in `power_mw` is a fixed estimate of 1.2 mW (`benches/digitizer.sp`), added to
-the simulated supply currents because d_cosim draws none; the flow's own estimate for the routed
-logic is given in Conversion control flow below. The three crossings of the specification's ranges
+The logic power in `power_mw` is the flow's estimate for the routed conversion control at typical
+(`logic_power_typ_mw` in `cells/logic_delays.sp`), added to the simulated supply currents because
+d_cosim draws none. The three crossings of the specification's ranges
 (`make crossings`, outside CI, 23 minutes on 6 cores) are recorded in Corner crossings, section
 Figures, from a run of the circuit with the retimed gate drivers. The Python model, the ENOB and
 model-agreement rows and the datasheet are not built yet.
