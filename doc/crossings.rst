@@ -38,8 +38,8 @@ Every figure below is from one ``make crossings CROSSING_JOBS=6`` of 2026-12-24 
 ``signoff sim`` of ``benches/crossings.toml`` at one crossing, on one core, with no mismatch), with
 the integrator slices as drawn and extracted (finger-merged netlist of the layout whose gate
 drivers retime their controls on the bit clock) and the blocks around them as schematics. The
-logic's bridges carry 1.0 ns at fast_hot_low and fast_slow_passives (1.14 V) and 0.15 ns at
-slow_fast_passives (1.26 V). The target also checks that no run faulted, missed a row or needed
+logic's bridges carried 1.0 ns at fast_hot_low and fast_slow_passives (1.14 V) and 0.15 ns at
+slow_fast_passives (1.26 V) in that run, before they took the flow's routed delays. The target also checks that no run faulted, missed a row or needed
 ngspice's transient fallback, and it exited 0 after 23 minutes.
 
 .. list-table::

@@ -543,3 +543,18 @@ Whole-circuit operating point with the retimed drivers
    rst_n low); the last point of a 2.5 us power-up run at cold (schematic, every node written)
    became the first start file, and from it make start found a true operating point at cold in
    both passes.
+
+Interleave match lost with the new mismatch draw
+   With the retiming stages in the slices the extracted netlist has more devices, so every mismatch
+   sample of the interleave bench is a new draw. Sample 1 then gave 2 LSB of code difference between
+   the integrators (clean-clone run of .ci/run): a held-sample difference of 0.88 LSB that straddles
+   two code edges. The cause is the A/B offset of the slices (0.12 to 1.02 LSB of held difference
+   over the ten samples). A mismatch split of sample 9 was tried in copies of its run folder, with
+   the kit's mismatch models copied so that each instance's variation is scaled by its mm_ok (the
+   draws kept) and mm_ok = 0 given to every device outside one group. With one group's
+   mismatch alone the A-B held difference at count 5 was 2.1 mV for the input pair, 0.5 mV for the
+   first stage's other devices and -0.3 to -0.7 mV for each of the others (second stage and
+   common-mode amplifier, resistors, capacitors, drivers and switches, blocks outside the slices),
+   against 6.5 mV with every device. Leaving out one group at a time, though, moved the difference by
+   3 to 10 mV for each group, far more than the single groups add up to, so the split does not hold the other devices' draws fixed and names no group
+   yet. No repair has been tried; the row stands in the pending list.

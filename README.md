@@ -46,16 +46,16 @@ configurations simulate the integrator slice as drawn and extracted (signoff's e
 transistor's fingers merged into one device, `joist_tally/merge_fingers.py`), and the blocks around
 it (input network, mux, follower, DAC, comparator, reference buffer, timing cell, SAR register) as
 schematics. Rows marked schematic run no slice. signoff labels every row "on the schematic" while
-any block of its bench is undrawn. The logic's bridges carried 1.0 ns at slow and cold, 0.5 ns at
-tt and 0.15 ns at fast in this run, before they took the routed delays. CI prints the pending list.
+any block of its bench is undrawn. The logic's bridges take each output group's routed delay from
+the flow (`cells/logic_delays.sp`). CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | count_step_typical, count_step | at least 6 codes | 10 at tt, 8 at slow, 8 at cold, 12 at fast | digitizer, extracted slice |
 | count_lowest_code, count_highest_code | 1 to 126 | 17 to 109 at tt, 25 to 101 at slow and cold, 7 to 119 at fast | digitizer, extracted slice |
 | npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.09 at fast | digitizer, extracted slice |
-| power | at most 28 mW | 20.0 mW at tt (1.2 mW of it the logic estimate) | digitizer, extracted slice |
-| integrator_inl | at most 2 % | 0.0061 % at tt, 0.021 at slow, 0.022 at cold, 0.0085 at fast | integrator_linearity, extracted slice |
+| power | at most 28 mW | 20.2 mW at tt (1.44 mW of it the flow's estimate for the routed logic) | digitizer, extracted slice |
+| integrator_inl | at most 2 % | 0.0061 % at tt, 0.021 at slow, 0.022 at cold, 0.0084 at fast | integrator_linearity, extracted slice |
 | opamp_phase_margin, slice_phase_margin | at least 55 deg | 71.1 deg at tt, 74.4 at slow, 81.3 at cold, 63.4 at fast | opamp_loop, extracted slice (both configurations) |
 | opamp_unity_gain | at least 250 MHz | 332 MHz at tt, 255 at slow, 336 at cold, 427 at fast | opamp_loop, extracted slice |
 | opamp_cmfb_phase_margin | at least 55 deg | 73.0 deg at tt, 77.3 at slow, 82.1 at cold, 67.3 at fast | opamp_cmfb, extracted slice |
@@ -70,12 +70,15 @@ tt and 0.15 ns at fast in this run, before they took the routed delays. CI print
 | overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.47 V at fast, 1 code at slow and cold | overrange, extracted slice |
 | window_edge (own row) | 0.265 to 0.465 ns | 0.365 ns at tt, 0.454 at slow, 0.433 at cold, 0.302 at fast | slice_timing, extracted slice |
 | dac_settling (own row) | at least 0.15 ns | 0.53 ns at tt, 0.31 at slow, 0.26 at cold, 0.66 at fast | sar_timing, schematic |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.126 ns at the slow library, 0.113 ns at the fast one | logic_flow, routed logic |
+| flow_violations | 0 | 0 (router, antenna and the kit's DRC) | logic_flow, routed logic |
 | interleave_held_match (own row) | at most 1 LSB | 0.12 to 1.02 LSB over 10 samples (not met in sample 9) | interleave, extracted slice |
 
 The whole circuit's steering crossing is 0.370, 0.459, 0.439 and 0.306 ns at tt, slow, cold and fast
-(digitizer). The same least count step (10 at tt, 8 at slow and cold, 12 at fast) came from hand
-runs of the digitizer bench with the other end of the logic's range: 0.15 ns at tt, slow and cold,
-1.0 ns at tt and fast (signoff's run folders with the bridge delay changed, extracted slice). The
+(digitizer). The same least count step (10 at tt, 8 at slow and cold, 12 at fast) came with the
+logic's delay anywhere from 0.15 to 1.0 ns: the clean-clone run before the routed delays (1.0 ns at
+slow and cold, 0.5 ns at tt, 0.15 ns at fast) and hand runs of its digitizer run folders with the
+bridge delay changed (0.15 ns at tt, slow and cold, 1.0 ns at tt and fast), extracted slice. The
 output common mode of both slices sits within 2.6 mV of vocm at every corner (slice_timing's
 operating point, extracted slice: -0.3 mV at tt, 2.3 at slow, -0.6 at cold, -2.6 at fast).
 
@@ -210,24 +213,25 @@ of it is in the flip-flops (report_power's sequential group).
 
 ## Run times
 
-Elapsed seconds of each ngspice run in the clean-clone `.ci/run` of 2026-12-24 (8 cores, one thread a
-run, runs side by side, the slice extracted with merged fingers), from the run folders' file times.
-That run took 33.8 minutes whole, the whole-circuit configuration's spec 1975 s. Against the run
-before the retiming stages joined the slices' drivers, the digitizer, overrange and interleave runs
-take 1.4 to 1.9 times as long. The bench limits are counts: 21 windows, 10 mismatch samples of the interleave
-run, nine linearity points, three conversions of sar_timing.
+Elapsed seconds of each ngspice run in the clean-clone `.ci/run` of 2026-12-24 with the routed delays
+(8 cores, one thread a run, runs side by side, the slice extracted with merged fingers), from the run
+folders' file times. That run took 33.4 minutes whole, the whole-circuit configuration's spec 1953 s;
+the flow and its DRC inside logic_flow took about 2 minutes. Against the run before the retiming
+stages joined the slices' drivers, the digitizer, overrange and interleave runs take 1.3 to 1.9
+times as long. The bench limits are counts: 21 windows, 10 mismatch samples of the interleave run,
+nine linearity points, three conversions of sar_timing.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
-| digitizer | 1234 | 1115 | 1195 | 1270 |
-| overrange | 555 | 514 | 535 | 586 |
-| interleave (each of 10 samples, tt) | 403 to 449 | | | |
-| integrator_linearity | 415 | 420 | 432 | 499 |
-| opamp_loop, whole-circuit configuration | 19 | 16 | 13 | 15 |
-| opamp_loop, slice configuration | 36 | 24 | 39 | 14 |
-| opamp_cmfb | 13 | 30 | 16 | 18 |
-| slice_timing | 76 | 72 | 67 | 67 |
+| digitizer | 1221 | 1117 | 1201 | 1271 |
+| overrange | 560 | 518 | 561 | 591 |
+| interleave (each of 10 samples, tt) | 363 to 410 | | | |
+| integrator_linearity | 456 | 415 | 461 | 497 |
+| opamp_loop, whole-circuit configuration | 22 | 18 | 14 | 21 |
+| opamp_loop, slice configuration | 39 | 22 | 44 | 13 |
+| opamp_cmfb | 16 | 35 | 20 | 23 |
+| slice_timing | 63 | 63 | 68 | 73 |
 | comparator | | 8 | 10 | |
-| refbuf_loop | 30 | 37 | 39 | 39 |
-| powerup | 60 | 67 | 68 | 66 |
-| sar_timing | 196 | 198 | 190 | 212 |
+| refbuf_loop | 26 | 26 | 27 | 29 |
+| powerup | 56 | 60 | 74 | 76 |
+| sar_timing | 201 | 196 | 217 | 190 |
