@@ -62,9 +62,8 @@ rsource_n src_n in_n 50
 
 * Clock edges cross vddd/2 at start + n period from the first at one period. The logic presents
 * each slice control one cycle ahead, the routed states' delay after the edge before the one that
-* takes it,
-* and drives it with no series resistance; the mux and sampling controls go through gate-drive
-* resistance to their own level shifters. arst_n holds both slices in reset, A steering, through
+* takes it, and drives it with no series resistance; the mux and sampling controls go through
+* gate-drive resistance to their own level shifters. arst_n holds both slices in reset, A steering, through
 * the operating point and lets go before the first edge.
 * B stays in reset and takes the input current outside A's windows, so the summing nodes never float.
 .include "$ROOT/cells/logic_delays.sp"

@@ -253,7 +253,7 @@ def lanes(rows, nets):
 # Retiming stage of each gate driver, as in cells/int_slice.sp, in three groups along a pair of rows:
 # the forced next state, the master (open while clk is low) with its hold gates, and the slave of
 # clocked inverters whose outputs in_b and in_d drive the two sides, with its hold gates.
-# (kind, w, ng, drain, gate, source); nets not named in RETIMING_PINS are the driver's own.
+# (kind, w, ng, drain, gate, source); nets that retiming() does not map to a pin are the driver's own.
 NEXT_STATE = [
     ("p", 2, 1, "next_raw_b", "clear_n", "vddd"), ("p", 2, 1, "next_raw_b", "in", "vddd"),
     ("p", 3, 1, "next", "set_n", "vddd"), ("p", 3, 1, "next", "next_raw_b", "vddd"),
@@ -314,17 +314,13 @@ def retiming_group(rows, devices, net, lane_after):
         lanes(list(rows), needed)
 
 
-def driver_net(prefix, pins, name):
-    return pins.get(name, f"{prefix}_{name}")
-
-
 def retiming(prefix, rows, control, set_n, clear_n):
     """the retiming stage of one driver on its pair of rows, its slave last"""
     pins = {"in": control, "set_n": set_n, "clear_n": clear_n, "clk": "clk", "clk_b": "clk_b",
             "vddd": "vddd", "vss": "vss"}
 
     def net(name):
-        return driver_net(prefix, pins, name)
+        return pins.get(name, f"{prefix}_{name}")
 
     retiming_group(rows, NEXT_STATE, net, ["na", "nr", "next_raw_b"])
     retiming_group(rows, MASTER, net, ["pm1", "pb1", "nm1", "nb1", "phm", "phb", "nhm1", "nhm2", "nhb1", "nhb2",
