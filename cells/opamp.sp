@@ -10,12 +10,14 @@ xmb0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2   $ unit mirror device, lo
 xmtp ep ibias vss vss sg13_hv_nmos w=40u l=2u ng=8   $ four units
 xmtn en ibias vss vss sg13_hv_nmos w=40u l=2u ng=8
 
-* Degenerate the pair to about 3.8 mS. The bare npn13G2 pair gives 7.7 mS, more than the second
+* Degenerate the pair to about 4 mS. The bare npn13G2 pair gives 7.7 mS, more than the second
 * stage holds with a sensible Miller capacitor. 520 ohm (2.6 mS) left the drawn slice's loop at
-* 195 MHz at slow once its wiring was extracted.
-xre ep en vss rppd w=4u l=3.8u   $ 260 ohm
+* 195 MHz at slow once its wiring was extracted, and 260 ohm 250.0 MHz with the 24-device pair.
+xre ep en vss rppd w=4u l=3.4u   $ 235 ohm
 
-* input pair, 16 npn13G2 a side; one instance a line so each draws its own mismatch
+* input pair, 24 npn13G2 a side; one instance a line so each draws its own mismatch. The kit gives each
+* instance 10 % of area mismatch whatever its size, so only the count lowers the pair's offset: 24 a
+* side give 0.74 mV, against 0.90 mV with 16, at 8 x 23 fF more collector and substrate capacitance.
 xqp1 cp inp ep vss npn13G2 Nx=1
 xqp2 cp inp ep vss npn13G2 Nx=1
 xqp3 cp inp ep vss npn13G2 Nx=1
@@ -32,6 +34,14 @@ xqp13 cp inp ep vss npn13G2 Nx=1
 xqp14 cp inp ep vss npn13G2 Nx=1
 xqp15 cp inp ep vss npn13G2 Nx=1
 xqp16 cp inp ep vss npn13G2 Nx=1
+xqp17 cp inp ep vss npn13G2 Nx=1
+xqp18 cp inp ep vss npn13G2 Nx=1
+xqp19 cp inp ep vss npn13G2 Nx=1
+xqp20 cp inp ep vss npn13G2 Nx=1
+xqp21 cp inp ep vss npn13G2 Nx=1
+xqp22 cp inp ep vss npn13G2 Nx=1
+xqp23 cp inp ep vss npn13G2 Nx=1
+xqp24 cp inp ep vss npn13G2 Nx=1
 xqn1 cn inn en vss npn13G2 Nx=1
 xqn2 cn inn en vss npn13G2 Nx=1
 xqn3 cn inn en vss npn13G2 Nx=1
@@ -48,21 +58,33 @@ xqn13 cn inn en vss npn13G2 Nx=1
 xqn14 cn inn en vss npn13G2 Nx=1
 xqn15 cn inn en vss npn13G2 Nx=1
 xqn16 cn inn en vss npn13G2 Nx=1
+xqn17 cn inn en vss npn13G2 Nx=1
+xqn18 cn inn en vss npn13G2 Nx=1
+xqn19 cn inn en vss npn13G2 Nx=1
+xqn20 cn inn en vss npn13G2 Nx=1
+xqn21 cn inn en vss npn13G2 Nx=1
+xqn22 cn inn en vss npn13G2 Nx=1
+xqn23 cn inn en vss npn13G2 Nx=1
+xqn24 cn inn en vss npn13G2 Nx=1
 
 * collector cascodes on vcas
 xmcp d1p vcas cp vss sg13_hv_nmos w=50u l=0.5u ng=10   $ wide, so the collectors sit high
 xmcn d1n vcas cn vss sg13_hv_nmos w=50u l=0.5u ng=10
 
 * first-stage loads; their gates take the first-stage common mode
-xmlp d1p cm1 vdda vdda sg13_hv_pmos w=50u l=0.5u ng=10
-xmln d1n cm1 vdda vdda sg13_hv_pmos w=50u l=0.5u ng=10
+* At 50/0.5 um the loads set as much of the slices' offset as the input pair. 1 um long, four times
+* the area at the same W/L, they give less than half of it.
+xmlp d1p cm1 vdda vdda sg13_hv_pmos w=100u l=1u ng=20
+xmln d1n cm1 vdda vdda sg13_hv_pmos w=100u l=1u ng=20
 * The first-stage CM loop must stay fast: the output CM loop runs through d1's common mode by way
 * of the Miller capacitors, and with 100 kohm alone a few fF of drawn wiring on cm1 left the output
-* CM loop 9 deg at fast. 50 kohm with 35 fF across each resistor keeps cm1 on d1.
+* CM loop 9 deg at fast. 50 kohm with 70 fF across each resistor keeps cm1 on d1; the capacitors
+* follow the loads' gate area (35 fF left it 48 deg at fast with 100/1 um loads; 140 fF cost the
+* differential loop 7 deg there).
 xrs1p d1p cm1 vss rppd w=0.5u l=97.5u   $ 50 kohm
 xrs1n d1n cm1 vss rppd w=0.5u l=97.5u
-xcs1p d1p cm1 cap_cmim w=4.8u l=4.8u   $ 35 fF
-xcs1n d1n cm1 cap_cmim w=4.8u l=4.8u
+xcs1p d1p cm1 cap_cmim w=6.8u l=6.8u   $ 70 fF
+xcs1n d1n cm1 cap_cmim w=6.8u l=6.8u
 
 * Bleed 10 uA through each load so the second stages still conduct with the input pair off.
 * Without it, a reset integrator whose outputs start low holds its inputs, and itself, at vss.
@@ -70,10 +92,13 @@ xmbp d1p ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 xmbn d1n ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * second stages
-xm2p outp d1p vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30   $ 3.3 times the load, 690 uA: its g_m sets the second pole
+* 840 uA, four times the load's current at 3.3 times its W/L, as the shorter device's threshold is
+* lower; its g_m sets the second pole. At 690 uA (125/1 um loads) the loop with the 24-device pair
+* kept only 57 deg at fast and 235 MHz at slow (opamp_loop, extracted slice).
+xm2p outp d1p vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30
 xm2n outn d1n vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30
-xmkp outp cmc_in vss vss sg13_hv_nmos w=33.75u l=0.5u ng=9   $ nine fingers of the diode xmnc; short, so cmc_in carries little gate
-xmkn outn cmc_in vss vss sg13_hv_nmos w=33.75u l=0.5u ng=9
+xmkp outp cmc_in vss vss sg13_hv_nmos w=41.25u l=0.5u ng=11   $ eleven fingers of the diode xmnc, the second stage's 840 uA; short, so cmc_in carries little gate
+xmkn outn cmc_in vss vss sg13_hv_nmos w=41.25u l=0.5u ng=11
 
 * Miller compensation
 xrzp d1p zp vss rppd w=1u l=2.25u   $ 600 ohm: the zero sits near the unity gain of the reset loop
@@ -91,7 +116,7 @@ xmc1 cmx cm2 tcm vss sg13_hv_nmos w=40u l=1u ng=8   $ wide for g_m: 10 um left t
 xmc2 cmy vocm tcm vss sg13_hv_nmos w=40u l=1u ng=8
 xmpx cmx cmx vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xmpy cmy cmy vdda vdda sg13_hv_pmos w=10u l=1u ng=2
-xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=15u l=1u ng=3   $ 1.5 times xmpx, so the sinks take 13.5 times half the tail
+xmpm cmc_out cmx vdda vdda sg13_hv_pmos w=15u l=1u ng=3   $ 1.5 times xmpx, so the sinks take 16.5 times half the tail
 xmnc cmc_out cmc_out vss vss sg13_hv_nmos w=3.75u l=0.5u ng=1   $ one finger of the sinks' own width, so the ratio holds over the corners
 
 .ends opamp

@@ -245,3 +245,13 @@ the drawn slice and of the plan's revision added R14 to R20.
        and its pair is 40 um wide: within 4 mV on the schematic and 2.2 mV at slow on the extracted
        slice.
      - slice_timing (cm_error_a_mv, cm_error_b_mv) at every corner
+   * - R21
+     - The held samples of the two integrators differed by up to 1.08 LSB over ten mismatch samples
+       on the extracted slice, against 0.31 LSB rms in the plan's budget. A split with every
+       device's draw kept gave the input pair and the first-stage loads, whose 50/0.5 um size left
+       them three times their budgeted share.
+     - serious
+     - 24 pair devices a side and 100/1 um loads. The second stage, its sinks and the first stage's
+       common-mode capacitors were resized to keep the loop margins.
+     - interleave bench, 10 fixed-seed samples (rows interleave_match and interleave_held_match);
+       opamp_loop and opamp_cmfb at every corner

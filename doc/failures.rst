@@ -549,12 +549,32 @@ Interleave match lost with the new mismatch draw
    sample of the interleave bench is a new draw. Sample 1 then gave 2 LSB of code difference between
    the integrators (clean-clone run of .ci/run): a held-sample difference of 0.88 LSB that straddles
    two code edges. The cause is the A/B offset of the slices (0.12 to 1.02 LSB of held difference
-   over the ten samples). A mismatch split of sample 9 was tried in copies of its run folder, with
-   the kit's mismatch models copied so that each instance's variation is scaled by its mm_ok (the
-   draws kept) and mm_ok = 0 given to every device outside one group. With one group's
-   mismatch alone the A-B held difference at count 5 was 2.1 mV for the input pair, 0.5 mV for the
-   first stage's other devices and -0.3 to -0.7 mV for each of the others (second stage and
-   common-mode amplifier, resistors, capacitors, drivers and switches, blocks outside the slices),
-   against 6.5 mV with every device. Leaving out one group at a time, though, moved the difference by
-   3 to 10 mV for each group, far more than the single groups add up to, so the split does not hold the other devices' draws fixed and names no group
-   yet. No repair has been tried; the row stands in the pending list.
+   over the ten samples).
+
+Mismatch split that moved the draws
+   The first split of sample 9 gave mm_ok = 0 to every device outside one group. Its groups did not
+   add up: leaving out one group moved the A-B difference by 3 to 10 mV, against 6.5 mV with every
+   device. The cause is ngspice's draw order: a changed instance line changes which random numbers
+   the later devices take (a two-instance deck showed the second instance taking the first one's
+   draw once the first was given mm_ok = 0), so each variant was a different sample. The fix: the
+   split swaps in renamed copies of the kit's device subcircuits whose mismatch terms are still
+   drawn but multiplied by zero, so every device keeps its own draw. It was run by hand, outside
+   CI, on the whole circuit's operating point with rst_n low (both slices in reset, zero input), where
+   each slice's offset is its output difference. Sample 9 (seed 9): A 3.09 mV, B -0.51 mV, A-B
+   3.60 mV, against 6.6 mV of held A-B difference at count 5 (the held sample carries the op-amp's
+   offset about 1.8 times). One group at a time: input pair 2.54 mV, first-stage loads 0.96 mV, tails
+   0.09 mV, bleeds, second stage, common-mode amplifier, switches and C_int under 0.03 mV each; leaving
+   out one group now removes that group's share. Over 100 seeds (operating point, extracted slice)
+   the A-B offset was 1.88 mV rms, 1.50 mV of it from the pair and 1.08 mV from the loads, where the
+   plan's budget gave the loads 0.36 mV: the 50/0.5 um loads were short for their share.
+
+Held-sample match repaired at the pair and the loads
+   Attempt 1 (of up to three): 24 pair devices a side in place of 16 (the kit draws each npn13G2
+   instance's mismatch whatever its size, so only the count helps) and 100/1 um loads in place of
+   50/0.5 um. Over the same 100 seeds the A-B offset fell to 1.38 mV rms (pair 1.19, loads 0.48).
+   The longer loads moved the second stage's gate-source voltage, so the second stage fell to 677 uA
+   and the loop missed at slow (227 MHz) and kept 57.8 deg at fast (opamp_loop, extracted slice);
+   125/1 um loads gave 235 MHz and 56.8 deg. The second stage was widened to 165/0.5 um with eleven
+   sink fingers (840 uA), the common-mode sense capacitors doubled to 70 fF (35 fF left the output
+   common-mode loop 48 deg at fast), and the degeneration lowered from 260 to 235 ohm (260 ohm left
+   the loop at 250.0 MHz at slow).

@@ -386,13 +386,13 @@ caps.capacitor(23, "zp", "out_p")
 caps.capacitor(23, "zn", "out_n")
 caps.capacitor(8.2, "out_p", "cm2")
 caps.capacitor(8.2, "out_n", "cm2")
-caps.capacitor(4.8, "d1p", "cm1")
-caps.capacitor(4.8, "d1n", "cm1")
+caps.capacitor(6.8, "d1p", "cm1")
+caps.capacitor(6.8, "d1n", "cm1")
 caps.capacitor(18, "vbias", "vss")
 
 # resistors; the long ones are folded into equal straight segments
 resistors.tap("vss", False)
-resistors.resistor("rppd", 4, 1, 3.8, "ep", "en")
+resistors.resistor("rppd", 4, 1, 3.4, "ep", "en")
 resistors.resistor("rppd", 1, 1, 2.25, "d1p", "zp")
 resistors.resistor("rppd", 1, 1, 2.25, "d1n", "zn")
 resistors.resistor("rppd", 0.5, 13, 7.5, "d1p", "cm1")
@@ -411,13 +411,13 @@ tails.mos("nmosHV", 2, 2, 1, "d1n", "ibias", "vss", "vss")
 tails.mos("nmosHV", 40, 1, 8, "cmx", "cm2", "tcm", "vss")
 tails.mos("nmosHV", 40, 1, 8, "cmy", "vocm", "tcm", "vss")
 tails.mos("nmosHV", 3.75, 0.5, 1, "cmc_out", "cmc_out", "vss", "vss")
-tails.mos("nmosHV", 33.75, 0.5, 9, "out_p", "cmc_in", "vss", "vss")
-tails.mos("nmosHV", 33.75, 0.5, 9, "out_n", "cmc_in", "vss", "vss")
+tails.mos("nmosHV", 41.25, 0.5, 11, "out_p", "cmc_in", "vss", "vss")
+tails.mos("nmosHV", 41.25, 0.5, 11, "out_n", "cmc_in", "vss", "vss")
 
-# input pair, 16 npn13G2 a side, the halves interleaved in two rows
+# input pair, 24 npn13G2 a side, the halves interleaved in two rows
 pair_low.tap("vss", False)
 pair_high.tap("vss", False)
-for index in range(16):
+for index in range(24):
     first, second = ("p", "n") if index % 2 == 0 else ("n", "p")
     pair_low.npn(f"c{first}", f"i{first}", f"e{first}")
     pair_high.npn(f"c{second}", f"i{second}", f"e{second}")
@@ -425,8 +425,8 @@ for index in range(16):
 # collector cascodes and first-stage loads, second stages
 cascodes.mos("nmosHV", 50, 0.5, 10, "d1p", "vcas", "cp", "vss")
 cascodes.mos("nmosHV", 50, 0.5, 10, "d1n", "vcas", "cn", "vss")
-loads.mos("pmosHV", 50, 0.5, 10, "d1p", "cm1", "vdda", "vdda")
-loads.mos("pmosHV", 50, 0.5, 10, "d1n", "cm1", "vdda", "vdda")
+loads.mos("pmosHV", 100, 1, 20, "d1p", "cm1", "vdda", "vdda")
+loads.mos("pmosHV", 100, 1, 20, "d1n", "cm1", "vdda", "vdda")
 loads.mos("pmosHV", 165, 0.5, 30, "out_p", "d1p", "vdda", "vdda")
 loads.mos("pmosHV", 165, 0.5, 30, "out_n", "d1n", "vdda", "vdda")
 loads.mos("pmosHV", 10, 1, 2, "cmx", "cmx", "vdda", "vdda")

@@ -119,7 +119,7 @@ and lanes, and the gate drivers' nets run to a block of lanes right of both driv
 retiming stage lies in a pair of rows of its own above the delay stages, in three groups (next
 state, master, slave), each followed by the lanes of the nets that it ends; a device source that is
 not a rail leaves upwards, so those lanes stay within their own pair of rows. The input pair
-is drawn as two rows of 16 npn13G2 with the halves alternating, C_int as a two-by-four
+is drawn as two rows of 24 npn13G2 with the halves alternating, C_int as a two-by-four
 common-centroid array of 0.5 pF units, and the steering and reset switches mirrored about the middle
 of their rows. The layout script runs with its own TMPDIR under `build/`, because the kit's PCell
 library writes and deletes a file of a fixed name in the temporary folder. `signoff/int_slice.toml`
