@@ -578,3 +578,7 @@ Held-sample match repaired at the pair and the loads
    sink fingers (840 uA), the common-mode sense capacitors doubled to 70 fF (35 fF left the output
    common-mode loop 48 deg at fast), and the degeneration lowered from 260 to 235 ohm (260 ohm left
    the loop at 250.0 MHz at slow).
+   With these, the interleave bench (tt, extracted slice, ten fixed-seed samples, one run of
+   `signoff sim`) gave 0 or 1 LSB of code difference and 0.08 to 0.49 LSB of held difference
+   (0.30 LSB rms), so the first attempt met both rows. The loop kept 59.3 deg at fast and
+   258 MHz at slow.
