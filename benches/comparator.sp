@@ -68,6 +68,9 @@ let kick = 0
 let kick_diff = 0
 let kick_diff_overdrive = 0
 let vdiff = v(inp) - v(inn)
+set wr_vecnames
+set wr_singlescale
+wrdata comparator_waveforms.txt v(clk) v(out) v(out_b) vdiff
 
 * cycles 1 to 8: +0.5 V, -4 mV, +0.5 V, -4 mV, -0.5 V, +4 mV, -0.5 V, +4 mV
 compose expected values 1 0 1 0 0 1 0 1

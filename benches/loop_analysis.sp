@@ -77,6 +77,7 @@ meas ac ph_int find tph at=ugf_int
 let pm_integrating_deg = 180 + ph_int
 let ugf_integrating_mhz = ugf_int / 1e6
 print pm_integrating_deg ugf_integrating_mhz
+wrdata loop_integrating.txt tdb tph
 
 * reset
 let ti = -(1 - ix_rst) / ix_rst
@@ -90,6 +91,7 @@ let pm_reset_deg = 180 + ph_rst
 let ugf_reset_mhz = ugf_rst / 1e6
 let reset_loop_gain_db = gain_rst
 print pm_reset_deg ugf_reset_mhz reset_loop_gain_db
+wrdata loop_reset.txt tdb tph
 
 * worse of the two
 let phase_margin_deg = (pm_integrating_deg + pm_reset_deg - abs(pm_integrating_deg - pm_reset_deg)) / 2
