@@ -8,7 +8,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patterns/overrange.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset logic-flow logic-delays flow start crossings layout layout-picture
+.PHONY: all test pattern signoff clean logic-bench logic-reset logic-flow logic-delays flow start crossings layout layout-picture datasheet
 
 all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds build/extracted/int_slice_merged.spice
 
@@ -176,3 +176,9 @@ clean:
 # picture of the drawn slice for the documents
 layout-picture: build/gds/int_slice.gds
 	$(KLAYOUT_PYTHON) layout/picture.py $< doc/int_slice_layout.png
+
+# The datasheet and its curves from the run folders of signoff run (RUNS), the slice's picture from its
+# GDS. It stops where a run, a curve's data or a figure is missing.
+RUNS ?= build/signoff
+datasheet: build/gds/int_slice.gds
+	$(PYTHON) -m joist_tally.datasheet --runs $(RUNS) --out doc --gds $<

@@ -1,0 +1,1 @@
+include = "signoff/int_slice.limits.toml"

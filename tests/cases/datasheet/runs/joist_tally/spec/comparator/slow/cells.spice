@@ -1,0 +1,4 @@
+* The cells of bench comparator
+* comparator
+.subckt comparator a b
+.ends

@@ -96,8 +96,8 @@ model-agreement rows and the datasheet are not built yet.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
 Icarus Verilog 13, GNU make, Python 3 with pytest, KLayout with the kit's PCells (a Python with the
-klayout module, named by `PYTHON_EXE`), and Magic and netgen, which signoff runs for extraction and
-LVS. The conversion control's flow needs OpenROAD-flow-scripts at `FLOW_HOME` with the ihp-sg13g2
+klayout module, named by `PYTHON_EXE`), matplotlib for the datasheet's curves, and Magic and netgen,
+which signoff runs for extraction and LVS. The conversion control's flow needs OpenROAD-flow-scripts at `FLOW_HOME` with the ihp-sg13g2
 platform, OpenROAD, Yosys with read_slang, and the kit's KLayout DRC deck under `PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending` the verdict is SIGNOFF OPEN.
 
@@ -107,6 +107,14 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
     make test       # builds the logic, patterns and slice layout, runs the tests and signoff run on every configuration
     make flow       # the conversion control through the stock OpenROAD flow, its timing report and the kit's DRC
     make logic-flow # the logic_flow bench: slack, violations, routed delays and power of the routed logic
+    make datasheet  # doc/datasheet.rst and its curves from the run folders of signoff run (RUNS=build/signoff)
+
+`make datasheet` reads the run folders that `signoff run` leaves under `RUNS` (values.csv, table.md,
+and each bench's run.log, post.log and curve data) and the slice's GDS, and writes `doc/datasheet.rst`
+with the curves `doc/datasheet_*.png`. It stops with an error, and writes nothing, where an input is
+missing or can't be read, the model_enob runs included. The text is generated and stays out of git;
+the curves are committed. `python3 -m joist_tally.datasheet --runs RUNS --only CURVE` renews single
+curves without the text (codes, integrator_inl, opamp_loop, comparator, enob, layout).
 
 `make layout` draws the slice into `build/gds/int_slice.gds` from `layout/int_slice.py`, and
 `make layout-picture` renews `doc/int_slice_layout.png` from it. The script places the kit's PCells
@@ -154,10 +162,10 @@ side by side, and fails where an operating point needed the transient fallback. 
 | `layout/` | the KLayout script of the drawn slice and the one that pictures it |
 | `rtl/` | the conversion control in SystemVerilog and its d_cosim wrapper |
 | `flow/` | the flow's configuration, the SDC of the conversion control and the script that reports the routed block |
-| `joist_tally/` | pattern source, code reader, count figures, held-sample reader, the start-file writer and the flow's figures |
+| `joist_tally/` | pattern source, code reader, count figures, held-sample reader, the start-file writer, the flow's figures and the datasheet generator with its template |
 | `tests/` | Python tests, the logic bench and reset test, planted faults |
 | `signoff/` | the two configurations, the locked limits they include, and the pending list |
-| `doc/` | the design review table, the design failures met on the way, the corner crossings and the layout picture |
+| `doc/` | the design review table, the design failures met on the way, the corner crossings, the layout picture and the datasheet's curves |
 
 ## Conversion control flow
 
