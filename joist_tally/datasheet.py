@@ -141,34 +141,21 @@ def corner_folders(runs, config, bench, corners):
     return {corner: found[corner] for corner in corners}
 
 
-def read_figures(path, names=None):
-    """{name: value} of the "name = number" lines of a run.log; names, if given, must all be there
-    and printed with one value."""
+def read_figures(path, names):
+    """{name: value} of the "name = number" lines of a run.log; every name must be printed, with one value."""
     path = need(path, "run log")
     seen = {}
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line)
-        if match and (names is None or match.group(1) in names):
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                if names is not None:
-                    raise DatasheetError(f"{path}: {match.group(1)} = {match.group(2)!r} is not a number") from None
-                continue
-            seen.setdefault(match.group(1), set()).add(value)
-    if names is not None:
-        missing = [name for name in names if name not in seen]
-        if missing:
-            raise DatasheetError(f"{path}: {', '.join(missing)} not printed")
-    figures_found = {}
-    for name, values in seen.items():
-        if len(values) > 1 and names is not None:
-            raise DatasheetError(f"{path}: {name} printed with {len(values)} different values")
-        value = values.pop()
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}: {name} is {value}")
-        figures_found[name] = value
-    return figures_found
+        if match and match.group(1) in names:
+            seen.setdefault(match.group(1), set()).add(number(match.group(2), f"{path}: {match.group(1)}"))
+    missing = [name for name in names if name not in seen]
+    if missing:
+        raise DatasheetError(f"{path}: {', '.join(missing)} not printed")
+    repeated = [name for name, values in seen.items() if len(values) > 1]
+    if repeated:
+        raise DatasheetError(f"{path}: {', '.join(repeated)} printed with different values")
+    return {name: values.pop() for name, values in seen.items()}
 
 
 def simulated(folder, bench, netlist):
@@ -282,6 +269,10 @@ def read_loop(folder):
         share = (unity - frequency[index - 1]) / (frequency[index] - frequency[index - 1])
         margin = 180 + phase[index - 1] + share * (phase[index] - phase[index - 1])
         loops[configuration] = (frequency, gain, phase, unity, margin)
+    printed = read_figures(Path(folder) / "run.log", ["phase_margin_deg"])["phase_margin_deg"]
+    least = min(loop[4] for loop in loops.values())
+    if abs(least - printed) > 0.5:
+        raise DatasheetError(f"{folder}: the loop curves give {least:.2f} deg of margin, the run printed phase_margin_deg = {printed}")
     return loops
 
 
@@ -713,8 +704,7 @@ def enob_curve(runs, specs, corners, out):
     axes.legend(fontsize=7)
     save(plt, figure, out / FILES["enob"])
     return (f"ENOB against the frequency of a sine input, model_enob bench at {corner_list(corners)}, whole-circuit "
-            f"configuration, model with its parameters from block simulations at the same corner. The lines mark the "
-            f"5.5 bit row and the 6 bit stretch row.")
+            f"configuration, model. The lines mark the 5.5 bit row and the 6 bit stretch row.")
 
 
 # Rows of the drawn slice, bottom to top, as layout/int_slice.py names their cells
@@ -858,12 +848,17 @@ def build(runs, out, gds, root=ROOT, only=None, python=None):
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=out) as work:
         work = Path(work)
-        captions = {}
+        captions, errors = {}, []
         for name in only or names:
-            if name == "layout":
-                captions[name] = layout_curve(gds, work, python)
-            else:
-                captions[name] = CURVES[name](runs, specs, corners, work)
+            try:
+                if name == "layout":
+                    captions[name] = layout_curve(gds, work, python)
+                else:
+                    captions[name] = CURVES[name](runs, specs, corners, work)
+            except DatasheetError as error:
+                errors.append(f"{name}: {error}")
+        if errors:
+            raise DatasheetError("\n".join(errors))
         if not only:
             figures_text = "\n\n".join(
                 f".. figure:: {FILES[name]}\n   :width: 90%\n\n   {caption}"

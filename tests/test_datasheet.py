@@ -158,6 +158,13 @@ def test_loop_unity_gain_and_margin():
     assert margin == pytest.approx(90 - math.degrees(math.atan(5)), abs=0.05)
 
 
+def test_a_loop_whose_printed_margin_disagrees_fails(case):
+    path = case / "runs/joist_tally/spec/opamp_loop/tt/run.log"
+    path.write_text("phase_margin_deg = 45.0\n")
+    with pytest.raises(ds.DatasheetError, match="phase_margin_deg = 45"):
+        ds.read_loop(path.parent)
+
+
 def test_a_loop_file_without_its_phase_fails(case):
     path = case / "runs/joist_tally/spec/opamp_loop/tt/loop_reset.txt"
     path.write_text(path.read_text().replace("tph", "tdb2", 1))
