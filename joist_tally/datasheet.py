@@ -66,13 +66,13 @@ def read_values(path):
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
     values = []
-    for number_of_line, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}, line {number_of_line}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+            raise DatasheetError(f"{path}, line {line_number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, where, value, unit, netlist = fields
         if not row or not where:
-            raise DatasheetError(f"{path}, line {number_of_line}: no row or corner")
-        values.append((row, where, number(value, f"{path}, line {number_of_line}"), unit, netlist))
+            raise DatasheetError(f"{path}, line {line_number}: no row or corner")
+        values.append((row, where, number(value, f"{path}, line {line_number}"), unit, netlist))
     if not values:
         raise DatasheetError(f"{path}: no figures")
     return values
@@ -90,10 +90,10 @@ def read_status(path):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != len(header):
             raise DatasheetError(f"{path}: a line has {len(cells)} cells, not {len(header)}: {line}")
-        about, verdict = cells[header.index("Row")], cells[header.index("Status")]
+        about = cells[header.index("Row")]
         if about in status:
             raise DatasheetError(f"{path}: two rows read {about!r}")
-        status[about] = verdict
+        status[about] = cells[header.index("Status")]
     return status
 
 
@@ -231,11 +231,11 @@ def read_columns(path, wanted):
     if missing:
         raise DatasheetError(f"{path}: no column {', '.join(missing)}")
     columns = {name: [] for name in wanted}
-    for number_of_line, words in enumerate(lines[1:], start=2):
+    for line_number, words in enumerate(lines[1:], start=2):
         if len(words) != len(header):
-            raise DatasheetError(f"{path}, line {number_of_line}: {len(words)} values for {len(header)} names")
+            raise DatasheetError(f"{path}, line {line_number}: {len(words)} values for {len(header)} names")
         for name in wanted:
-            columns[name].append(number(words[header.index(name)], f"{path}, line {number_of_line}"))
+            columns[name].append(number(words[header.index(name)], f"{path}, line {line_number}"))
     if len(lines) < 3:
         raise DatasheetError(f"{path}: fewer than two points")
     scale = columns[wanted[0]]
@@ -295,8 +295,8 @@ def read_comparator(folder, vddd):
         flip = crossing(time, out, half, falling=before > half, start=fall)
         # The first edge of a run finds out between the rails, so it is timed only from a settled level.
         if settled and flip is not None and flip < end:
-            window = [(t - fall, v) for t, v in zip(time, out) if fall - 0.1e-9 <= t <= end]
-            decisions.append((value_at(time, difference, fall), flip - fall, window))
+            trace = [(t - fall, v) for t, v in zip(time, out) if fall - 0.1e-9 <= t <= end]
+            decisions.append((value_at(time, difference, fall), flip - fall, trace))
         if rise is None:
             break
         start = rise
@@ -319,7 +319,11 @@ def read_enob(runs, corners):
     curves = {}
     for corner, folder in folders.items():
         points = []
-        log = need(folder / "run.log", f"log of the model_enob run at {corner}")
+        # A command bench writes command.log where a deck writes run.log, so either is read.
+        logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+        if not logs:
+            raise DatasheetError(f"the model_enob run at {corner} left neither run.log nor command.log in {folder}")
+        log = logs[0]
         for line in log.read_text(errors="replace").splitlines():
             words = line.split()
             if not words or not words[0].startswith("enob_") or "mhz" not in words[0]:
@@ -372,7 +376,7 @@ def spice_params(path):
 
 
 PORTS = {
-    "in_p": ("input", "analog", "baseband input, common mode 1.35 V, 2 x 50 ohm on chip; an impulse is +0.4 V differential at the pins, an empty slot -0.4 V"),
+    "in_p": ("input", "analog", "baseband input at a common mode of 1.35 V, terminated on chip by 2 x 50 ohm. In the testbenches an impulse is +0.4 V differential at the pins and an empty slot -0.4 V"),
     "in_n": ("input", "analog", "complement of in_p"),
     "clk": ("input", "1.2 V", "bit clock, 499.2 MHz"),
     "rst_n": ("input", "1.2 V", "reset, active low, asserted asynchronously"),
@@ -381,7 +385,7 @@ PORTS = {
     "vddd": ("supply", "1.2 V", "latch, DAC drivers, retiming stages and logic"),
     "vss": ("supply", "0 V", "ground"),
     "code": ("output", "1.2 V", "code of one window, 0 to 127"),
-    "code_valid": ("output", "1.2 V", "code holds a conversion; low for the first two codes after rst_n is released"),
+    "code_valid": ("output", "1.2 V", "high while code holds a conversion, low for the first two codes after rst_n is released"),
     "code_src": ("output", "1.2 V", "integrator of the code (0 = A, 1 = B)"),
 }
 CODE_OUTPUTS = {"code": 7, "code_valid": 1, "code_src": 1}
@@ -415,16 +419,14 @@ def format_value(value):
 def worst_of(spec, values):
     """(value, [where]) of the figure nearest its limit."""
     low, high = spec.get("min"), spec.get("max")
-    if low is not None and high is not None:
-        distance = lambda value: min(value - low, high - value)
-    elif low is not None:
-        distance = lambda value: value - low
-    elif high is not None:
-        distance = lambda value: high - value
-    else:
+    if low is None and high is None:
         raise DatasheetError(f"row {spec['name']} has no limit")
-    worst = min(distance(value) for _, value in values)
-    chosen = [(where, value) for where, value in values if distance(value) == worst]
+
+    def margin(value):
+        return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+    worst = min(margin(value) for _, value in values)
+    chosen = [(where, value) for where, value in values if margin(value) == worst]
     return chosen[0][1], [where for where, _ in chosen]
 
 
@@ -499,6 +501,25 @@ def slice_facts(runs):
     except (ValueError, KeyError, IndexError, TypeError) as error:
         raise DatasheetError(f"{path}: {error!r} missing or unreadable") from None
     return area, drc, lvs, verdict_text
+
+
+def comparison_rows(table, enob):
+    """Published measurements beside our figures, from the results table and the ENOB curves."""
+    rows = {row[0]: row for row in table}
+    missing = [name for name in ("integrator_inl", "power", "count_step") if name not in rows or rows[name][2] == "none"]
+    if missing:
+        raise DatasheetError(f"no figure for {', '.join(missing)}, which the comparison with the published design needs")
+    corner, frequency, bits = min(((corner, f, b) for corner, points in enob.items() for f, b in points), key=lambda point: point[2])
+    return [
+        ("Integrator nonlinearity", "under 1.5 % of full range (measured)",
+         f"{rows['integrator_inl'][2]} % at {rows['integrator_inl'][3]} (integrator_linearity, {rows['integrator_inl'][5]})"),
+        ("ENOB", "above 5.7 bit up to 100 MHz (measured)",
+         f"{bits:.2f} bit at {frequency:g} MHz at {corner}, the least over the curves (model_enob, model)"),
+        ("Core power", "42 mW (16.15 mA from 2.6 V, measured)",
+         f"{rows['power'][2]} mW at {rows['power'][3]}, references and the logic's estimate included (digitizer, {rows['power'][5]})"),
+        ("Impulse counts", "distinct codes, with 1 LSB of variation for some counts (measured)",
+         f"at least {rows['count_step'][2]} codes between neighbouring counts, at {rows['count_step'][3]} (digitizer, {rows['count_step'][5]})"),
+    ]
 
 
 # curves
@@ -657,9 +678,9 @@ def comparator_curve(runs, specs, corners, out):
             raise DatasheetError(f"{folder}: no 4 mV decision moved the output")
         if abs(max(small) * 1e9 - printed) > 0.01:
             raise DatasheetError(f"{folder}: the waveforms give {max(small) * 1e9:.3f} ns for 4 mV, the run printed resolve_ns = {printed}")
-        for volts, delay, window in decisions:
+        for volts, delay, trace in decisions:
             style = "-" if abs(volts) < 0.01 else ":"
-            wave_axes.plot([t * 1e9 for t, _ in window], [v for _, v in window], style, color=COLOURS.get(corner), linewidth=0.9)
+            wave_axes.plot([t * 1e9 for t, _ in trace], [v for _, v in trace], style, color=COLOURS.get(corner), linewidth=0.9)
             time_axes.plot(abs(volts) * 1000, delay * 1e9, "o" if volts > 0 else "x", color=COLOURS.get(corner), fillstyle="none")
         time_axes.plot([], [], "o", color=COLOURS.get(corner), fillstyle="none", label=corner)
     wave_axes.set_xlabel("time from the falling clock edge (ns)")
@@ -864,12 +885,15 @@ def build(runs, out, gds, root=ROOT, only=None, python=None):
                 f".. figure:: {FILES[name]}\n   :width: 90%\n\n   {caption}"
                 for name, caption in captions.items())
             area, drc, lvs, slice_verdict = slice_facts(runs)
+            table = results(runs, root)
+            comparison = comparison_rows(table, read_enob(runs, corners_of(specs, "model_enob", corners)))
             header = ("Row", "Limit", "Worst", "At", "Every figure", "Simulated", "Status")
             text = string.Template(need(TEMPLATE, "datasheet template").read_text()).substitute(
                 runs=runs,
                 ports=list_table(("Port", "Direction", "Level", "Function"), port_rows(root), (14, 10, 10, 66)),
                 timing=list_table(("Item", "Value", "Note"), timing_rows(runs, root), (28, 22, 50)),
-                results=list_table(header, results(runs, root), (16, 12, 8, 9, 30, 14, 11)),
+                results=list_table(header, table, (16, 12, 8, 9, 30, 14, 11)),
+                comparison=list_table(("Figure", "Published design", "joist-tally"), comparison, (20, 35, 45)),
                 slice_area=f"{area:,.0f}", slice_drc=drc, slice_lvs=lvs, slice_verdict=f"SIGNOFF {slice_verdict}",
                 curves=figures_text, pending=pending_text(root))
             (work / "datasheet.rst").write_text(text)

@@ -199,6 +199,18 @@ def test_missing_model_enob_names_the_bench(case):
         ds.read_enob(case / "runs", ["tt", "slow"])
 
 
+def test_enob_from_the_log_of_a_command_bench(case):
+    folder = case / "runs/joist_tally/spec/model_enob/slow"
+    (folder / "run.log").rename(folder / "command.log")
+    assert ds.read_enob(case / "runs", ["tt", "slow"])["slow"][0] == (3.9, 5.9)
+
+
+def test_model_enob_without_a_log_fails(case):
+    (case / "runs/joist_tally/spec/model_enob/slow/run.log").unlink()
+    with pytest.raises(ds.DatasheetError, match="neither run.log nor command.log"):
+        ds.read_enob(case / "runs", ["tt", "slow"])
+
+
 def test_model_enob_missing_at_a_corner_fails(case):
     shutil.rmtree(case / "runs/joist_tally/spec/model_enob/slow")
     with pytest.raises(ds.DatasheetError, match="model_enob bench has no run at slow"):
@@ -245,6 +257,8 @@ def test_datasheet_text_and_curves(case, monkeypatch):
     assert "$" not in text
     assert "Steering crossing after the clock edge, typical\n     - 0.300 ns" in text
     assert "0.30 to 0.90 ns (0.50 ns typical)" in text
+    assert "5.60 bit at 31.2 MHz at slow" in text
+    assert "20.2 mW at tt" in text
     for name in ds.FILES:
         assert (out / ds.FILES[name]).stat().st_size < 100_000
         assert f".. figure:: {ds.FILES[name]}" in text

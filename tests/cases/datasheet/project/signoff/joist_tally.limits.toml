@@ -73,3 +73,11 @@ max = 0
 unit = "failures"
 corners = ["tt"]
 about = "logic bench failures"
+
+[[spec]]
+name = "power"
+figure = "digitizer.power_mw"
+max = 28
+unit = "mW"
+corners = ["tt"]
+about = "core power"

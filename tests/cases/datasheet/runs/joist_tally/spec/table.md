@@ -10,3 +10,4 @@
 | logic bench failures | x | 1 | u | tt | 1 | 1 | met |
 | window edge | x | 1 | u | tt | 1 | 1 | met on the schematic |
 | highest V_CE | x | 1 | u | tt | 1 | 1 | met on the schematic |
+| core power | at most 28 | 20.2 | mW | tt | 20.2 | 20.2 | met on the schematic |
