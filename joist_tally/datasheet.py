@@ -743,6 +743,19 @@ BLOCKS = (
 )
 
 
+def block_boxes(rows, gds):
+    """{label: (left, bottom, right, top)} of each block, from the boxes of its rows."""
+    named = {row for _, group in BLOCKS for row in group}
+    unknown = sorted(set(rows) - named)
+    missing = sorted(named - set(rows))
+    if unknown or missing:
+        raise DatasheetError(f"{gds}: rows {', '.join(unknown) or 'none'} are not named in the picture, "
+                             f"and {', '.join(missing) or 'none'} are not in the layout")
+    return {label: (min(rows[row][0] for row in group), min(rows[row][1] for row in group),
+                    max(rows[row][2] for row in group), max(rows[row][3] for row in group))
+            for label, group in BLOCKS}
+
+
 def layout_curve(gds, out, python=None):
     gds = need(gds, "layout of the slice (make all)")
     python = python or os.environ.get("PYTHON_EXE")
@@ -758,23 +771,14 @@ def layout_curve(gds, out, python=None):
         plt = pyplot()
         image = plt.imread(raw)
     rows = boxes["rows"]
-    named = {row for _, group in BLOCKS for row in group}
-    unknown = sorted(set(rows) - named)
-    missing = sorted(named - set(rows))
-    if unknown or missing:
-        raise DatasheetError(f"{gds}: rows {', '.join(unknown) or 'none'} are not named in the picture, "
-                             f"and {', '.join(missing) or 'none'} are not in the layout")
+    blocks = block_boxes(rows, gds)
     left, bottom, right, top = boxes["shown"]
     width, height = boxes["whole"][2] - boxes["whole"][0], boxes["whole"][3] - boxes["whole"][1]
     figure, axes = plt.subplots(figsize=(6.0, 6.6))
     axes.imshow(image, extent=(left, right, bottom, top), interpolation="antialiased")
     label_x = right + 0.08 * width
     rows_right = max(box[2] for box in rows.values())
-    for label, group in BLOCKS:
-        x0 = min(rows[row][0] for row in group)
-        y0 = min(rows[row][1] for row in group)
-        x1 = max(rows[row][2] for row in group)
-        y1 = max(rows[row][3] for row in group)
+    for label, (x0, y0, x1, y1) in blocks.items():
         axes.add_patch(plt.Rectangle((x0, y0), x1 - x0, y1 - y0, fill=False, edgecolor="black", linewidth=1.0))
         axes.annotate(label, xy=(x1, (y0 + y1) / 2), xytext=(label_x, (y0 + y1) / 2), fontsize=8, va="center",
                       arrowprops={"arrowstyle": "-", "linewidth": 0.6, "color": "black"}, annotation_clip=False)

@@ -246,6 +246,37 @@ def test_a_code_of_another_width_fails(case):
         ds.port_rows(case / "project")
 
 
+# layout picture
+
+def layout_rows():
+    rows, bottom = {}, 0.0
+    for _, group in ds.BLOCKS:
+        for row in group:
+            rows[row] = [0.0, bottom, 50.0 + bottom, bottom + 5.0]
+            bottom += 10.0
+    return rows
+
+
+def test_blocks_span_their_rows():
+    blocks = ds.block_boxes(layout_rows(), "slice.gds")
+    assert blocks["C_int array, 2 x 4 units of 0.5 pF"] == (0.0, 10.0, 70.0, 25.0)
+    assert blocks["collector cascodes"] == (0.0, 70.0, 120.0, 75.0)
+
+
+def test_a_row_the_picture_does_not_name_fails():
+    rows = layout_rows()
+    rows["dummies"] = [0.0, 0.0, 1.0, 1.0]
+    with pytest.raises(ds.DatasheetError, match="rows dummies are not named"):
+        ds.block_boxes(rows, "slice.gds")
+
+
+def test_a_named_row_missing_from_the_layout_fails():
+    rows = layout_rows()
+    del rows["cascodes"]
+    with pytest.raises(ds.DatasheetError, match="cascodes are not in the layout"):
+        ds.block_boxes(rows, "slice.gds")
+
+
 # whole datasheet
 
 def test_datasheet_text_and_curves(case, monkeypatch):
