@@ -613,7 +613,8 @@ def codes_curve(runs, specs, corners, out):
     save(plt, figure, out / FILES["codes"])
     return (f"Codes against the impulse count of each window, digitizer bench at {corner_list(corners)}, "
             f"whole-circuit configuration, {kind_of(folders, 'digitizer')}. Circles are windows of integrator A and "
-            f"crosses windows of B, and every valid window from 1 to {len(patterns.DIGITIZER_PATTERN) - figures.LATENCY - 1} is shown.")
+            f"crosses windows of B, every valid window from 1 to {len(patterns.DIGITIZER_PATTERN) - figures.LATENCY - 1} is shown, "
+            f"and the lines join the mean code of each count.")
 
 
 def linearity_curve(runs, specs, corners, out):
