@@ -8,7 +8,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 RTL := rtl/sar_control.sv rtl/sar_control_cosim.sv
 PATTERNS := build/patterns/digitizer.sp build/patterns/interleave.sp build/patterns/overrange.sp
 
-.PHONY: all test pattern signoff clean logic-bench logic-reset logic-flow logic-delays flow start crossings layout layout-picture
+.PHONY: all test pattern signoff clean logic-bench logic-reset logic-flow logic-delays flow start crossings layout layout-picture sweep
 
 all: build/rtl/sar_control.vvp $(PATTERNS) build/gds/int_slice.gds build/extracted/int_slice_merged.spice
 
@@ -169,6 +169,17 @@ crossings: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# All 256 eight-slot patterns through the model at every corner, with the parameters of the
+# model_enob bench's block runs at that corner, two runs side by side. doc/sweep.rst is rewritten
+# and committed. A corner whose bench failed is written down as such, and the target fails where
+# a corner has no parameters or misses a count row.
+SWEEP_CORNERS := tt slow cold fast
+sweep: all
+	rm -rf build/sweep
+	echo $(SWEEP_CORNERS) | tr ' ' '\n' | xargs -P 2 -I CORNER sh -c \
+		'$(SIGNOFF) sim $(CONFIG) model_enob --corner CORNER -j 1 --out build/sweep/CORNER > build/sweep.CORNER.txt 2>&1; true'
+	$(PYTHON) -m joist_tally.sweep $(foreach corner,$(SWEEP_CORNERS),--corner $(corner)=build/sweep/$(corner)/spec/model_enob/$(corner)/parameters.json) --out doc/sweep.rst
 
 clean:
 	rm -rf build

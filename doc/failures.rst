@@ -558,3 +558,17 @@ Interleave match lost with the new mismatch draw
    against 6.5 mV with every device. Leaving out one group at a time, though, moved the difference by
    3 to 10 mV for each group, far more than the single groups add up to, so the split does not hold the other devices' draws fixed and names no group
    yet. No repair has been tried; the row stands in the pending list.
+
+Model fit with the window at the pattern's own edge
+   The first fit of the integrator path put the integrating window where the pattern's slots start
+   (clock edge plus the typical t_w of 0.27 ns), and its cubic missed the seven held top plates of
+   the path run by up to 1.96 mV (tt, extracted slice). Neighbouring windows hold different levels,
+   so a window whose real edge sits elsewhere moves charge between them. The fit now also finds the
+   window shift, -0.088 ns at tt, and misses by 0.19 mV.
+
+First window of the model's runs straight after rst_n
+   model_agreement gave 1.06 % of full range at cold and 0.86 % at slow against 0.13 % at tt
+   (signoff sim, extracted slice), all of it in window 0. Slice A enters its first window from the
+   reset that rst_n forces rather than from a regular four-phase reset, and at cold it started
+   10 mV from where a regular reset leaves it. The path and pattern runs now begin with one lead-in
+   window that neither the fit nor the comparison uses.
