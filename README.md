@@ -89,8 +89,21 @@ The logic power in `power_mw` is the flow's estimate for the routed conversion c
 (`logic_power_typ_mw` in `cells/logic_delays.sp`), added to the simulated supply currents because
 d_cosim draws none. The three crossings of the specification's ranges
 (`make crossings`, outside CI, 23 minutes on 6 cores) are recorded in Corner crossings, section
-Figures, from a run of the circuit with the retimed gate drivers. The Python model, the ENOB and
-model-agreement rows and the datasheet are not built yet.
+Figures, from a run of the circuit with the retimed gate drivers. The datasheet is not built yet.
+
+The model's rows come from `signoff sim` runs of their command benches at each corner on
+2026-12-24, not from the clean-clone run above. Both benches take the model's parameters from their
+own block runs at the corner, with the slice extracted (doc/model.rst).
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| enob | at least 5.5 bits | 5.93 at tt, 5.88 at slow, 5.84 at cold, 5.93 at fast | model_enob, model with the worst interleave offset (1.02 LSB) |
+| enob_stretch | at least 6 bits | not met at any corner (6.41 to 6.77 bits without the interleave offset) | model_enob |
+| model_agreement | at most 2 % of full range | 0.13 % at tt, 0.24 at slow, 0.16 at cold, 0.09 at fast | model_agreement, extracted slice against the model |
+
+All 256 eight-slot patterns through the model (`make sweep`, doc/sweep.rst) give a least count step
+of 9 codes at tt, 6 at slow and cold and 11 at fast, with the worst interleave offset and the DAC's
+fixed-seed mismatch draw. That is two codes under the transistors' digitizer bench at slow and cold.
 
 ## Tools
 
@@ -107,6 +120,7 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
     make test       # builds the logic, patterns and slice layout, runs the tests and signoff run on every configuration
     make flow       # the conversion control through the stock OpenROAD flow, its timing report and the kit's DRC
     make logic-flow # the logic_flow bench: slack, violations, routed delays and power of the routed logic
+    make sweep      # all 256 eight-slot patterns through the model at every corner; rewrites doc/sweep.rst
 
 `make layout` draws the slice into `build/gds/int_slice.gds` from `layout/int_slice.py`, and
 `make layout-picture` renews `doc/int_slice_layout.png` from it. The script places the kit's PCells
@@ -154,10 +168,10 @@ side by side, and fails where an operating point needed the transient fallback. 
 | `layout/` | the KLayout script of the drawn slice and the one that pictures it |
 | `rtl/` | the conversion control in SystemVerilog and its d_cosim wrapper |
 | `flow/` | the flow's configuration, the SDC of the conversion control and the script that reports the routed block |
-| `joist_tally/` | pattern source, code reader, count figures, held-sample reader, the start-file writer and the flow's figures |
+| `joist_tally/` | pattern source, code reader, count figures, held-sample reader, the start-file writer, the flow's figures, the model, its benches and the pattern sweep |
 | `tests/` | Python tests, the logic bench and reset test, planted faults |
 | `signoff/` | the two configurations, the locked limits they include, and the pending list |
-| `doc/` | the design review table, the design failures met on the way, the corner crossings and the layout picture |
+| `doc/` | the design review table, the design failures met on the way, the corner crossings, the model and its pattern sweep (generated), and the layout picture |
 
 ## Conversion control flow
 
@@ -235,3 +249,11 @@ nine linearity points, three conversions of sar_timing.
 | refbuf_loop | 26 | 26 | 27 | 29 |
 | powerup | 56 | 60 | 74 | 76 |
 | sar_timing | 201 | 196 | 217 | 190 |
+
+The model's command benches were timed in their own `signoff sim` runs on 2026-12-24, two runs side
+by side on the shared 8 cores. Each runs its ngspice decks one after the other on one thread.
+
+| Bench | tt | slow | cold | fast |
+|---|---|---|---|---|
+| model_enob (input, path and comparator decks, then the model) | 78 | 75 | 81 | 85 |
+| model_agreement (input, path and pattern decks, then the model) | 118 | 115 | 122 | 121 |
