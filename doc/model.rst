@@ -3,9 +3,9 @@ Behavioural model
 
 The Python model (`joist_tally/model.py`) follows one window from the pins to its code. It stands
 in for the transistors where a record is too long for ngspice: the ENOB of a sine over thousands of
-windows, and all 256 eight-slot patterns at every corner. Its parameters are never typed in. Each
-run of its benches takes them from short block simulations at the corner that it judges, with the
-slice extracted and the other blocks as schematics.
+windows, and all 256 eight-slot patterns at every corner. Each run of its benches takes its
+parameters from short block simulations at the corner that it judges, with the slice extracted and
+the other blocks as schematics. The interleave offset alone is typed in (see below).
 
 Equations
 ---------
@@ -48,11 +48,11 @@ Parameters and where they come from
      - tt value
    * - P, Δ, A0, R_in C_int, r
      - path run: `benches/model_path.sp`, both slices with the mux, followers and DAC top plates at
-       mid code, seven windows of constant level from -1.0 to +1.0 of full scale, A and B
-       alternating; A0 from the op-amp input against the held output, r from each window's start
+       mid code, one lead-in window and then seven windows of constant level from -1.0 to +1.0 of
+       full scale, A and B alternating; A0 from the op-amp input against the held output, r from each window's start
        against the same integrator's last held output, P and Δ by least squares over the held top
        plates
-     - P fitted within 0.19 mV, Δ = -0.088 ns, A0 = 724, R_in C_int = 9.38 slots, r = 0.005 %
+     - P fitted within 0.16 mV, Δ = -0.092 ns, A0 = 724, R_in C_int = 9.38 slots, r = 0.006 %
    * - Input levels of the path run
      - `benches/model_input.sp`: R_in and one C_int unit at the corner (AC)
      - 8.70 kohm, 0.501 pF
@@ -66,13 +66,15 @@ Parameters and where they come from
      - 64, 32, 16, 8, 4, 2, 1 and one terminating unit a side
    * - V_AB
      - held_difference_lsb of the interleave bench's ten fixed-seed mismatch samples at tt
-       (extracted slice): the worst, 1.02 LSB, for enob_bits, and a spread of 0.54 LSB rms
+       (extracted slice): the worst, 1.02 LSB, for enob_bits; the spread of 0.54 LSB rms is the one
+       that the joist-tally architecture gives for ten samples of an earlier draw (Revisions after
+       the drawn slice)
      - 1.02 LSB
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so we take the preamplifier's static output noise, integrated from 1 MHz to
 20 GHz and referred to the input by its gain at 10 MHz. The latch's own noise and offset are not in
-it, and its DAC drivers' noise is. Every bench prints it as `comparator_noise_estimate_mv` with a
+it. The noise of the DAC drivers, which reaches the preamplifier through the top plates, is. Every bench prints it as `comparator_noise_estimate_mv` with a
 line that says so. V_os is the preamplifier's systematic offset only, because the corners run
 without mismatch.
 
@@ -93,12 +95,12 @@ model_enob
    1.54, 15.55, 23.32 and 31.18 MHz. The sine's amplitude is the one whose window integral fills the
    DAC's range at that frequency. enob_bits is the worst of the four at the worst V_AB; the bench
    also prints the ENOB without V_AB and the share of 200 parts whose V_AB, drawn from the spread,
-   leaves them under 5.5 bits (`parts_under_limit_pct`). It writes the parameters to
+   leaves them under 5.5 bits at the worst frequency (`parts_under_limit_pct`). It writes the parameters to
    `parameters.json` in its run folder, which `make sweep` reads.
 
 model_agreement
-   Runs the input and path decks for the parameters, then the same path deck for nine eight-slot
-   patterns of counts 0 to 8 (00000000, 11111111, 10000000, 01111111, 10000001, 11111100, 00100101,
+   Runs the input and path decks for the parameters, then the same path deck for an empty lead-in
+   window and nine eight-slot patterns of counts 0 to 8 (00000000, 11111111, 10000000, 01111111, 10000001, 11111100, 00100101,
    10110101, 11110000, A and B alternating) at ±0.4 V, and the model for the same waveform.
    difference_pct is the worst difference of the held top-plate samples in percent of the 1 V full
    range.

@@ -108,7 +108,7 @@ fixed-seed mismatch draw. That is two codes under the transistors' digitizer ben
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
-Icarus Verilog 13, GNU make, Python 3 with pytest, KLayout with the kit's PCells (a Python with the
+Icarus Verilog 13, GNU make, Python 3 with pytest and NumPy (the model), KLayout with the kit's PCells (a Python with the
 klayout module, named by `PYTHON_EXE`), and Magic and netgen, which signoff runs for extraction and
 LVS. The conversion control's flow needs OpenROAD-flow-scripts at `FLOW_HOME` with the ihp-sg13g2
 platform, OpenROAD, Yosys with read_slang, and the kit's KLayout DRC deck under `PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand
