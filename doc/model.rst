@@ -75,7 +75,9 @@ The comparator noise is an estimate. ngspice has no periodic noise analysis and 
 silent in transient, so we take the preamplifier's static output noise, integrated from 1 MHz to
 20 GHz and referred to the input by its gain at 10 MHz. The latch's own noise and offset are not in
 it. The noise of the DAC drivers, which reaches the preamplifier through the top plates, is. Every bench prints it as `comparator_noise_estimate_mv` with a
-line that says so. V_os is the preamplifier's systematic offset only, because the corners run
+line that says so. The preamplifier's loads are rppd, and they do make noise in `.noise`: in a hand
+run of the tt deck the output noise was 1.57 mV with them, 1.62 mV with ideal 3.4 kohm resistors
+and 1.47 mV with noiseless ones. V_os is the preamplifier's systematic offset only, because the corners run
 without mismatch.
 
 V_AB is the one parameter not simulated at the corner, because the interleave bench draws its
