@@ -126,8 +126,8 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
 `make datasheet` reads the run folders that `signoff run` leaves under `RUNS` (values.csv, table.md,
 and each bench's run.log, post.log and curve data) and the slice's GDS, and writes `doc/datasheet.rst`
 with the curves `doc/datasheet_*.png`. It stops with an error, and writes nothing, where an input is
-missing or can't be read, the model_enob runs included. The text is generated and stays out of git;
-the curves are committed. `python3 -m joist_tally.datasheet --runs RUNS --only CURVE` renews single
+missing or can't be read, the model_enob runs included. The committed datasheet and its curves are
+generated from the run folders of one clean-clone run of `.ci/run`, which the datasheet names. `python3 -m joist_tally.datasheet --runs RUNS --only CURVE` renews single
 curves without the text (codes, integrator_inl, opamp_loop, comparator, enob, layout).
 
 `make layout` draws the slice into `build/gds/int_slice.gds` from `layout/int_slice.py`, and
