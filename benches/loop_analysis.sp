@@ -25,10 +25,9 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 * A 100 Mohm shunt at every node. With the 1 Tohm of the configuration, and still with 1 Gohm on
 * the extracted slice, Newton ends with a NaN in an npn13G2 temperature limiter and only the
 * transient fallback converges. 100 Mohm is a thousand times the op-amp's highest node impedance,
-* the 100 kohm common-mode sense resistors, so it moves the loop gain by about 0.1 %. A device
-* gmin of 10 pS (ten times the default) let the direct Newton converge at more corners in hand runs
-* of these decks; where it still does not, gmin stepping reaches a true operating point.
-.option rshunt=1e8 gmin=1e-11
+* the 100 kohm common-mode sense resistors, so it moves the loop gain by about 0.1 %. Each deck sets
+* its own device gmin before it includes this file.
+.option rshunt=1e8
 
 .control
 set num_threads=1

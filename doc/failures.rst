@@ -596,3 +596,13 @@ First window of the model's runs straight after rst_n
    reset that rst_n forces rather than from a regular four-phase reset, and at cold it started
    10 mV from where a regular reset leaves it. The path and pattern runs now begin with one lead-in
    window that neither the fit nor the comparison uses.
+
+Loop operating point at tt after the pair grew
+   With 24 pair devices a side and the start files rebuilt, the opamp_loop deck found no operating
+   point at tt (Newton, gmin and source stepping and the transient fallback all failed, clean-clone
+   run of .ci/run), and the slice configuration's deck reached cold only by the transient fallback.
+   Hand runs of the run folders with 10, 20, 30, 50 and 100 pS of device gmin and 50 Mohm to 1 Gohm
+   of node shunt each left one or two corners to the fallback, except 100 pS for the opamp_loop deck
+   and 20 pS for the slice's own deck, which reached every corner directly. The decks now set these
+   themselves. The compensation fault's fast run, which took the fallback for 17 minutes with 10 pS,
+   took it for under 2 minutes with 100 pS.

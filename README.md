@@ -52,14 +52,14 @@ the flow (`cells/logic_delays.sp`). CI prints the pending list.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | count_step_typical, count_step | at least 6 codes | 10 at tt, 8 at slow, 8 at cold, 12 at fast | digitizer, extracted slice |
-| count_lowest_code, count_highest_code | 1 to 126 | 17 to 109 at tt, 25 to 101 at slow and cold, 7 to 119 at fast | digitizer, extracted slice |
-| npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.09 at fast | digitizer, extracted slice |
-| power | at most 28 mW | 20.2 mW at tt (1.44 mW of it the flow's estimate for the routed logic) | digitizer, extracted slice |
-| integrator_inl | at most 2 % | 0.0061 % at tt, 0.021 at slow, 0.022 at cold, 0.0084 at fast | integrator_linearity, extracted slice |
-| opamp_phase_margin, slice_phase_margin | at least 55 deg | 71.1 deg at tt, 74.4 at slow, 81.3 at cold, 63.4 at fast | opamp_loop, extracted slice (both configurations) |
-| opamp_unity_gain | at least 250 MHz | 332 MHz at tt, 255 at slow, 336 at cold, 427 at fast | opamp_loop, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 73.0 deg at tt, 77.3 at slow, 82.1 at cold, 67.3 at fast | opamp_cmfb, extracted slice |
-| interleave_match | at most 1 LSB | 0 or 1 LSB in nine of 10 mismatch samples, 2 LSB in sample 1 (not met) | interleave, extracted slice |
+| count_lowest_code, count_highest_code | 1 to 126 | 16 to 109 at tt, 25 to 101 at slow and cold, 6 to 119 at fast | digitizer, extracted slice |
+| npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.08 at fast | digitizer, extracted slice |
+| power | at most 28 mW | 21.7 mW at tt (1.44 mW of it the flow's estimate for the routed logic) | digitizer, extracted slice |
+| integrator_inl | at most 2 % | 0.012 % at tt, 0.031 at slow, 0.054 at cold, 0.026 at fast | integrator_linearity, extracted slice |
+| opamp_phase_margin, slice_phase_margin | at least 55 deg | 68.6 deg at tt, 72.5 at slow, 77.5 at cold, 59.3 at fast | opamp_loop, extracted slice (both configurations) |
+| opamp_unity_gain | at least 250 MHz | 346 MHz at tt, 258 at slow, 344 at cold, 455 at fast | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 82.4 deg at tt, 85.8 at slow, 95.1 at cold, 77.4 at fast | opamp_cmfb, extracted slice |
+| interleave_match | at most 1 LSB | 0 or 1 LSB in each of 10 mismatch samples | interleave, extracted slice |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
 | powerup | at most 2 us | 0.78 us at tt, 1.33 at slow, 1.44 at cold, 0.51 at fast | powerup, extracted slice |
@@ -67,20 +67,21 @@ the flow (`cells/logic_delays.sp`). CI prints the pending list.
 | powerup_reset_state (own row) | 0 controls | 0 at every corner, the slices' switch gates included | powerup, extracted slice |
 | vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.7 deg at worst (fast) | refbuf_loop, schematic |
 | bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
-| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.47 V at fast, 1 code at slow and cold | overrange, extracted slice |
+| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.46 V at fast, 1 code at slow and cold | overrange, extracted slice |
 | window_edge (own row) | 0.265 to 0.465 ns | 0.365 ns at tt, 0.454 at slow, 0.433 at cold, 0.302 at fast | slice_timing, extracted slice |
 | dac_settling (own row) | at least 0.15 ns | 0.53 ns at tt, 0.31 at slow, 0.26 at cold, 0.66 at fast | sar_timing, schematic |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.126 ns at the slow library, 0.113 ns at the fast one | logic_flow, routed logic |
 | flow_violations | 0 | 0 (router, antenna and the kit's DRC) | logic_flow, routed logic |
-| interleave_held_match (own row) | at most 1 LSB | 0.12 to 1.02 LSB over 10 samples (not met in sample 9) | interleave, extracted slice |
+| interleave_held_match (own row) | at most 1 LSB | 0.08 to 0.49 LSB over 10 samples (0.30 LSB rms) | interleave, extracted slice |
 
 The whole circuit's steering crossing is 0.370, 0.459, 0.439 and 0.306 ns at tt, slow, cold and fast
-(digitizer). The same least count step (10 at tt, 8 at slow and cold, 12 at fast) came with the
-logic's delay anywhere from 0.15 to 1.0 ns: the clean-clone run before the routed delays (1.0 ns at
-slow and cold, 0.5 ns at tt, 0.15 ns at fast) and hand runs of its digitizer run folders with the
-bridge delay changed (0.15 ns at tt, slow and cold, 1.0 ns at tt and fast), extracted slice. The
-output common mode of both slices sits within 2.6 mV of vocm at every corner (slice_timing's
-operating point, extracted slice: -0.3 mV at tt, 2.3 at slow, -0.6 at cold, -2.6 at fast).
+(digitizer). The least count step (10 at tt, 8 at slow and cold, 12 at fast) came with the logic's
+delay anywhere from 0.15 to 1.0 ns in the runs before the 24-device input pair: the clean-clone run
+before the routed delays (1.0 ns at slow and cold, 0.5 ns at tt, 0.15 ns at fast) and hand runs of
+its digitizer run folders with the bridge delay changed (0.15 ns at tt, slow and cold, 1.0 ns at tt
+and fast), extracted slice; with the present op-amp only the routed delays were run. The output
+common mode of both slices sits within 8.7 mV of vocm at every corner (slice_timing's operating
+point, extracted slice: -0.5 mV at tt, -5.2 at slow, -8.7 at cold, 3.5 at fast).
 
 The drawn slice is 221 by 525 um, with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration, which ends in SIGNOFF PASS; the whole-circuit
@@ -89,21 +90,23 @@ The logic power in `power_mw` is the flow's estimate for the routed conversion c
 (`logic_power_typ_mw` in `cells/logic_delays.sp`), added to the simulated supply currents because
 d_cosim draws none. The three crossings of the specification's ranges
 (`make crossings`, outside CI, 23 minutes on 6 cores) are recorded in Corner crossings, section
-Figures, from a run of the circuit with the retimed gate drivers. The datasheet is not built yet.
+Figures, from a run of the circuit with the retimed gate drivers, before the 24-device input pair.
+The datasheet (`doc/datasheet.rst`, `make datasheet`) is generated from the run folders of the
+clean-clone run above.
 
-The model's rows come from `signoff sim` runs of their command benches at each corner on
-2026-12-24, not from the clean-clone run above. Both benches take the model's parameters from their
-own block runs at the corner, with the slice extracted (doc/model.rst).
+The model's rows come from the same clean-clone run. Both benches take the model's parameters from
+their own block runs at the corner, with the slice extracted (doc/model.rst).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| enob | at least 5.5 bits | 5.93 at tt, 5.88 at slow, 5.84 at cold, 5.93 at fast | model_enob, model with the worst interleave offset (1.02 LSB) |
-| enob_stretch | at least 6 bits | not met at any corner (6.41 to 6.77 bits without the interleave offset) | model_enob |
-| model_agreement | at most 2 % of full range | 0.13 % at tt, 0.24 at slow, 0.16 at cold, 0.09 at fast | model_agreement, extracted slice against the model |
+| enob | at least 5.5 bits | 6.45 at tt, 6.32 at slow, 6.25 at cold, 6.44 at fast | model_enob, model with the worst interleave offset (0.49 LSB) |
+| enob_stretch | at least 6 bits | met at every corner (6.25 at cold) | model_enob |
+| model_agreement | at most 2 % of full range | 0.15 % at tt, 0.24 at slow, 0.16 at cold, 0.16 at fast | model_agreement, extracted slice against the model |
 
 All 256 eight-slot patterns through the model (`make sweep`, doc/sweep.rst) give a least count step
-of 9 codes at tt, 6 at slow and cold and 11 at fast, with the worst interleave offset and the DAC's
-fixed-seed mismatch draw. That is two codes under the transistors' digitizer bench at slow and cold.
+of 10 codes at tt, 6 at slow, 7 at cold and 12 at fast, with the worst interleave offset and the
+DAC's fixed-seed mismatch draw. That is one to two codes under the transistors' digitizer bench at
+slow and cold.
 
 ## Tools
 
