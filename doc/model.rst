@@ -112,9 +112,9 @@ writes `doc/sweep.rst`.
 Results
 -------
 
-The figures below come from `signoff sim` runs of each bench at each corner on 2026-12-24 (model
-with its parameters from the block runs at that corner, slice extracted). model_enob's figures are
-those of the runs that `make sweep` made.
+The figures below come from the clean-clone run of `.ci/run` that the README's results name (model
+with its parameters from the block runs at each corner, slice extracted). The sweep's steps are those
+of `make sweep` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -124,41 +124,41 @@ those of the runs that `make sweep` made.
      - slow
      - cold
      - fast
-   * - enob_bits (worst interleave offset, 1.02 LSB)
-     - 5.93
-     - 5.88
-     - 5.84
-     - 5.93
+   * - enob_bits (worst interleave offset, 0.49 LSB)
+     - 6.45
+     - 6.32
+     - 6.25
+     - 6.44
    * - ENOB without interleave offset
-     - 6.77
-     - 6.52
-     - 6.41
+     - 6.75
+     - 6.53
+     - 6.43
      - 6.72
-   * - parts_under_limit_pct (200 offsets drawn with 0.54 LSB rms)
+   * - parts_under_limit_pct (200 offsets drawn with 0.30 LSB rms)
      - 0
      - 0
      - 0
      - 0
    * - difference_pct (model_agreement)
-     - 0.13
+     - 0.15
      - 0.24
      - 0.16
-     - 0.09
+     - 0.16
    * - least count step of the sweep (codes)
-     - 9
+     - 10
      - 6
-     - 6
-     - 11
+     - 7
+     - 12
    * - path_inl_pct (P against its end-point line over ±0.5 V)
-     - 0.12
-     - 0.14
+     - 0.13
+     - 0.13
      - 0.15
-     - 0.08
+     - 0.07
    * - reset residue r
-     - 0.006 %
-     - 1.12 %
-     - 1.32 %
-     - 0.001 %
+     - 0.008 %
+     - 1.08 %
+     - 1.28 %
+     - 0.003 %
    * - comparator noise, estimate (mV rms)
      - 0.58
      - 0.66
@@ -166,15 +166,15 @@ those of the runs that `make sweep` made.
      - 0.52
 
 The worst ENOB comes with the interleave offset, which puts a tone at half the window rate. The
-stretch row's 6 bits are met at every corner without it and missed at every corner with it. At
-slow and cold each window starts 1.1 to 1.3 % of the same integrator's last held output away from
-its reset level (the path run's starts against its held outputs), although the reset switches were
-sized to leave no trace of the last window. Its cause has not been looked into. The model carries
-it as r.
-The model's sweep steps two codes less than the transistors' digitizer bench at slow and cold
+stretch row's 6 bits are met at every corner with it. At slow and cold each window starts 1.1 to
+1.3 % of the same integrator's last held output away from its reset level (the path run's starts
+against its held outputs), although the reset switches were sized to leave no trace of the last
+window. Its cause has not been looked into. The model carries it as r.
+The model's sweep steps one to two codes less than the transistors' digitizer bench at slow and cold
 (8 codes there), because it adds the worst interleave offset and the DAC's mismatch, which the
 corner runs leave out, and judges all 256 patterns between full and empty neighbours.
 
 The planted fault `dac_bit_group` (`tests/faults/dac_bit5_group.patch`) gives bit 5 the 16-unit
-group. The model reads the changed netlist, and model_enob at tt fell to 2.43 bits (signoff sim of a
-patched copy, extracted slice).
+group. The model reads the changed netlist, and model_enob fell to 2.42 to 2.43 bits at the four
+corners in the fault run of the clean-clone run of `.ci/run` before the loop decks' gmin change
+(extracted slice), so enob catches it.
