@@ -735,7 +735,7 @@ BLOCKS = (
     ("C_int array, 2 x 4 units of 0.5 pF", ("integrating_low", "integrating_high")),
     ("degeneration, Miller zero and sense resistors", ("resistors",)),
     ("tails, output sinks, CM amplifier", ("tails",)),
-    ("input pair, 2 x 16 npn13G2", ("pair_low", "pair_high")),
+    ("input pair, 2 x 24 npn13G2", ("pair_low", "pair_high")),
     ("collector cascodes", ("cascodes",)),
     ("first-stage loads, second stages", ("loads",)),
     ("steering and reset switches", ("switches_n", "switches_p")),

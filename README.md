@@ -38,9 +38,18 @@ reset state asynchronously. The flow of the conversion control writes its routed
 library's latest at the low supplies (slow, cold), the typical library's latest at tt and the fast
 library's earliest at the high supplies (fast), 0.87, 0.54 and 0.31 ns for the states.
 
+To set up and check a clone (with the tools of the Tools section on the machine):
+
+    python3 -m pip install pytest numpy matplotlib
+    make test
+
+`make test` ends with `signoff run` of both configurations. signoff is the project's sign-off, and
+only its last line SIGNOFF PASS means signed off.
+
 ## Results
 
-The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-24:
+The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-24
+(commit b273ae1):
 `signoff run` of both configurations, transistor level in ngspice 45 with the kit's models. Both
 configurations simulate the integrator slice as drawn and extracted (signoff's extraction with each
 transistor's fingers merged into one device, `joist_tally/merge_fingers.py`), and the blocks around
@@ -84,15 +93,15 @@ common mode of both slices sits within 8.7 mV of vocm at every corner (slice_tim
 point, extracted slice: -0.5 mV at tt, -5.2 at slow, -8.7 at cold, 3.5 at fast).
 
 The drawn slice is 221 by 525 um, with no DRC error in the kit's KLayout deck and an LVS match
-(signoff run of the slice configuration, which ends in SIGNOFF PASS; the whole-circuit
-configuration ends in SIGNOFF OPEN while rows stand in the pending list). The layout is pictured in `doc/int_slice_layout.png`.
+(signoff run of the slice configuration). Both configurations end in SIGNOFF PASS in that run,
+with the pending list empty. The layout is pictured in `doc/int_slice_layout.png`.
 The logic power in `power_mw` is the flow's estimate for the routed conversion control at typical
 (`logic_power_typ_mw` in `cells/logic_delays.sp`), added to the simulated supply currents because
 d_cosim draws none. The three crossings of the specification's ranges
 (`make crossings`, outside CI, 23 minutes on 6 cores) are recorded in Corner crossings, section
 Figures, from a run of the circuit with the retimed gate drivers, before the 24-device input pair.
-The datasheet (`doc/datasheet.rst`, `make datasheet`) is generated from the run folders of the
-clean-clone run above.
+The datasheet (`doc/datasheet.rst`, `make datasheet`) and its curves were generated from the run
+folders of the clean-clone run above (commit b273ae1), whose path its first lines name.
 
 The model's rows come from the same clean-clone run. Both benches take the model's parameters from
 their own block runs at the corner, with the slice extracted (doc/model.rst).
@@ -238,33 +247,28 @@ of it is in the flip-flops (report_power's sequential group).
 
 ## Run times
 
-Elapsed seconds of each ngspice run in the clean-clone `.ci/run` of 2026-12-24 with the routed delays
-(8 cores, one thread a run, runs side by side, the slice extracted with merged fingers), from the run
-folders' file times. That run took 33.4 minutes whole, the whole-circuit configuration's spec 1953 s;
-the flow and its DRC inside logic_flow took about 2 minutes. Against the run before the retiming
-stages joined the slices' drivers, the digitizer, overrange and interleave runs take 1.3 to 1.9
-times as long. The bench limits are counts: 21 windows, 10 mismatch samples of the interleave run,
-nine linearity points, three conversions of sar_timing.
+Elapsed seconds of each run in the clean-clone `.ci/run` of 2026-12-24 (commit b273ae1; 8 cores,
+one thread a run, runs side by side, the slice extracted with merged fingers), from the run folders'
+file times. That run took 41.6 minutes whole, over the 30-minute aim: the whole-circuit
+configuration's spec took 2159 s and its three planted faults 312 s; the flow and its DRC inside
+logic_flow took under 2 minutes. The model's two command benches added about 900 s of run time
+against the run before them. The bench limits are counts: 21 windows, 10 mismatch samples of the
+interleave run, nine linearity points, three conversions of sar_timing, 4096 windows of the model's
+sine.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
-| digitizer | 1221 | 1117 | 1201 | 1271 |
-| overrange | 560 | 518 | 561 | 591 |
-| interleave (each of 10 samples, tt) | 363 to 410 | | | |
-| integrator_linearity | 456 | 415 | 461 | 497 |
-| opamp_loop, whole-circuit configuration | 22 | 18 | 14 | 21 |
-| opamp_loop, slice configuration | 39 | 22 | 44 | 13 |
-| opamp_cmfb | 16 | 35 | 20 | 23 |
-| slice_timing | 63 | 63 | 68 | 73 |
-| comparator | | 8 | 10 | |
-| refbuf_loop | 26 | 26 | 27 | 29 |
-| powerup | 56 | 60 | 74 | 76 |
-| sar_timing | 201 | 196 | 217 | 190 |
-
-The model's command benches were timed in their own `signoff sim` runs on 2026-12-24, two runs side
-by side on the shared 8 cores. Each runs its ngspice decks one after the other on one thread.
-
-| Bench | tt | slow | cold | fast |
-|---|---|---|---|---|
-| model_enob (input, path and comparator decks, then the model) | 78 | 75 | 81 | 85 |
-| model_agreement (input, path and pattern decks, then the model) | 118 | 115 | 122 | 121 |
+| digitizer | 1234 | 1149 | 1199 | 1307 |
+| overrange | 510 | 468 | 501 | 554 |
+| interleave (each of 10 samples, tt) | 359 to 419 | | | |
+| integrator_linearity | 496 | 478 | 494 | 527 |
+| opamp_loop, whole-circuit configuration | 32 | 16 | 14 | 211 |
+| opamp_loop, slice configuration | 331 | 42 | 18 | 26 |
+| opamp_cmfb | 29 | 21 | 220 | 27 |
+| slice_timing | 61 | 68 | 65 | 59 |
+| comparator | | 10 | 9 | |
+| refbuf_loop | 23 | 29 | 38 | 37 |
+| powerup | 56 | 49 | 56 | 59 |
+| sar_timing | 156 | 151 | 156 | 157 |
+| model_enob (input, path and comparator decks, then the model) | 89 | 80 | 75 | 88 |
+| model_agreement (input, path and pattern decks, then the model) | 153 | 145 | 150 | 160 |
