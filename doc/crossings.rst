@@ -34,13 +34,13 @@ shortest bench and the whole circuit once at each of them. CI does not run it.
 Figures
 -------
 
-Every figure below is from one ``make crossings CROSSING_JOBS=6`` of 2026-12-24 (each run
+Every figure below is from one ``make crossings CROSSING_JOBS=7`` of 2026-12-24 (each run
 ``signoff sim`` of ``benches/crossings.toml`` at one crossing, on one core, with no mismatch), with
-the integrator slices as drawn and extracted (finger-merged netlist of the layout whose gate
-drivers retime their controls on the bit clock) and the blocks around them as schematics. The
-logic's bridges carried 1.0 ns at fast_hot_low and fast_slow_passives (1.14 V) and 0.15 ns at
-slow_fast_passives (1.26 V) in that run, before they took the flow's routed delays. The target also checks that no run faulted, missed a row or needed
-ngspice's transient fallback, and it exited 0 after 23 minutes.
+the integrator slices as drawn and extracted (finger-merged netlist of the slice with the 24-device
+input pair) and the blocks around them as schematics. The logic's bridges carried the flow's routed
+delays. The target exited non-zero because one run failed: opamp_cmfb at fast_hot_low found no
+operating point (Newton, gmin and source stepping and the transient fallback all failed from the
+start file of the tt corner). Every other run reached a true operating point and met its rows.
 
 .. list-table::
    :header-rows: 1
@@ -50,41 +50,41 @@ ngspice's transient fallback, and it exited 0 after 23 minutes.
      - slow_fast_passives
      - fast_slow_passives
    * - digitizer: least count step, codes, V_CE, power
-     - 13 codes, 9 to 117, 0.958 V, 20.9 mW
-     - 12 codes, 8 to 118, 1.115 V, 22.9 mW
-     - 9 codes, 23 to 103, 1.123 V, 17.5 mW
+     - 12 codes, 9 to 117, 0.949 V, 23.1 mW
+     - 12 codes, 8 to 118, 1.115 V, 24.3 mW
+     - 9 codes, 23 to 103, 1.123 V, 19.4 mW
    * - digitizer: steering crossing after the clock
-     - 0.358 ns
+     - 0.359 ns
      - 0.361 ns
      - 0.382 ns
-   * - slice_timing: steering crossing (project's row window_edge, 0.276 to 0.476 ns)
+   * - slice_timing: steering crossing (project's row window_edge, 0.265 to 0.465 ns)
      - 0.354 ns
      - 0.356 ns
      - 0.377 ns
    * - slice_timing: output common mode against vocm (A, B)
-     - -0.7, -0.7 mV
-     - 2.7, 2.7 mV
-     - -3.3, -3.1 mV
+     - 7.4, 7.3 mV
+     - -7.9, -7.8 mV
+     - 6.3, 6.4 mV
    * - overrange: V_CE, overrange code, recovery
-     - 1.367 V, 127, 0 codes
-     - 1.316 V, 127, 0 codes
-     - 1.251 V, 127, 0 codes
+     - 1.359 V, 127, 0 codes
+     - 1.328 V, 127, 0 codes
+     - 1.241 V, 127, 0 codes
    * - interleave (nominal): code difference, held-sample difference
-     - 0 LSB, 0.17 LSB
+     - 0 LSB, 0.16 LSB
      - 0 LSB, 0.08 LSB
      - 0 LSB, 0.25 LSB
    * - integrator_linearity: inl, top plates, mux drop
-     - 0.0134 %, 0.100 %, 1.49 mV
-     - 0.0134 %, 0.105 %, 1.44 mV
-     - 0.0120 %, 0.081 %, 1.78 mV
+     - 0.0194 %, 0.104 %, 1.54 mV
+     - 0.0236 %, 0.113 %, 1.46 mV
+     - 0.0118 %, 0.079 %, 1.75 mV
    * - opamp_loop: phase margin, unity gain
-     - 58.7 deg, 332 MHz
-     - 64.2 deg, 419 MHz
-     - 75.0 deg, 257 MHz
+     - 58.3 deg, 343 MHz
+     - 59.3 deg, 431 MHz
+     - 74.8 deg, 269 MHz
    * - opamp_cmfb: phase margin
-     - 63.4 deg
-     - 67.6 deg
-     - 76.9 deg
+     - no operating point (70.5 deg in a hand run of the run folder with 100 pS of device gmin)
+     - 78.0 deg
+     - 85.1 deg
    * - comparator: resolve time
      - 0.253 ns
      - 0.310 ns
@@ -106,11 +106,15 @@ ngspice's transient fallback, and it exited 0 after 23 minutes.
      - true operating point
      - true operating point
 
-No locked row failed at a crossing, and every operating point was a true one (direct Newton or gmin
-stepping). The crossings' configuration judges only the locked rows; the figures of the project's
-own rows in the table (window edge, overrange V_CE and recovery, held-sample difference, DAC
-settling, power-up V_CE and reset state, vcas and bias margins, bias drift) lie within those rows'
-limits as read from the run logs. The unity gain at fast_slow_passives, 257 MHz against 250, is the
-closest to its limit. integrator_linearity at
-fast_hot_low needed the transient fallback until the bench took the loop benches' 100 Mohm shunt
-and 10 pS gmin (see the failure notes).
+No locked row missed at a crossing where its bench ran. The crossings' configuration judges only
+the locked rows; the figures of the project's own rows in the table (window edge, overrange V_CE
+and recovery, held-sample difference, DAC settling, power-up V_CE and reset state, vcas and bias
+margins, bias drift) lie within those rows' limits as read from the run logs. The op-amp loop's
+phase margin at fast_hot_low and slow_fast_passives, 58.3 and 59.3 deg against 55, is now the
+closest to its limit; the unity gain at fast_slow_passives went from 257 to 269 MHz with the
+smaller degeneration.
+
+The common-mode loop deck's operating point at fast_hot_low is not repaired. Hand runs of the
+opamp_cmfb run folders with 20 pS and 100 pS of device gmin (in place of 10 pS) reached fast_hot_low
+directly but left the fast corner of the sign-off to the transient fallback, so the deck keeps
+10 pS, with which all four sign-off corners converge directly.
