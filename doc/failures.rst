@@ -606,3 +606,10 @@ Loop operating point at tt after the pair grew
    and 20 pS for the slice's own deck, which reached every corner directly. The decks now set these
    themselves. The compensation fault's fast run, which took the fallback for 17 minutes with 10 pS,
    took it for under 2 minutes with 100 pS.
+
+Common-mode loop deck at the fast_hot_low crossing
+   With the 24-device pair, opamp_cmfb found no operating point at fast_hot_low (make crossings,
+   outside CI): Newton, gmin and source stepping and the transient fallback all failed from the tt
+   start file. A hand run of its run folder with 100 pS of device gmin converged directly and gave
+   70.5 deg. Hand runs with 20 pS and 100 pS at the sign-off corners, though, left fast to the
+   transient fallback, where 10 pS converges at all four, so the deck keeps 10 pS. Not repaired.
