@@ -13,6 +13,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from . import codes as code_reader
 from . import figures, patterns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -190,16 +191,20 @@ def read_codes(path):
 
 
 def count_codes(found, where, pattern=patterns.DIGITIZER_PATTERN, discarded=1):
-    """{(integrator, count): [codes]} of the judged windows, checked against the pattern."""
-    judged = {}
+    """{(integrator, count): [codes]} of the windows that the count figures judge, checked against the pattern."""
     for window, integrator, count, code, valid in found:
         if window >= len(pattern):
             raise DatasheetError(f"{where}: window {window} lies outside the {len(pattern)}-window pattern")
         if count != patterns.count(pattern[window]):
             raise DatasheetError(f"{where}: window {window} reads count {count}, the pattern has {patterns.count(pattern[window])}")
-        if not valid or window < discarded or window >= len(pattern) - figures.LATENCY:
-            continue
-        judged.setdefault((integrator, count), []).append(code)
+    try:
+        kept = figures.judged([code_reader.Code(window, integrator, code, valid) for window, integrator, _, code, valid in found],
+                              pattern, discarded)
+    except figures.JudgeError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+    judged = {}
+    for code in kept:
+        judged.setdefault((code.integrator, patterns.count(pattern[code.window])), []).append(code.value)
     missing = [f"{integrator} {count}" for integrator in "AB" for count in range(patterns.SLOTS + 1)
                if (integrator, count) not in judged]
     if missing:
