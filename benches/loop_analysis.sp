@@ -17,6 +17,8 @@ vbreak_rst_n rst_fb_n rst_out_n dc 0 ac 0 180
 iinject_rst_p 0 rst_out_p dc 0 ac 0
 iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 
+.include "$ROOT/benches/double_injection.sp"
+
 * Start Newton near the operating point and give it more iterations. From the default start
 * the npn13G2 self-heating goes to NaN at every corner but tt, and gmin and source stepping fail.
 .option itl1=1000
@@ -67,8 +69,7 @@ let ix_int = -(i(vbreak_int_p) - i(vbreak_int_n))
 let ix_rst = -(i(vbreak_rst_p) - i(vbreak_rst_n))
 
 * integrating
-let ti = -(1 - ix_int) / ix_int
-let t = (ac1.tv_int * ti - 1) / (ac1.tv_int + ti + 2)
+let t = double_injection(ac1.tv_int, ix_int)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_int when tdb=0 fall=1
@@ -79,8 +80,7 @@ print pm_integrating_deg ugf_integrating_mhz
 wrdata loop_integrating.txt tdb tph
 
 * reset
-let ti = -(1 - ix_rst) / ix_rst
-let t = (ac1.tv_rst * ti - 1) / (ac1.tv_rst + ti + 2)
+let t = double_injection(ac1.tv_rst, ix_rst)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_rst when tdb=0 fall=1

@@ -63,6 +63,8 @@ xrst rst_cmc_out rst_cmc_in vdda vddd cm_pair ena_b={vddd} rst_b_n={vddd}
 vbreak_rst rst_cmc_in rst_cmc_out dc 0 ac 0
 iinject_rst 0 rst_cmc_out dc 0 ac 0
 
+.include "$ROOT/benches/double_injection.sp"
+
 * operating point start, as in the differential loop bench
 .option itl1=1000
 .include "$ROOT/benches/start_cmfb_tt.sp"
@@ -104,8 +106,7 @@ let ix_int = -i(vbreak_int)
 let ix_rst = -i(vbreak_rst)
 
 * integrating
-let ti = -(1 - ix_int) / ix_int
-let t = (ac1.tv_int * ti - 1) / (ac1.tv_int + ti + 2)
+let t = double_injection(ac1.tv_int, ix_int)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_int when tdb=0 fall=1
@@ -117,8 +118,7 @@ let integrating_loop_gain_db = gain_int
 print pm_integrating_deg ugf_integrating_mhz integrating_loop_gain_db
 
 * reset
-let ti = -(1 - ix_rst) / ix_rst
-let t = (ac1.tv_rst * ti - 1) / (ac1.tv_rst + ti + 2)
+let t = double_injection(ac1.tv_rst, ix_rst)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_rst when tdb=0 fall=1

@@ -77,6 +77,8 @@ xlc_s icd_s icd_s 0 0 sg13_hv_nmos w=40u l=2u ng=8
 cdac_sp vrefp_s 0 1.8p   $ stand-in for the two DACs
 cdac_sn vrefn_s 0 1.8p   $ stand-in for the two DACs
 
+.include "$ROOT/benches/double_injection.sp"
+
 .control
 set num_threads=1
 
@@ -115,10 +117,8 @@ alter @ijp[acmag] = 1
 alter @ijn[acmag] = 1
 alter @ijn[acphase] = 180
 ac dec 20 1k 10g
-let ix = i(vjn) - i(vjp)
-let ti = (2 - ix) / ix
-
-let lg = (ac1.tvd * ti - 1) / (ac1.tvd + ti + 2)
+let ix = (i(vjn) - i(vjp)) / 2
+let lg = double_injection(ac1.tvd, ix)
 let lgdb = db(lg)
 let lgph = 180 / pi * cph(lg)
 let phase_margin_deg = -999
@@ -143,9 +143,7 @@ alter @vjc[acmag] = 0
 alter @ijc[acmag] = 1
 ac dec 20 1k 10g
 let ix = -i(vjc)
-let ti = (1 - ix) / ix
-
-let lgc = (ac3.tvc * ti - 1) / (ac3.tvc + ti + 2)
+let lgc = double_injection(ac3.tvc, ix)
 let lgcdb = db(lgc)
 let lgcph = 180 / pi * cph(lgc)
 let cm_phase_margin_deg = -999

@@ -613,3 +613,15 @@ Common-mode loop deck at the fast_hot_low crossing
    start file. A hand run of its run folder with 100 pS of device gmin converged directly and gave
    70.5 deg. Hand runs with 20 pS and 100 pS at the sign-off corners, though, left fast to the
    transient fallback, where 10 pS converges at all four, so the deck keeps 10 pS. Not repaired.
+
+Loop gain read with the wrong current ratio
+   The op-amp loop and common-mode benches combined their voltage and current injections with the
+   current ratio -(1 - ix) / ix, where Tian's form of the double injection needs (1 - ix) / ix (ix is
+   the share of the injected current that flows on through the break into the load side). On a
+   linear loop with a closed-form answer the wrong sign read 262 deg of phase margin where the loop
+   has 80.5 deg. The op-amp's compensation had been sized on those figures (59.3 to 77.5 deg). With
+   the right ratio the extracted slice's loop has 30.4, 35.3, 32.9 and 24.2 deg at tt, slow, cold and
+   fast in the reset loop and 35.7 to 43.3 deg integrating (opamp_loop, signoff sim of each corner).
+   The common-mode loop keeps 77.8 to 94.5 deg. Every loop bench now calls one ngspice function,
+   double_injection, which tests/test_loop_gain.py holds against closed-form loops in the
+   single-ended and the differential form, with the wrong sign planted in a copy.

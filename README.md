@@ -65,9 +65,9 @@ the flow (`cells/logic_delays.sp`). CI prints the pending list.
 | npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.08 at fast | digitizer, extracted slice |
 | power | at most 28 mW | 21.7 mW at tt (1.44 mW of it the flow's estimate for the routed logic) | digitizer, extracted slice |
 | integrator_inl | at most 2 % | 0.012 % at tt, 0.031 at slow, 0.054 at cold, 0.026 at fast | integrator_linearity, extracted slice |
-| opamp_phase_margin, slice_phase_margin | at least 55 deg | 68.6 deg at tt, 72.5 at slow, 77.5 at cold, 59.3 at fast | opamp_loop, extracted slice (both configurations) |
-| opamp_unity_gain | at least 250 MHz | 346 MHz at tt, 258 at slow, 344 at cold, 455 at fast | opamp_loop, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 82.4 deg at tt, 85.8 at slow, 95.1 at cold, 77.4 at fast | opamp_cmfb, extracted slice |
+| opamp_phase_margin, slice_phase_margin | at least 55 deg | missed, in `signoff/pending`: 30.4 deg at tt, 35.3 at slow, 32.9 at cold, 24.2 at fast, each in the reset loop | opamp_loop, extracted slice (both configurations), signoff sim of each corner on 2026-12-25 |
+| opamp_unity_gain | at least 250 MHz | 448 MHz at tt, 330 at slow, 448 at cold, 585 at fast | opamp_loop, extracted slice, signoff sim of each corner on 2026-12-25 |
+| opamp_cmfb_phase_margin | at least 55 deg | 82.0 deg at tt, 84.3 at slow, 94.5 at cold, 77.8 at fast | opamp_cmfb, extracted slice, signoff sim of each corner on 2026-12-25 |
 | interleave_match | at most 1 LSB | 0 or 1 LSB in each of 10 mismatch samples | interleave, extracted slice |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
@@ -93,8 +93,11 @@ common mode of both slices sits within 8.7 mV of vocm at every corner (slice_tim
 point, extracted slice: -0.5 mV at tt, -5.2 at slow, -8.7 at cold, 3.5 at fast).
 
 The drawn slice is 221 by 525 um, with no DRC error in the kit's KLayout deck and an LVS match
-(signoff run of the slice configuration). Both configurations end in SIGNOFF PASS in that run,
-with the pending list empty. The layout is pictured in `doc/int_slice_layout.png`.
+(signoff run of the slice configuration). Both configurations ended in SIGNOFF PASS in that run.
+Since then the op-amp loop benches take the double injection's current ratio with its right sign
+(`benches/double_injection.sp`, held against closed-form loops by `tests/test_loop_gain.py`), and
+the op-amp's phase margin misses its limit at every corner, so both configurations end in SIGNOFF
+OPEN with the two phase-margin rows pending. The layout is pictured in `doc/int_slice_layout.png`.
 The logic power in `power_mw` is the flow's estimate for the routed conversion control at typical
 (`logic_power_typ_mw` in `cells/logic_delays.sp`), added to the simulated supply currents because
 d_cosim draws none. The three crossings of the specification's ranges
