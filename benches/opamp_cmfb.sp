@@ -72,10 +72,11 @@ iinject_rst 0 rst_cmc_out dc 0 ac 0
 * A 100 Mohm shunt at every node. With the 1 Tohm of the configuration, and still with 1 Gohm on
 * the extracted slice, Newton ends with a NaN in an npn13G2 temperature limiter and only the
 * transient fallback converges. 100 Mohm is a thousand times the op-amp's highest node impedance,
-* the 100 kohm common-mode sense resistors, so it moves the loop gain by about 0.1 %. A device
-* gmin of 10 pS (ten times the default) let the direct Newton converge at more corners in hand runs
-* of these decks; where it still does not, gmin stepping reaches a true operating point.
-.option rshunt=1e8 gmin=1e-11
+* the 100 kohm common-mode sense resistors, so it moves the loop gain by about 0.1 %. Newton's path
+* from the start file depends on the device gmin: with 10 pS the cold point and with 50 or 100 pS
+* the tt point needed the transient fallback, and 8 pS gave a direct solution at every corner in
+* hand runs of this deck.
+.option rshunt=1e8 gmin=8e-12
 
 .control
 set num_threads=1

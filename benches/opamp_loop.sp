@@ -50,9 +50,9 @@ vrst_set_b rst_set_b 0 {vddd - rst_b_n}
 vrst_clear_b rst_clear_b 0 {rst_b_n}
 .ends loop_pair
 
-* Device gmin of 100 pS. With 10 pS the tt point failed outright from the cold start file once the
-* input pair had 24 devices a side; 100 pS gave a direct Newton solution at every corner in hand
-* runs of these decks, with the outputs within 0.1 mV of those with 20 pS.
-.option gmin=1e-10
+* Device gmin of 8 pS. Newton's path from the cold start file depends on it: with 100 pS the fast
+* point reached no operating point, and with 10 or 15 pS the slow or fast point needed the transient
+* fallback. 8 pS gave a direct solution at every corner in hand runs of this deck.
+.option gmin=8e-12
 
 .include "$ROOT/benches/loop_analysis.sp"

@@ -51,9 +51,8 @@ vrst_clear_b rst_clear_b 0 {rst_b_n}
 * Without them Newton went to NaN at tt once the drivers had their retiming stages.
 .nodeset v(xint.xsurround.pbias)=1.3 v(xrst.xsurround.pbias)=1.3 v(xint.xsurround.cm)=1.35 v(xrst.xsurround.cm)=1.35
 
-* Device gmin of 20 pS. With 10 pS the cold point converged only by the transient fallback and with
-* 100 pS the cold and fast points did; 20 pS gave a direct Newton solution at every corner in hand
-* runs of this deck.
-.option gmin=2e-11
+* Device gmin of 50 pS. With 20 pS the tt point and with 10 pS the fast point converged only by the
+* transient fallback; 50 pS gave a direct Newton solution at every corner in hand runs of this deck.
+.option gmin=5e-11
 
 .include "$ROOT/benches/loop_analysis.sp"

@@ -10,9 +10,8 @@ xmb0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=2   $ unit mirror device, lo
 xmtp ep ibias vss vss sg13_hv_nmos w=40u l=2u ng=8   $ four units
 xmtn en ibias vss vss sg13_hv_nmos w=40u l=2u ng=8
 
-* Degenerate the pair to about 4 mS. The bare npn13G2 pair gives 7.7 mS, more than the second
-* stage holds with a sensible Miller capacitor. 520 ohm (2.6 mS) left the drawn slice's loop at
-* 195 MHz at slow once its wiring was extracted, and 260 ohm 250.0 MHz with the 24-device pair.
+* Degenerate the pair to about 4 mS. The bare npn13G2 pair gives 7.7 mS, and its g_m over the
+* Miller capacitor sets the loop's unity gain.
 xre ep en vss rppd w=4u l=3.4u   $ 235 ohm
 
 * input pair, 24 npn13G2 a side; one instance a line so each draws its own mismatch. The kit gives each
@@ -76,11 +75,9 @@ xmcn d1n vcas cn vss sg13_hv_nmos w=50u l=0.5u ng=10
 * the area at the same W/L, they give less than half of it.
 xmlp d1p cm1 vdda vdda sg13_hv_pmos w=100u l=1u ng=20
 xmln d1n cm1 vdda vdda sg13_hv_pmos w=100u l=1u ng=20
-* The first-stage CM loop must stay fast: the output CM loop runs through d1's common mode by way
-* of the Miller capacitors, and with 100 kohm alone a few fF of drawn wiring on cm1 left the output
-* CM loop 9 deg at fast. 50 kohm with 70 fF across each resistor keeps cm1 on d1; the capacitors
-* follow the loads' gate area (35 fF left it 48 deg at fast with 100/1 um loads; 140 fF cost the
-* differential loop 7 deg there).
+* The first-stage CM loop must stay fast, because the output CM loop runs through d1's common mode
+* by way of the Miller capacitors. 50 kohm with 70 fF across each resistor keeps cm1 on d1 against
+* the loads' gate area and a few fF of drawn wiring on cm1.
 xrs1p d1p cm1 vss rppd w=0.5u l=97.5u   $ 50 kohm
 xrs1n d1n cm1 vss rppd w=0.5u l=97.5u
 xcs1p d1p cm1 cap_cmim w=6.8u l=6.8u   $ 70 fF
@@ -93,18 +90,20 @@ xmbn d1n ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * second stages
 * 840 uA, four times the load's current at 3.3 times its W/L, as the shorter device's threshold is
-* lower; its g_m sets the second pole. At 690 uA (125/1 um loads) the loop with the 24-device pair
-* kept only 57 deg at fast and 235 MHz at slow (opamp_loop, extracted slice).
+* lower; its g_m sets the second pole.
 xm2p outp d1p vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30
 xm2n outn d1n vdda vdda sg13_hv_pmos w=165u l=0.5u ng=30
 xmkp outp cmc_in vss vss sg13_hv_nmos w=41.25u l=0.5u ng=11   $ eleven fingers of the diode xmnc, the second stage's 840 uA; short, so cmc_in carries little gate
 xmkn outn cmc_in vss vss sg13_hv_nmos w=41.25u l=0.5u ng=11
 
 * Miller compensation
-xrzp d1p zp vss rppd w=1u l=2.25u   $ 600 ohm: the zero sits near the unity gain of the reset loop
-xrzn d1n zn vss rppd w=1u l=2.25u
-xccp zp outp cap_cmim w=23u l=23u   $ 0.80 pF
-xccn zn outn cap_cmim w=23u l=23u
+* The nulling resistors are salicided poly (rsil, +3100 ppm/K), whose resistance follows the second
+* stage's 1/g_m with temperature and process. The zero then sits low where the loop is slow and high
+* where it is fast. With rppd the fast corner crossed at twice the slow corner's frequency.
+xrzp d1p zp vss rsil w=1u l=82.5u   $ 580 ohm at 27 C
+xrzn d1n zn vss rsil w=1u l=82.5u
+xccp zp outp cap_cmim w=40u l=40u   $ 2.4 pF: the reset loop's margin at slow and fast against the unity gain at cold
+xccn zn outn cap_cmim w=40u l=40u
 
 * common-mode amplifier
 xrs2p outp cm2 vss rppd w=0.5u l=195u   $ 100 kohm

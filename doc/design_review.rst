@@ -137,11 +137,9 @@ the drawn slice and of the plan's revision added R14 to R20.
      - The op-amp loop crossed at 223 MHz at slow, because the degenerated input pair loses
        transconductance there.
      - serious
-     - 200 uA a side in the input pair, a second stage scaled with it, 900 ohm nulling resistors
-       and 0.5 um common-mode sinks. On the drawn slice the loop then crossed at 195 MHz at slow
-       (extracted), so the degeneration went to 260 ohm, the second stage to 690 uA, the nulling
-       resistors to 600 ohm and the Miller capacitors to 0.80 pF: 264 MHz at slow and 60.3 deg at
-       fast on the extracted slice.
+     - 200 uA a side in the input pair, a second stage scaled with it and 0.5 um common-mode
+       sinks, then 235 ohm of degeneration and 840 uA in the second stage on the drawn slice. The
+       compensation as it stands is in R22.
      - opamp_loop and opamp_cmfb at every corner (rows opamp_unity_gain, opamp_phase_margin,
        opamp_cmfb_phase_margin)
    * - R9
@@ -255,3 +253,9 @@ the drawn slice and of the plan's revision added R14 to R20.
        common-mode capacitors were resized to keep the loop margins.
      - interleave bench, 10 fixed-seed samples (rows interleave_match and interleave_held_match);
        opamp_loop and opamp_cmfb at every corner
+   * - R22
+     - The loop benches' double injection had its current ratio's sign wrong, hiding reset-loop
+       margins of 24 to 35 deg.
+     - serious
+     - Sign tested on closed-form loops; rsil nulling resistors, 2.4 pF Miller capacitors.
+     - opamp_loop and opamp_cmfb at every corner; tests/test_loop_gain.py

@@ -625,3 +625,22 @@ Loop gain read with the wrong current ratio
    The common-mode loop keeps 77.8 to 94.5 deg. Every loop bench now calls one ngspice function,
    double_injection, which tests/test_loop_gain.py holds against closed-form loops in the
    single-ended and the differential form, with the wrong sign planted in a copy.
+
+Op-amp loop margin with the right loop gain
+   With the double injection's right current ratio the op-amp loop of the extracted slice kept 24.2
+   to 35.3 deg in the reset loop (previous entry). Its 0.8 pF Miller capacitors and 600 ohm rppd
+   nulling resistors put the zero below the unity gain, and the pole that the nulling resistor makes
+   with the first-stage output sat close above it. With rppd, whose resistance barely moves with
+   temperature, the zero's boost grew with the second stage's g_m, so the unity gain moved by about
+   2.5 times from the slow integrating loop to the fast reset loop. The attempts below are hand runs
+   of the opamp_loop deck on the extracted netlist of the slice with device values changed in it.
+   Larger Miller capacitors alone (2.0 pF, 600 ohm rppd) gave 45 deg at fast with 245 MHz at slow.
+   A second stage with 50 % more current gave 47 to 51 deg at fast with 245 to 278 MHz at slow. Half
+   as much again in the input pair's tails, with loads wide enough to keep the second stage's
+   current, gave 41 to 61 deg at fast against 312 to 199 MHz at slow. No sizing held both the margin
+   at fast and the unity gain at slow. Salicided poly (rsil, +3100 ppm/K) as the nulling resistor
+   follows the second stage's 1/g_m with temperature and process, so the zero sits low where the
+   loop is slow and high where it is fast. With 2.4 pF and 580 ohm of rsil the redrawn slice has
+   63.2 deg at slow, 68.2 at tt, 77.2 at cold and 68.4 at fast in the reset loop and 77.3 to 87.9
+   deg integrating, with the unity gain between 278 MHz (cold) and 333 MHz integrating (opamp_loop,
+   signoff sim of each corner, extracted slice). The common-mode loop keeps 79.1 to 86.4 deg.

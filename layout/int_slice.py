@@ -34,8 +34,8 @@ SPINE_PITCH = 0.7
 DEVICE_GAP = 1.6
 # The op-amp's signal nets and its common-mode loops' nets: each track and spine of these keeps a
 # free pitch on either side, so that a long parallel run couples little into its neighbour (a p-n
-# pair at the least spacing counts twice in the differential loop: the first drawn cut lost half
-# its unity gain that way, and side by side the CM nets cost the output CM loop 25 deg at fast).
+# pair at the least spacing counts twice in the differential loop, and side by side the CM nets
+# couple the output CM loop to the first stage's).
 SIGNAL_NETS = {"ip", "in", "out_p", "out_n", "fb_p", "fb_n", "d1p", "d1n", "zp", "zn", "cp", "cn",
                "ep", "en", "sum_p", "sum_n", "cm1", "cm2", "cmx", "cmy", "tcm", "cmc_out", "cmc_in"}
 # The gate drivers' nets and the switch gates switch in pairs of opposite sense, so a pair side by
@@ -382,8 +382,8 @@ for net_top, net_bottom in [("ip", "fb_n"), ("in", "fb_p"), ("in", "fb_p"), ("ip
     integrating_low.capacitor(18.225, net_top, net_bottom)
 for net_top, net_bottom in [("in", "fb_p"), ("ip", "fb_n"), ("ip", "fb_n"), ("in", "fb_p")]:
     integrating_high.capacitor(18.225, net_top, net_bottom)
-caps.capacitor(23, "zp", "out_p")
-caps.capacitor(23, "zn", "out_n")
+caps.capacitor(40, "zp", "out_p")
+caps.capacitor(40, "zn", "out_n")
 caps.capacitor(8.2, "out_p", "cm2")
 caps.capacitor(8.2, "out_n", "cm2")
 caps.capacitor(6.8, "d1p", "cm1")
@@ -393,8 +393,8 @@ caps.capacitor(18, "vbias", "vss")
 # resistors; the long ones are folded into equal straight segments
 resistors.tap("vss", False)
 resistors.resistor("rppd", 4, 1, 3.4, "ep", "en")
-resistors.resistor("rppd", 1, 1, 2.25, "d1p", "zp")
-resistors.resistor("rppd", 1, 1, 2.25, "d1n", "zn")
+resistors.resistor("rsil", 1, 5, 16.5, "d1p", "zp")
+resistors.resistor("rsil", 1, 5, 16.5, "d1n", "zn")
 resistors.resistor("rppd", 0.5, 13, 7.5, "d1p", "cm1")
 resistors.resistor("rppd", 0.5, 13, 7.5, "d1n", "cm1")
 resistors.resistor("rppd", 0.5, 13, 15, "out_p", "cm2")
