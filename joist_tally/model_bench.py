@@ -41,9 +41,9 @@ AGREEMENT_PATTERN = tuple(patterns.slots(text) for text in (
 
 # Interleave offset of A less B on the held top plates, in LSB. Both figures come from the
 # held_difference_lsb of the interleave bench's ten fixed-seed mismatch samples (tt, extracted slice):
-# the worst, 0.49 LSB in sample 5, and their rms, 0.30 LSB.
-OFFSET_WORST_LSB = 0.49
-OFFSET_SPREAD_LSB = 0.30
+# the worst, 0.59 LSB in sample 9, and their rms, 0.36 LSB.
+OFFSET_WORST_LSB = 0.59
+OFFSET_SPREAD_LSB = 0.36
 SPREAD_PARTS = 200
 ENOB_LIMIT = 5.5
 
