@@ -641,6 +641,20 @@ Op-amp loop margin with the right loop gain
    at fast and the unity gain at slow. Salicided poly (rsil, +3100 ppm/K) as the nulling resistor
    follows the second stage's 1/g_m with temperature and process, so the zero sits low where the
    loop is slow and high where it is fast. With 2.4 pF and 580 ohm of rsil the redrawn slice has
-   63.2 deg at slow, 68.2 at tt, 77.2 at cold and 68.4 at fast in the reset loop and 77.3 to 87.9
-   deg integrating, with the unity gain between 278 MHz (cold) and 333 MHz integrating (opamp_loop,
-   signoff sim of each corner, extracted slice). The common-mode loop keeps 79.1 to 86.4 deg.
+   68.2 deg at tt, 63.3 at slow, 77.2 at cold and 68.5 at fast in the reset loop and 77.3 to 87.9
+   deg integrating, with the unity gain between 278 MHz (cold) and 331 MHz (fast) in the
+   integrating loop, and the common-mode loop keeps 70.9 to 86.4 deg (opamp_loop and opamp_cmfb,
+   clean-clone run of .ci/run, extracted slice). The larger Miller capacitors cost about 9 dB of
+   loop gain from 10 to 100 MHz, and the integrator's nonlinearity rose from 0.031 to 0.90 % at
+   slow and from 0.054 to 0.28 % at cold (integrator_linearity), still inside the 2 % limit and the
+   1 % stretch row.
+
+Loop decks' operating points after the compensation change
+   With the new compensation and the rebuilt start files, the opamp_loop deck at fast found no
+   operating point at all (Newton went to NaN in an npn13G2 temperature limiter, and gmin stepping,
+   source stepping and the transient fallback all failed), and the slice's own loop deck at tt and
+   the common-mode deck at cold reached theirs only by the transient fallback. Newton's path from
+   the start file depends on the device gmin in a way that we found no rule for. Hand runs of the
+   operating point of each deck at the four corners, with the device gmin from 3 pS to 1 nS, gave
+   a direct solution at every corner with 8 pS for opamp_loop, 50 pS for slice_loop and 8 pS for
+   opamp_cmfb, which the decks now set.

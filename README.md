@@ -48,8 +48,8 @@ only its last line SIGNOFF PASS means signed off.
 
 ## Results
 
-The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-24
-(commit b273ae1):
+The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-25
+(commit 4b72808):
 `signoff run` of both configurations, transistor level in ngspice 45 with the kit's models. Both
 configurations simulate the integrator slice as drawn and extracted (signoff's extraction with each
 transistor's fingers merged into one device, `joist_tally/merge_fingers.py`), and the blocks around
@@ -60,15 +60,15 @@ the flow (`cells/logic_delays.sp`). CI prints the pending list.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| count_step_typical, count_step | at least 6 codes | 10 at tt, 8 at slow, 8 at cold, 12 at fast | digitizer, extracted slice |
-| count_lowest_code, count_highest_code | 1 to 126 | 16 to 109 at tt, 25 to 101 at slow and cold, 6 to 119 at fast | digitizer, extracted slice |
-| npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.08 at fast | digitizer, extracted slice |
+| count_step_typical, count_step | at least 6 codes | 10 at tt, 7 at slow, 8 at cold, 12 at fast | digitizer, extracted slice |
+| count_lowest_code, count_highest_code | 1 to 126 | 18 to 108 at tt, 27 to 99 at slow, 26 to 100 at cold, 8 to 118 at fast | digitizer, extracted slice |
+| npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.07 at fast | digitizer, extracted slice |
 | power | at most 28 mW | 21.7 mW at tt (1.44 mW of it the flow's estimate for the routed logic) | digitizer, extracted slice |
-| integrator_inl | at most 2 % | 0.012 % at tt, 0.031 at slow, 0.054 at cold, 0.026 at fast | integrator_linearity, extracted slice |
-| opamp_phase_margin, slice_phase_margin | at least 55 deg | missed, in `signoff/pending`: 30.4 deg at tt, 35.3 at slow, 32.9 at cold, 24.2 at fast, each in the reset loop | opamp_loop, extracted slice (both configurations), signoff sim of each corner on 2026-12-25 |
-| opamp_unity_gain | at least 250 MHz | 448 MHz at tt, 330 at slow, 448 at cold, 585 at fast | opamp_loop, extracted slice, signoff sim of each corner on 2026-12-25 |
-| opamp_cmfb_phase_margin | at least 55 deg | 82.0 deg at tt, 84.3 at slow, 94.5 at cold, 77.8 at fast | opamp_cmfb, extracted slice, signoff sim of each corner on 2026-12-25 |
-| interleave_match | at most 1 LSB | 0 or 1 LSB in each of 10 mismatch samples | interleave, extracted slice |
+| integrator_inl | at most 2 % | 0.060 % at tt, 0.90 at slow, 0.28 at cold, 0.007 at fast | integrator_linearity, extracted slice |
+| opamp_phase_margin, slice_phase_margin | at least 55 deg | 68.2 deg at tt, 63.3 at slow, 77.2 at cold, 68.5 at fast, each in the reset loop (integrating 77.3 to 87.9) | opamp_loop, extracted slice (both configurations) |
+| opamp_unity_gain | at least 250 MHz | 325 MHz at tt, 310 at slow, 278 at cold, 331 at fast, each in the integrating loop | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 79.1 deg at tt, 86.4 at slow, 85.2 at cold, 70.9 at fast | opamp_cmfb, extracted slice |
+| interleave_match | at most 1 LSB | 0 LSB in each of 10 mismatch samples | interleave, extracted slice |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
 | powerup | at most 2 us | 0.78 us at tt, 1.33 at slow, 1.44 at cold, 0.51 at fast | powerup, extracted slice |
@@ -76,35 +76,41 @@ the flow (`cells/logic_delays.sp`). CI prints the pending list.
 | powerup_reset_state (own row) | 0 controls | 0 at every corner, the slices' switch gates included | powerup, extracted slice |
 | vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.7 deg at worst (fast) | refbuf_loop, schematic |
 | bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
-| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.46 V at fast, 1 code at slow and cold | overrange, extracted slice |
+| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.44 V at fast, 1 code at tt and cold | overrange, extracted slice |
 | window_edge (own row) | 0.265 to 0.465 ns | 0.365 ns at tt, 0.454 at slow, 0.433 at cold, 0.302 at fast | slice_timing, extracted slice |
 | dac_settling (own row) | at least 0.15 ns | 0.53 ns at tt, 0.31 at slow, 0.26 at cold, 0.66 at fast | sar_timing, schematic |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.126 ns at the slow library, 0.113 ns at the fast one | logic_flow, routed logic |
 | flow_violations | 0 | 0 (router, antenna and the kit's DRC) | logic_flow, routed logic |
-| interleave_held_match (own row) | at most 1 LSB | 0.08 to 0.49 LSB over 10 samples (0.30 LSB rms) | interleave, extracted slice |
+| interleave_held_match (own row) | at most 1 LSB | 0.14 to 0.59 LSB over 10 samples (0.36 LSB rms) | interleave, extracted slice |
 
 The whole circuit's steering crossing is 0.370, 0.459, 0.439 and 0.306 ns at tt, slow, cold and fast
-(digitizer). The least count step (10 at tt, 8 at slow and cold, 12 at fast) came with the logic's
-delay anywhere from 0.15 to 1.0 ns in the runs before the 24-device input pair: the clean-clone run
-before the routed delays (1.0 ns at slow and cold, 0.5 ns at tt, 0.15 ns at fast) and hand runs of
-its digitizer run folders with the bridge delay changed (0.15 ns at tt, slow and cold, 1.0 ns at tt
-and fast), extracted slice; with the present op-amp only the routed delays were run. The output
-common mode of both slices sits within 8.7 mV of vocm at every corner (slice_timing's operating
-point, extracted slice: -0.5 mV at tt, -5.2 at slow, -8.7 at cold, 3.5 at fast).
+(digitizer). The least count step held with the logic's delay anywhere from 0.15 to 1.0 ns in the
+runs before the 24-device input pair: the clean-clone run before the routed delays (1.0 ns at slow
+and cold, 0.5 ns at tt, 0.15 ns at fast) and hand runs of its digitizer run folders with the bridge
+delay changed (0.15 ns at tt, slow and cold, 1.0 ns at tt and fast), extracted slice. With the
+present op-amp only the routed delays were run. The output common mode of both slices sits within
+8.7 mV of vocm at every corner (slice_timing's operating point, extracted slice: -0.5 mV at tt, -5.2
+at slow, -8.7 at cold, 3.5 at fast).
 
-The drawn slice is 221 by 525 um, with no DRC error in the kit's KLayout deck and an LVS match
-(signoff run of the slice configuration). Both configurations ended in SIGNOFF PASS in that run.
-Since then the op-amp loop benches take the double injection's current ratio with its right sign
-(`benches/double_injection.sp`, held against closed-form loops by `tests/test_loop_gain.py`), and
-the op-amp's phase margin misses its limit at every corner, so both configurations end in SIGNOFF
-OPEN with the two phase-margin rows pending. The layout is pictured in `doc/int_slice_layout.png`.
+The op-amp's Miller capacitors grew from 0.8 to 2.4 pF when its compensation was repaired, so the
+loop gain from 10 to 100 MHz is about a third of what it was (9 dB less at tt, opamp_loop). The integrator's nonlinearity rose from
+0.031 to 0.90 % at slow and from 0.054 to 0.28 % at cold, the least count step at slow from 8 to 7
+codes and the model's agreement at slow from 0.24 to 1.09 % of full range. Each stays inside its
+limit, and the 1 % stretch row for the nonlinearity holds at every corner.
+
+The drawn slice is 221 by 543 um, with no DRC error in the kit's KLayout deck and an LVS match
+(signoff run of the slice configuration). Both configurations end in SIGNOFF PASS in that run, and
+the pending list holds only the drawn signal path's configuration, which is not built yet. The
+loop benches share one double-injection formula (`benches/double_injection.sp`), which
+`tests/test_loop_gain.py` holds against closed-form loops. The layout is pictured in
+`doc/int_slice_layout.png`.
 The logic power in `power_mw` is the flow's estimate for the routed conversion control at typical
 (`logic_power_typ_mw` in `cells/logic_delays.sp`), added to the simulated supply currents because
 d_cosim draws none. The three crossings of the specification's ranges
 (`make crossings`, outside CI, 23 minutes on 6 cores) are recorded in Corner crossings, section
 Figures, from a run of the circuit with the retimed gate drivers, before the 24-device input pair.
 The datasheet (`doc/datasheet.rst`, `make datasheet`) and its curves were generated from the run
-folders of the clean-clone run above (commit b273ae1), whose path its first lines name.
+folders of the clean-clone run above (commit 4b72808), whose path its first lines name.
 
 The model's rows come from the same clean-clone run. Both benches take the model's parameters from
 their own block runs at the corner, with the slice extracted (doc/model.rst).
