@@ -34,13 +34,14 @@ shortest bench and the whole circuit once at each of them. CI does not run it.
 Figures
 -------
 
-Every figure below is from one ``make crossings CROSSING_JOBS=7`` of 2026-12-24 (each run
-``signoff sim`` of ``benches/crossings.toml`` at one crossing, on one core, with no mismatch), with
-the integrator slices as drawn and extracted (finger-merged netlist of the slice with the 24-device
-input pair) and the blocks around them as schematics. The logic's bridges carried the flow's routed
-delays. The target exited non-zero because one run failed: opamp_cmfb at fast_hot_low found no
-operating point (Newton, gmin and source stepping and the transient fallback all failed from the
-start file of the tt corner). Every other run reached a true operating point and met its rows.
+Every figure in the table below is from one ``make crossings CROSSING_JOBS=7`` of 2026-12-24 (each
+run ``signoff sim`` of ``benches/crossings.toml`` at one crossing, on one core, with no mismatch),
+with the integrator slices as drawn and extracted (finger-merged netlist of the slice with the
+24-device input pair) and the blocks around them as schematics. The logic's bridges carried the
+flow's routed delays. That run was made on the op-amp before its compensation was changed (Miller
+capacitors of 0.8 pF, rppd nulling resistors), so none of its figures is of the present slice. The
+op-amp loop and common-mode loop rows of that run were read with the wrong sign of the double
+injection's current ratio and are withdrawn; the present op-amp's figures follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -77,14 +78,6 @@ start file of the tt corner). Every other run reached a true operating point and
      - 0.0194 %, 0.104 %, 1.54 mV
      - 0.0236 %, 0.113 %, 1.46 mV
      - 0.0118 %, 0.079 %, 1.75 mV
-   * - opamp_loop: phase margin, unity gain
-     - 58.3 deg, 343 MHz
-     - 59.3 deg, 431 MHz
-     - 74.8 deg, 269 MHz
-   * - opamp_cmfb: phase margin
-     - no operating point (70.5 deg in a hand run of the run folder with 100 pS of device gmin)
-     - 78.0 deg
-     - 85.1 deg
    * - comparator: resolve time
      - 0.253 ns
      - 0.310 ns
@@ -106,15 +99,39 @@ start file of the tt corner). Every other run reached a true operating point and
      - true operating point
      - true operating point
 
-No locked row missed at a crossing where its bench ran. The crossings' configuration judges only
-the locked rows; the figures of the project's own rows in the table (window edge, overrange V_CE
-and recovery, held-sample difference, DAC settling, power-up V_CE and reset state, vcas and bias
-margins, bias drift) lie within those rows' limits as read from the run logs. The op-amp loop's
-phase margin at fast_hot_low and slow_fast_passives, 58.3 and 59.3 deg against 55, is now the
-closest to its limit; the unity gain at fast_slow_passives went from 257 to 269 MHz with the
-smaller degeneration.
+In that run the rows in the table met their limits; the crossings' configuration judges only the
+locked rows, and the figures of the project's own rows (window edge, overrange V_CE and recovery,
+held-sample difference, DAC settling, power-up V_CE and reset state, vcas and bias margins, bias
+drift) lie within those rows' limits as read from the run logs.
 
-The common-mode loop deck's operating point at fast_hot_low is not repaired. Hand runs of the
-opamp_cmfb run folders with 20 pS and 100 pS of device gmin (in place of 10 pS) reached fast_hot_low
-directly but left the fast corner of the sign-off to the transient fallback, so the deck keeps
-10 pS, with which all four sign-off corners converge directly.
+The present op-amp
+~~~~~~~~~~~~~~~~~~
+
+The op-amp's reset loop fails its 55 degrees at fast_slow_passives with the present slice. The
+op-amp loop and common-mode loop benches were run at the three crossings on 2026-12-25 (``signoff
+sim`` of ``benches/crossings.toml``, one core each, no mismatch, finger-merged extraction of the
+slice with 2.4 pF Miller capacitors and 580 ohm rsil nulling resistors, each slice's outputs loaded
+by a 0.3 pF stand-in for the mux and follower):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - opamp_loop: phase margin integrating / in reset, unity gain
+     - no operating point
+     - 81.1 / 69.7 deg, 295 MHz (transient fallback)
+     - no operating point
+   * - opamp_cmfb: phase margin integrating / in reset
+     - no operating point
+     - 75.7 / 73.2 deg (transient fallback)
+     - 85.8 / 84.5 deg
+
+Where no operating point is given, Newton, gmin and source stepping and the transient fallback all
+failed from the loop decks' start files. The same loop with the slice outputs loaded by the sampling
+path as the top level wires it (mux selecting the integrating slice, followers, DAC top plates),
+in hand runs of an opamp_loop run folder at each crossing, reads 69.9 / 51.0 deg and 398 MHz at
+fast_slow_passives, 81.2 / 62.3 deg and 375 MHz at fast_hot_low (transient fallback) and 84.3 /
+76.7 deg and 305 MHz at slow_fast_passives (transient fallback).
