@@ -24,6 +24,16 @@ iinject_rst_n 0 rst_out_n dc 0 ac 0 180
 .option itl1=1000
 .include "$ROOT/benches/start_loop_cold.sp"
 
+* The sampling path's gate drive as each configuration selects it (plain numbers: a braced value
+* is refused on a node that the netlist lacks), and its followers' thermal nodes at no rise.
+.nodeset v(xint.xload.xmux.xlsa.x)=2.5 v(xint.xload.xmux.xlsa.x_b)=0 v(xint.xload.xmux.xlsa.in_b)=0 v(xint.xload.xmux.pgate_a)=0 v(xint.xload.xmux.ngate_a)=2.5
+.nodeset v(xint.xload.xmux.xlsb.x)=0 v(xint.xload.xmux.xlsb.x_b)=2.5 v(xint.xload.xmux.xlsb.in_b)=1.2 v(xint.xload.xmux.pgate_b)=2.5 v(xint.xload.xmux.ngate_b)=0
+.nodeset v(xrst.xload.xmux.xlsa.x)=0 v(xrst.xload.xmux.xlsa.x_b)=2.5 v(xrst.xload.xmux.xlsa.in_b)=1.2 v(xrst.xload.xmux.pgate_a)=2.5 v(xrst.xload.xmux.ngate_a)=0
+.nodeset v(xrst.xload.xmux.xlsb.x)=2.5 v(xrst.xload.xmux.xlsb.x_b)=0 v(xrst.xload.xmux.xlsb.in_b)=0 v(xrst.xload.xmux.pgate_b)=0 v(xrst.xload.xmux.ngate_b)=2.5
+.nodeset v(xint.xload.xef.xls.x)=2.5 v(xint.xload.xef.xls.x_b)=0 v(xint.xload.xef.xls.in_b)=0 v(xint.xload.xef.gate_on)=2.5 v(xint.xload.xef.gate_off)=0
+.nodeset v(xrst.xload.xef.xls.x)=2.5 v(xrst.xload.xef.xls.x_b)=0 v(xrst.xload.xef.xls.in_b)=0 v(xrst.xload.xef.gate_on)=2.5 v(xrst.xload.xef.gate_off)=0
+.nodeset v(xint.xload.xef.xqp.t)=0 v(xint.xload.xef.xqn.t)=0 v(xrst.xload.xef.xqp.t)=0 v(xrst.xload.xef.xqn.t)=0
+
 * A 100 Mohm shunt at every node. With the 1 Tohm of the configuration, and still with 1 Gohm on
 * the extracted slice, Newton ends with a NaN in an npn13G2 temperature limiter and only the
 * transient fallback converges. 100 Mohm is a thousand times the op-amp's highest node impedance,

@@ -8,7 +8,7 @@ slice_loop: differential loop gain of the drawn slice alone, integrating and res
 
 * Bias, references and the input network are the bench's own, so that the slice is the only
 * listed block and the row is judged on its extraction.
-xsurround in_p in_n sum_p sum_n vocm vcas bias_a bias_b vdda 0 slice_surroundings
+xsurround in_p in_n sum_p sum_n vocm vcas bias_a bias_b ibias_ef vrefp vrefn vdda 0 slice_surroundings
 vmeter_a bias_a ibias_a 0
 vmeter_b bias_b ibias_b 0
 
@@ -20,13 +20,12 @@ rsource_n source_n in_n 50
 
 * slice under test, its out/fb pair left open
 xa sum_p sum_n out_p out_n fb_p fb_n cmc_a cmc_a ena_a rst_a_n clk ena_set_a ena_clear_a rst_set_a rst_clear_a vocm vcas ibias_a vdda vddd 0 int_slice
-cnext_a_p out_p 0 0.3p   $ stand-in for the mux and follower
-cnext_a_n out_n 0 0.3p   $ stand-in for the mux and follower
 
 * other slice, loop closed
 xb sum_p sum_n outb_p outb_n outb_p outb_n cmc_b cmc_b ena_b rst_b_n clk ena_set_b ena_clear_b rst_set_b rst_clear_b vocm vcas ibias_b vdda vddd 0 int_slice
-cnext_b_p outb_p 0 0.3p   $ stand-in for the mux and follower
-cnext_b_n outb_n 0 0.3p   $ stand-in for the mux and follower
+
+* both slices drive the sampling path, whose mux selects the integrating slice
+xload out_p out_n outb_p outb_n sel_a sel_b smp vocm vcas ibias_ef vrefp vrefn vdda vddd 0 sampling_load
 
 * Control states forced by the asynchronous pins, with the clock held low, so that no latch of
 * the drivers keeps a state of its own at the operating point
@@ -44,6 +43,12 @@ vena_set_b ena_set_b 0 {vddd - ena_b}
 vena_clear_b ena_clear_b 0 {ena_b}
 vrst_set_b rst_set_b 0 {vddd - rst_b_n}
 vrst_clear_b rst_clear_b 0 {rst_b_n}
+vsel_a sel_a_src 0 {ena_a}
+vsel_b sel_b_src 0 {ena_b}
+vsmp smp_src 0 {vddd}
+rsel_a sel_a_src sel_a 1k
+rsel_b sel_b_src sel_b 1k
+rsmp smp_src smp 1k
 .ends loop_pair
 
 * The start file comes from opamp_loop, whose bias is the reference buffer's, so the surroundings'
@@ -51,8 +56,9 @@ vrst_clear_b rst_clear_b 0 {rst_b_n}
 * Without them Newton went to NaN at tt once the drivers had their retiming stages.
 .nodeset v(xint.xsurround.pbias)=1.3 v(xrst.xsurround.pbias)=1.3 v(xint.xsurround.cm)=1.35 v(xrst.xsurround.cm)=1.35
 
-* Device gmin of 50 pS. With 20 pS the tt point and with 10 pS the fast point converged only by the
-* transient fallback; 50 pS gave a direct Newton solution at every corner in hand runs of this deck.
-.option gmin=5e-11
+* Device gmin of 100 pS. With 50 pS the cold point and with 20 pS the tt and cold points converged
+* only by gmin stepping or the transient fallback; 100 pS gave a direct Newton solution at every
+* corner in hand runs of this deck.
+.option gmin=1e-10
 
 .include "$ROOT/benches/loop_analysis.sp"

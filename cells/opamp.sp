@@ -97,11 +97,16 @@ xmkp outp cmc_in vss vss sg13_hv_nmos w=41.25u l=0.5u ng=11   $ eleven fingers o
 xmkn outn cmc_in vss vss sg13_hv_nmos w=41.25u l=0.5u ng=11
 
 * Miller compensation
-* The nulling resistors are salicided poly (rsil, +3100 ppm/K), whose resistance follows the second
-* stage's 1/g_m with temperature and process. The zero then sits low where the loop is slow and high
-* where it is fast. With rppd the fast corner crossed at twice the slow corner's frequency.
-xrzp d1p zp vss rsil w=1u l=82.5u   $ 580 ohm at 27 C
-xrzn d1n zn vss rsil w=1u l=82.5u
+* Above the nulling zero the loop gain flattens to about g_m1 (R_z - 1/g_m2) times the feedback
+* factor, and the loop crosses unity there, so R_z must follow both stages. Each nulling resistor is
+* an rsil part (+3100 ppm/K), whose resistance follows the second stage's 1/g_m with temperature, in
+* series with an rppd part of the degeneration's width, which follows the degenerated pair's 1/g_m1
+* over the resistor corners. All of R_z in rsil rose too far with slow resistors while hot, and the
+* reset loop's margin fell below 55 deg with fast transistors there.
+xrzsp d1p zsp vss rsil w=1u l=49.2u   $ about 380 ohm at 27 C as drawn, four segments
+xrzsn d1n zsn vss rsil w=1u l=49.2u
+xrzp zsp zp vss rppd w=4u l=3.25u   $ 224 ohm, the degeneration's width
+xrzn zsn zn vss rppd w=4u l=3.25u
 xccp zp outp cap_cmim w=40u l=40u   $ 2.4 pF: the reset loop's margin at slow and fast against the unity gain at cold
 xccn zn outn cap_cmim w=40u l=40u
 

@@ -139,7 +139,7 @@ the drawn slice and of the plan's revision added R14 to R20.
      - serious
      - 200 uA a side in the input pair, a second stage scaled with it and 0.5 um common-mode
        sinks, then 235 ohm of degeneration and 840 uA in the second stage on the drawn slice. The
-       compensation as it stands is in R22.
+       compensation as it stands is in R22 and R23.
      - opamp_loop and opamp_cmfb at every corner (rows opamp_unity_gain, opamp_phase_margin,
        opamp_cmfb_phase_margin)
    * - R9
@@ -257,5 +257,10 @@ the drawn slice and of the plan's revision added R14 to R20.
      - The loop benches' double injection had its current ratio's sign wrong, hiding reset-loop
        margins of 24 to 35 deg.
      - serious
-     - Sign tested on closed-form loops; rsil nulling resistors, 2.4 pF Miller capacitors.
+     - Sign tested on closed-form loops; 2.4 pF Miller capacitors.
      - opamp_loop and opamp_cmfb at every corner; tests/test_loop_gain.py
+   * - R23
+     - The reset loop kept 46.7 deg at fast_slow_passives; the loop benches' 0.3 pF load hid part.
+     - moderate
+     - Nulling resistors of rsil and rppd in series; loop benches load the sampling path.
+     - opamp_loop at every corner and crossing

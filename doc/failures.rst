@@ -658,3 +658,29 @@ Loop decks' operating points after the compensation change
    operating point of each deck at the four corners, with the device gmin from 3 pS to 1 nS, gave
    a direct solution at every corner with 8 pS for opamp_loop, 50 pS for slice_loop and 8 pS for
    opamp_cmfb, which the decks now set.
+
+Op-amp reset loop at fast transistors with slow passives
+   With all of each nulling resistor in rsil, the reset loop kept 46.7 deg at fast_slow_passives (ff,
+   85 C, 2.375 V, wcs passives) on the extraction before the finger merge, and the loop benches had
+   not seen it: the crossings had last been run before the compensation change, and the loop decks
+   loaded the slice outputs with 0.3 pF in place of the mux and followers, which read 3 deg more at
+   slow. Cause: above the nulling zero the loop gain flattens to about g_m1 (R_z - 1/g_m2) times the
+   feedback factor, and the loop crosses unity on that shelf, so the crossing moves with R_z. Hand
+   runs of an opamp_loop run folder (finger-merged extraction, the sampling path as the load) with
+   plain resistors in place of the rsil at each corner put the reset loop's margin over 60 deg with
+   the integrating unity gain over 270 MHz only in a narrow band of R_z at each corner: about 550 to
+   640 ohm at tt, 750 to 800 at slow, 690 to 750 at fast_slow_passives and 440 to 510 at fast. rsil
+   gave 773 ohm at slow and at fast_slow_passives alike. The hot corners want less R_z than rsil's
+   temperature coefficient gives, and the resistor corner moves the degenerated pair's g_m1, which
+   the shelf follows. Fix: each nulling resistor is 380 ohm of rsil in series with 224 ohm of rppd
+   of the degeneration's width, which in the same hand runs gave the reset loop 62.9 deg at
+   fast_slow_passives, 72.1 at slow, 74.2 at cold, 69.2 at fast, 69.2 at fast_hot_low and 75.0 at
+   slow_fast_passives, with the integrating unity gain between 278 MHz (slow) and 389 MHz (fast).
+   The loop decks now load the slices with the mux, followers and DAC top plates. With the slice
+   redrawn, signoff sim of opamp_loop (whole-circuit configuration, finger-merged extraction) gave the
+   reset loop 70.8 deg at tt, 73.6 at slow, 75.7 at cold and 67.5 at fast, 70.5 at fast_hot_low and
+   64.7 at fast_slow_passives, with the integrating unity gain from 272 MHz (slow) to 394 MHz (fast).
+   With the new load and start files the loop decks' device gmin no longer gave direct operating
+   points (opamp_loop at tt and fast, slice_loop at cold took the transient fallback); hand runs of
+   the run folders chose 20 pS for opamp_loop and 100 pS for slice_loop, which reach every sign-off
+   corner directly. opamp_loop at slow_fast_passives still needs the transient fallback there.
