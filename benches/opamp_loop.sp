@@ -58,10 +58,11 @@ rsel_b sel_b_src sel_b 1k
 rsmp smp_src smp 1k
 .ends loop_pair
 
-* Device gmin of 20 pS. Newton's path from the cold start file depends on it: with 8 pS the tt and
-* fast points, with 5 or 12 pS the tt and fast points and with 50 pS the slow and cold points needed
-* gmin stepping or the transient fallback. 20 pS gave a direct solution at the four corners and at
-* fast_hot_low and fast_slow_passives in hand runs of this deck, but not at slow_fast_passives.
-.option gmin=2e-11
+* Device gmin of 3 pS. Newton's path from the cold start file depends on it, and on the netlist: in
+* hand runs of this deck and of its planted compensation fault, 3 pS reached a direct operating point
+* at tt, slow and fast and at slow_fast_passives, and cold through the transient fallback, in both.
+* 20 pS left the fault at tt and fast with no operating point at all; 8, 10, 12 and 30 pS each left
+* a corner of one of the two to stepping or the fallback.
+.option gmin=3e-12
 
 .include "$ROOT/benches/loop_analysis.sp"

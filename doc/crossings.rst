@@ -107,31 +107,33 @@ drift) lie within those rows' limits as read from the run logs.
 The present op-amp
 ~~~~~~~~~~~~~~~~~~
 
-The op-amp's reset loop fails its 55 degrees at fast_slow_passives with the present slice. The
-op-amp loop and common-mode loop benches were run at the three crossings on 2026-12-25 (``signoff
-sim`` of ``benches/crossings.toml``, one core each, no mismatch, finger-merged extraction of the
-slice with 2.4 pF Miller capacitors and 580 ohm rsil nulling resistors, each slice's outputs loaded
-by a 0.3 pF stand-in for the mux and follower):
+The op-amp loop of the present slice (nulling resistors of rsil and rppd in series, 2.4 pF Miller
+capacitors) was run at the three crossings on 2026-12-26: ``signoff sim`` of
+``benches/crossings.toml`` opamp_loop at each crossing, one core, no mismatch, finger-merged
+extraction of the slice, each pair of slices loaded by the sampling path as the top level wires it
+(mux selecting the integrating slice, followers, DAC top plates). The row
+opamp_reset_phase_margin_crossing of that configuration holds the reset loop at fast_slow_passives
+to 55 deg.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - opamp_loop
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
-   * - opamp_loop: phase margin integrating / in reset, unity gain
-     - no operating point
-     - 81.1 / 69.7 deg, 295 MHz (transient fallback)
-     - no operating point
-   * - opamp_cmfb: phase margin integrating / in reset
-     - no operating point
-     - 75.7 / 73.2 deg (transient fallback)
-     - 85.8 / 84.5 deg
+   * - phase margin integrating / in reset
+     - 85.5 / 70.5 deg
+     - 84.5 / 73.3 deg
+     - 83.0 / 64.7 deg
+   * - unity gain, integrating loop
+     - 321 MHz
+     - 340 MHz
+     - 324 MHz
 
-Where no operating point is given, Newton, gmin and source stepping and the transient fallback all
-failed from the loop decks' start files. The same loop with the slice outputs loaded by the sampling
-path as the top level wires it (mux selecting the integrating slice, followers, DAC top plates),
-in hand runs of an opamp_loop run folder at each crossing, reads 69.9 / 51.0 deg and 398 MHz at
-fast_slow_passives, 81.2 / 62.3 deg and 375 MHz at fast_hot_low (transient fallback) and 84.3 /
-76.7 deg and 305 MHz at slow_fast_passives (transient fallback).
+The runs carried the deck's device gmin of that day, 8 pS; hand runs of the fast_hot_low and
+fast_slow_passives run folders with the present 20 pS gave the same figures. At slow_fast_passives
+the operating point needed the transient fallback with 8 pS and with 20 pS, and the run was stopped;
+its figures are from a hand run of the same run folder with 3 pS, which reached a direct operating
+point. The common-mode loop (opamp_cmfb) and the
+other benches have not been run at the crossings with the present slice.

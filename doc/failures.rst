@@ -682,5 +682,12 @@ Op-amp reset loop at fast transistors with slow passives
    64.7 at fast_slow_passives, with the integrating unity gain from 272 MHz (slow) to 394 MHz (fast).
    With the new load and start files the loop decks' device gmin no longer gave direct operating
    points (opamp_loop at tt and fast, slice_loop at cold took the transient fallback); hand runs of
-   the run folders chose 20 pS for opamp_loop and 100 pS for slice_loop, which reach every sign-off
-   corner directly. opamp_loop at slow_fast_passives still needs the transient fallback there.
+   the run folders chose 20 pS for opamp_loop and 100 pS for slice_loop, which reached every
+   sign-off corner directly. The clean-clone run of .ci/run with 20 pS then failed: the planted
+   compensation fault, whose netlist differs from the product's only in the Miller capacitors'
+   node, found no operating point at tt and fast (gmin and source stepping and the transient
+   fallback all failed), so signoff could not count the fault as caught although it read 2.9 and
+   5.4 deg at cold and slow. Hand runs of the product's and the fault's run folders from that run
+   with 3 to 30 pS found no gmin that reaches all eight points directly; with 3 pS both reach tt,
+   slow and fast directly and cold through the transient fallback (75.9 deg for the product, the
+   same as its direct 75.7, and 4.1 deg for the fault), so the deck now sets 3 pS.

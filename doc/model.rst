@@ -52,7 +52,7 @@ Parameters and where they come from
        full scale, A and B alternating; A0 from the op-amp input against the held output, r from each window's start
        against the same integrator's last held output, P and Δ by least squares over the held top
        plates
-     - P fitted within 0.16 mV, Δ = -0.092 ns, A0 = 724, R_in C_int = 9.38 slots, r = 0.006 %
+     - P fitted within 0.50 mV, Δ = -0.137 ns, A0 = 305, R_in C_int = 9.58 slots, r = -0.033 %
    * - Input levels of the path run
      - `benches/model_input.sp`: R_in and one C_int unit at the corner (AC)
      - 8.70 kohm, 0.501 pF
@@ -66,9 +66,11 @@ Parameters and where they come from
      - 64, 32, 16, 8, 4, 2, 1 and one terminating unit a side
    * - V_AB
      - held_difference_lsb of the interleave bench's ten fixed-seed mismatch samples at tt
-       (extracted slice): the worst, 0.49 LSB in sample 5, for enob_bits, and their rms, 0.30 LSB,
-       as the spread
-     - 0.49 LSB
+       (extracted slice) in the clean-clone run of commit 3163271, whose op-amp had all of its
+       nulling resistance in rsil: the worst, 0.59 LSB in sample 9, for enob_bits, and their rms,
+       0.36 LSB, as the spread. The present slice's run (the README's) gives 0.53 LSB in sample 4
+       and 0.29 LSB rms, so the model carries the larger offset.
+     - 0.59 LSB
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so we take the preamplifier's static output noise, integrated from 1 MHz to
@@ -124,41 +126,41 @@ of `make sweep` on the same design.
      - slow
      - cold
      - fast
-   * - enob_bits (worst interleave offset, 0.49 LSB)
-     - 6.45
-     - 6.32
-     - 6.25
-     - 6.44
+   * - enob_bits (worst interleave offset, 0.59 LSB)
+     - 6.37
+     - 6.20
+     - 6.27
+     - 6.34
    * - ENOB without interleave offset
-     - 6.75
-     - 6.53
-     - 6.43
+     - 6.76
+     - 6.52
+     - 6.58
      - 6.72
-   * - parts_under_limit_pct (200 offsets drawn with 0.30 LSB rms)
+   * - parts_under_limit_pct (200 offsets drawn with 0.36 LSB rms)
      - 0
      - 0
      - 0
      - 0
    * - difference_pct (model_agreement)
-     - 0.15
-     - 0.24
-     - 0.16
-     - 0.16
+     - 0.10
+     - 0.89
+     - 0.30
+     - 0.09
    * - least count step of the sweep (codes)
-     - 10
+     - 9
+     - 5
      - 6
-     - 7
-     - 12
+     - 11
    * - path_inl_pct (P against its end-point line over ±0.5 V)
-     - 0.13
-     - 0.13
      - 0.15
+     - 0.46
+     - 0.29
      - 0.07
    * - reset residue r
-     - 0.008 %
-     - 1.08 %
-     - 1.28 %
-     - 0.003 %
+     - -0.033 %
+     - 1.50 %
+     - 1.09 %
+     - -0.004 %
    * - comparator noise, estimate (mV rms)
      - 0.58
      - 0.66
@@ -167,14 +169,17 @@ of `make sweep` on the same design.
 
 The worst ENOB comes with the interleave offset, which puts a tone at half the window rate. The
 stretch row's 6 bits are met at every corner with it. At slow and cold each window starts 1.1 to
-1.3 % of the same integrator's last held output away from its reset level (the path run's starts
+1.5 % of the same integrator's last held output away from its reset level (the path run's starts
 against its held outputs), although the reset switches were sized to leave no trace of the last
 window. Its cause has not been looked into. The model carries it as r.
-The model's sweep steps one to two codes less than the transistors' digitizer bench at slow and cold
-(8 codes there), because it adds the worst interleave offset and the DAC's mismatch, which the
-corner runs leave out, and judges all 256 patterns between full and empty neighbours.
+The model's sweep steps one to two codes less than the transistors' digitizer bench (7 codes at
+slow, 8 at cold), because it adds the interleave offset and the DAC's mismatch, which the corner
+runs leave out, and judges all 256 patterns between full and empty neighbours. At slow its 5 codes
+miss the count rows' 6, between count 0 after a full window and count 1 after an empty one, where
+the reset residue of 1.50 % counts most. The count rows are judged on the transistors, where they
+hold; the sweep's miss is not repaired.
 
 The planted fault `dac_bit_group` (`tests/faults/dac_bit5_group.patch`) gives bit 5 the 16-unit
-group. The model reads the changed netlist, and model_enob fell to 2.42 to 2.43 bits at the four
-corners in the fault run of the clean-clone run of `.ci/run` before the loop decks' gmin change
-(extracted slice), so enob catches it.
+group. The model reads the changed netlist, and model_enob fell to 2.43 bits at the four corners
+in the fault run of the clean-clone run that the README's results name (extracted slice), so enob
+catches it.

@@ -40,8 +40,9 @@ AGREEMENT_PATTERN = tuple(patterns.slots(text) for text in (
 ))
 
 # Interleave offset of A less B on the held top plates, in LSB. Both figures come from the
-# held_difference_lsb of the interleave bench's ten fixed-seed mismatch samples (tt, extracted slice):
-# the worst, 0.59 LSB in sample 9, and their rms, 0.36 LSB.
+# held_difference_lsb of the interleave bench's ten fixed-seed mismatch samples (tt, extracted slice)
+# of the slice whose nulling resistors were all rsil: the worst, 0.59 LSB in sample 9, and their rms,
+# 0.36 LSB. The present slice gives 0.53 LSB and 0.29 LSB rms, so these are the larger.
 OFFSET_WORST_LSB = 0.59
 OFFSET_SPREAD_LSB = 0.36
 SPREAD_PARTS = 200

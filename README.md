@@ -48,8 +48,8 @@ only its last line SIGNOFF PASS means signed off.
 
 ## Results
 
-The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-25
-(commit 4b72808):
+The rows below come from one clean-clone run of `.ci/run` (the test command below) on 2026-12-26
+(commit 7d8223b), the run that the datasheet also uses:
 `signoff run` of both configurations, transistor level in ngspice 45 with the kit's models. Both
 configurations simulate the integrator slice as drawn and extracted (signoff's extraction with each
 transistor's fingers merged into one device, `joist_tally/merge_fingers.py`), and the blocks around
@@ -61,27 +61,27 @@ the flow (`cells/logic_delays.sp`). CI prints the pending list.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | count_step_typical, count_step | at least 6 codes | 10 at tt, 7 at slow, 8 at cold, 12 at fast | digitizer, extracted slice |
-| count_lowest_code, count_highest_code | 1 to 126 | 18 to 108 at tt, 27 to 99 at slow, 26 to 100 at cold, 8 to 118 at fast | digitizer, extracted slice |
+| count_lowest_code, count_highest_code | 1 to 126 | 18 to 108 at tt, 26 to 99 at slow, 26 to 100 at cold, 8 to 118 at fast | digitizer, extracted slice |
 | npn_vce | at most 1.5 V | 0.99 V at tt and slow, 1.06 at cold, 1.07 at fast | digitizer, extracted slice |
 | power | at most 28 mW | 21.7 mW at tt (1.44 mW of it the flow's estimate for the routed logic) | digitizer, extracted slice |
-| integrator_inl | at most 2 % | 0.060 % at tt, 0.90 at slow, 0.28 at cold, 0.007 at fast | integrator_linearity, extracted slice |
-| opamp_phase_margin, slice_phase_margin | at least 55 deg | 68.2 deg at tt, 63.3 at slow, 77.2 at cold, 68.5 at fast, each in the reset loop (integrating 77.3 to 87.9) | opamp_loop, extracted slice (both configurations) |
-| opamp_unity_gain | at least 250 MHz | 325 MHz at tt, 310 at slow, 278 at cold, 331 at fast, each in the integrating loop | opamp_loop, extracted slice |
-| opamp_cmfb_phase_margin | at least 55 deg | 79.1 deg at tt, 86.4 at slow, 85.2 at cold, 70.9 at fast | opamp_cmfb, extracted slice |
+| integrator_inl | at most 2 % | 0.055 % at tt, 0.72 at slow, 0.31 at cold, 0.008 at fast | integrator_linearity, extracted slice |
+| opamp_phase_margin, slice_phase_margin | at least 55 deg | 70.8 deg at tt, 73.6 at slow, 75.7 at cold, 67.5 at fast, each in the reset loop (integrating 84.7 to 88.9); the slice configuration reads 70.7, 73.5, 75.6 and 67.3 deg | opamp_loop, extracted slice, the sampling path as load (both configurations) |
+| opamp_unity_gain | at least 250 MHz | 334 MHz at tt, 272 at slow, 316 at cold, 394 at fast, each in the integrating loop | opamp_loop, extracted slice |
+| opamp_cmfb_phase_margin | at least 55 deg | 78.9 deg at tt, 85.1 at slow, 85.7 at cold, 71.9 at fast | opamp_cmfb, extracted slice |
 | interleave_match | at most 1 LSB | 0 LSB in each of 10 mismatch samples | interleave, extracted slice |
 | comparator_resolve | at most 0.7 ns | 0.40 ns at slow, 0.38 ns at cold | comparator, schematic |
 | refbuf_phase_margin, refbuf_cmfb_phase_margin | at least 55 deg | 69.2 and 62.2 deg at tt, 62.1 and 58.3 deg at fast | refbuf_loop, schematic |
-| powerup | at most 2 us | 0.78 us at tt, 1.33 at slow, 1.44 at cold, 0.51 at fast | powerup, extracted slice |
+| powerup | at most 2 us | 0.78 us at tt, 1.33 at slow, 1.44 at cold, 0.50 at fast | powerup, extracted slice |
 | npn_vce_powerup (own row) | at most 1.5 V | 1.07 V at tt, 1.15 V at fast | powerup, extracted slice |
 | powerup_reset_state (own row) | 0 controls | 0 at every corner, the slices' switch gates included | powerup, extracted slice |
 | vcas_phase_margin, bias_phase_margin (own rows) | at least 55 deg | 70.7 and 81.7 deg at worst (fast) | refbuf_loop, schematic |
 | bias_drift (own row) | at most 5 % | 1.79 % at worst | refbuf_loop, schematic |
-| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.44 V at fast, 1 code at tt and cold | overrange, extracted slice |
+| overrange_vce, overrange_recovery (own rows) | 1.5 V, 1 code | 1.44 V at fast, 1 code at tt, slow and cold | overrange, extracted slice |
 | window_edge (own row) | 0.265 to 0.465 ns | 0.365 ns at tt, 0.454 at slow, 0.433 at cold, 0.302 at fast | slice_timing, extracted slice |
 | dac_settling (own row) | at least 0.15 ns | 0.53 ns at tt, 0.31 at slow, 0.26 at cold, 0.66 at fast | sar_timing, schematic |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.126 ns at the slow library, 0.113 ns at the fast one | logic_flow, routed logic |
 | flow_violations | 0 | 0 (router, antenna and the kit's DRC) | logic_flow, routed logic |
-| interleave_held_match (own row) | at most 1 LSB | 0.14 to 0.59 LSB over 10 samples (0.36 LSB rms) | interleave, extracted slice |
+| interleave_held_match (own row) | at most 1 LSB | 0.13 to 0.53 LSB over 10 samples (0.29 LSB rms) | interleave, extracted slice |
 
 The whole circuit's steering crossing is 0.370, 0.459, 0.439 and 0.306 ns at tt, slow, cold and fast
 (digitizer). The least count step held with the logic's delay anywhere from 0.15 to 1.0 ns in the
@@ -92,15 +92,19 @@ present op-amp only the routed delays were run. The output common mode of both s
 8.7 mV of vocm at every corner (slice_timing's operating point, extracted slice: -0.5 mV at tt, -5.2
 at slow, -8.7 at cold, 3.5 at fast).
 
-The op-amp's Miller capacitors grew from 0.8 to 2.4 pF when its compensation was repaired, so the
-loop gain from 10 to 100 MHz is about a third of what it was (9 dB less at tt, opamp_loop). The integrator's nonlinearity rose from
-0.031 to 0.90 % at slow and from 0.054 to 0.28 % at cold, the least count step at slow from 8 to 7
-codes and the model's agreement at slow from 0.24 to 1.09 % of full range. Each stays inside its
-limit, and the 1 % stretch row for the nonlinearity holds at every corner.
+The op-amp's 2.4 pF Miller capacitors leave the integrator's nonlinearity largest at slow (0.72 %),
+inside its 2 % limit and the 1 % stretch row. Its nulling resistors, rsil and rppd in series, keep
+the reset loop over 55 deg at the three crossings of the specification's ranges too (Corner
+crossings, section The present op-amp).
 
-The drawn slice is 221 by 543 um, with no DRC error in the kit's KLayout deck and an LVS match
-(signoff run of the slice configuration). Both configurations end in SIGNOFF PASS in that run, and
-the pending list holds only the drawn signal path's configuration, which is not built yet. The
+The drawn slice is 221 by 543 um (119,650 um2), with no DRC error in the kit's KLayout deck and an LVS match
+(signoff run of the slice configuration). In that run the slice configuration ended in SIGNOFF PASS
+and the whole-circuit configuration in SIGNOFF FAIL: all 32 rows were met, but the planted
+compensation fault found no operating point at tt and fast, so it did not count as caught. The
+op-amp loop deck's device gmin was changed for it afterwards (doc/failures.rst, "Op-amp reset loop
+at fast transistors with slow passives"); the result of the faults run on their own after that
+change is given under Run times. The pending list holds only the drawn signal path's configuration,
+which is not built yet. The
 loop benches share one double-injection formula (`benches/double_injection.sp`), which
 `tests/test_loop_gain.py` holds against closed-form loops. The layout is pictured in
 `doc/int_slice_layout.png`.
@@ -108,23 +112,27 @@ The logic power in `power_mw` is the flow's estimate for the routed conversion c
 (`logic_power_typ_mw` in `cells/logic_delays.sp`), added to the simulated supply currents because
 d_cosim draws none. The three crossings of the specification's ranges
 (`make crossings`, outside CI, 23 minutes on 6 cores) are recorded in Corner crossings, section
-Figures, from a run of the circuit with the retimed gate drivers, before the 24-device input pair.
+Figures, from a run of the circuit before the op-amp's present compensation; its op-amp loop at the
+three crossings is from runs of the present slice.
 The datasheet (`doc/datasheet.rst`, `make datasheet`) and its curves were generated from the run
-folders of the clean-clone run above (commit 4b72808), whose path its first lines name.
+folders of the clean-clone run above, whose path its first lines name.
 
 The model's rows come from the same clean-clone run. Both benches take the model's parameters from
 their own block runs at the corner, with the slice extracted (doc/model.rst).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| enob | at least 5.5 bits | 6.45 at tt, 6.32 at slow, 6.25 at cold, 6.44 at fast | model_enob, model with the worst interleave offset (0.49 LSB) |
-| enob_stretch | at least 6 bits | met at every corner (6.25 at cold) | model_enob |
-| model_agreement | at most 2 % of full range | 0.15 % at tt, 0.24 at slow, 0.16 at cold, 0.16 at fast | model_agreement, extracted slice against the model |
+| enob | at least 5.5 bits | 6.37 at tt, 6.20 at slow, 6.27 at cold, 6.34 at fast | model_enob, model with an interleave offset of 0.59 LSB, larger than the present slice's worst (0.53 LSB) |
+| enob_stretch | at least 6 bits | met at every corner (6.20 at slow) | model_enob |
+| model_agreement | at most 2 % of full range | 0.10 % at tt, 0.89 at slow, 0.30 at cold, 0.09 at fast | model_agreement, extracted slice against the model |
 
-All 256 eight-slot patterns through the model (`make sweep`, doc/sweep.rst) give a least count step
-of 10 codes at tt, 6 at slow, 7 at cold and 12 at fast, with the worst interleave offset and the
-DAC's fixed-seed mismatch draw. That is one to two codes under the transistors' digitizer bench at
-slow and cold.
+All 256 eight-slot patterns through the model (`make sweep`, doc/sweep.rst, on commit 7d8223b) give
+a least count step of 9 codes at tt, 5 at slow, 6 at cold and 11 at fast, with an interleave offset
+of 0.59 LSB and the DAC's fixed-seed mismatch draw. At slow that misses the count rows' 6 codes,
+between count 0 after a full window and count 1 after an empty one: the model's reset residue there
+is 1.50 % of the last held output. The transistors' digitizer bench, whose patterns hold fewer such
+neighbours and no mismatch, gives 7 codes at slow. The count rows are judged on the transistors, so
+the sweep's miss gates nothing; it is not repaired.
 
 ## Tools
 
@@ -256,28 +264,28 @@ of it is in the flip-flops (report_power's sequential group).
 
 ## Run times
 
-Elapsed seconds of each run in the clean-clone `.ci/run` of 2026-12-24 (commit b273ae1; 8 cores,
+Elapsed seconds of each run in the clean-clone `.ci/run` of 2026-12-26 (commit 7d8223b; 8 cores,
 one thread a run, runs side by side, the slice extracted with merged fingers), from the run folders'
-file times. That run took 41.6 minutes whole, over the 30-minute aim: the whole-circuit
-configuration's spec took 2159 s and its three planted faults 312 s; the flow and its DRC inside
-logic_flow took under 2 minutes. The model's two command benches added about 900 s of run time
-against the run before them. The bench limits are counts: 21 windows, 10 mismatch samples of the
+file times. That run took 63.9 minutes whole, over the 30-minute aim: the whole-circuit
+configuration's spec took 2258 s and its three planted faults 1552 s, most of it the compensation
+fault's failed transient fallbacks at tt and fast with the deck's device gmin of then; the flow and
+its DRC inside logic_flow took under 2 minutes. The bench limits are counts: 21 windows, 10 mismatch samples of the
 interleave run, nine linearity points, three conversions of sar_timing, 4096 windows of the model's
 sine.
 
 | Bench | tt | slow | cold | fast |
 |---|---|---|---|---|
-| digitizer | 1234 | 1149 | 1199 | 1307 |
-| overrange | 510 | 468 | 501 | 554 |
-| interleave (each of 10 samples, tt) | 359 to 419 | | | |
-| integrator_linearity | 496 | 478 | 494 | 527 |
-| opamp_loop, whole-circuit configuration | 32 | 16 | 14 | 211 |
-| opamp_loop, slice configuration | 331 | 42 | 18 | 26 |
-| opamp_cmfb | 29 | 21 | 220 | 27 |
-| slice_timing | 61 | 68 | 65 | 59 |
-| comparator | | 10 | 9 | |
-| refbuf_loop | 23 | 29 | 38 | 37 |
-| powerup | 56 | 49 | 56 | 59 |
-| sar_timing | 156 | 151 | 156 | 157 |
-| model_enob (input, path and comparator decks, then the model) | 89 | 80 | 75 | 88 |
-| model_agreement (input, path and pattern decks, then the model) | 153 | 145 | 150 | 160 |
+| digitizer | 1349 | 1266 | 1409 | 1439 |
+| overrange | 522 | 458 | 495 | 518 |
+| interleave (each of 10 samples, tt) | 388 to 472 | | | |
+| integrator_linearity | 587 | 528 | 560 | 608 |
+| opamp_loop, whole-circuit configuration | 31 | 27 | 42 | 27 |
+| opamp_loop, slice configuration | 28 | 61 | 51 | 34 |
+| opamp_cmfb | 41 | 36 | 142 | 20 |
+| slice_timing | 59 | 66 | 66 | 59 |
+| comparator | | 8 | 9 | |
+| refbuf_loop | 22 | 24 | 24 | 28 |
+| powerup | 53 | 55 | 69 | 83 |
+| sar_timing | 162 | 149 | 153 | 158 |
+| model_enob (input, path and comparator decks, then the model) | 105 | 93 | 95 | 104 |
+| model_agreement (input, path and pattern decks, then the model) | 171 | 162 | 159 | 167 |
