@@ -131,9 +131,9 @@ to 55 deg.
      - 340 MHz
      - 324 MHz
 
-The runs carried the deck's device gmin of that day, 8 pS; hand runs of the fast_hot_low and
-fast_slow_passives run folders with the present 20 pS gave the same figures. At slow_fast_passives
-the operating point needed the transient fallback with 8 pS and with 20 pS, and the run was stopped;
-its figures are from a hand run of the same run folder with 3 pS, which reached a direct operating
-point. The common-mode loop (opamp_cmfb) and the
+The runs carried the deck's device gmin of that day, 8 pS. At slow_fast_passives the operating
+point needed the transient fallback with it, and the run was stopped; the figures there are from a
+hand run of the same run folder with the deck's present 3 pS, which reached a direct operating
+point. A hand run of the fast_slow_passives run folder with 3 pS, direct too, gave the same figures
+as the table. At fast_hot_low, 3 pS starts Newton on gmin stepping (hand run). The common-mode loop (opamp_cmfb) and the
 other benches have not been run at the crossings with the present slice.

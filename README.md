@@ -97,7 +97,7 @@ inside its 2 % limit and the 1 % stretch row. Its nulling resistors, rsil and rp
 the reset loop over 55 deg at the three crossings of the specification's ranges too (Corner
 crossings, section The present op-amp).
 
-The drawn slice is 221 by 543 um (119,650 um2), with no DRC error in the kit's KLayout deck and an LVS match
+The drawn slice is 220.8 by 542.9 um (119,649 um2), with no DRC error in the kit's KLayout deck and an LVS match
 (signoff run of the slice configuration). In that run the slice configuration ended in SIGNOFF PASS
 and the whole-circuit configuration in SIGNOFF FAIL: all 32 rows were met, but the planted
 compensation fault found no operating point at tt and fast, so it did not count as caught. The
