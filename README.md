@@ -269,7 +269,12 @@ one thread a run, runs side by side, the slice extracted with merged fingers), f
 file times. That run took 63.9 minutes whole, over the 30-minute aim: the whole-circuit
 configuration's spec took 2258 s and its three planted faults 1552 s, most of it the compensation
 fault's failed transient fallbacks at tt and fast with the deck's device gmin of then; the flow and
-its DRC inside logic_flow took under 2 minutes. The bench limits are counts: 21 windows, 10 mismatch samples of the
+its DRC inside logic_flow took under 2 minutes. After the gmin change, `signoff run --only faults`
+was started on a clean clone of commit 1e246e4: its compensation-fault runs reached an operating
+point at every corner (cold through the transient fallback) and read 0.7 deg at tt, 5.4 at slow,
+4.1 at cold and -4.2 at fast in the reset loop, under the 55 deg limit. That run's verdict was not
+read: its clean baseline, which runs the whole specification, was still running when this was
+written. The bench limits are counts: 21 windows, 10 mismatch samples of the
 interleave run, nine linearity points, three conversions of sar_timing, 4096 windows of the model's
 sine.
 
