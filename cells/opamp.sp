@@ -101,8 +101,7 @@ xmkn outn cmc_in vss vss sg13_hv_nmos w=41.25u l=0.5u ng=11
 * factor, and the loop crosses unity there, so R_z must follow both stages. Each nulling resistor is
 * an rsil part (+3100 ppm/K), whose resistance follows the second stage's 1/g_m with temperature, in
 * series with an rppd part of the degeneration's width, which follows the degenerated pair's 1/g_m1
-* over the resistor corners. All of R_z in rsil rose too far with slow resistors while hot, and the
-* reset loop's margin fell below 55 deg with fast transistors there.
+* over the resistor corners.
 xrzsp d1p zsp vss rsil w=1u l=49.2u   $ about 380 ohm at 27 C as drawn, four segments
 xrzsn d1n zsn vss rsil w=1u l=49.2u
 xrzp zsp zp vss rppd w=4u l=3.25u   $ 224 ohm, the degeneration's width
